@@ -1,0 +1,9 @@
+# ---------------------------------------------------------------------------
+# pkgIndex.tcl  package index of putsizer
+# ---------------------------------------------------------------------------
+package ifneeded putsizer 0.1 [list apply {{dir} {
+    foreach file {preset.tcl writer.tcl sparam.tcl} {
+        source [file join $dir $file]
+    }
+    package provide putsizer 0.1
+}} $dir]

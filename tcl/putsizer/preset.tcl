@@ -1,0 +1,116 @@
+# ---------------------------------------------------------------------------
+# preset.tcl  reads and checks a preset file
+# ---------------------------------------------------------------------------
+namespace eval ::putsizer::preset {
+    namespace export load check keys
+
+    # key  type  least  greatest
+    variable keys {
+        kit                word    {}      {}
+        cell               word    {}      {}
+        frequency_hz       number  1e8     1e10
+        vdd_v              number  1.0     2.0
+        load_diff_ohm      number  20      2000
+        cs_width_um        number  1       1000
+        cs_fingers         integer 1       200
+        cs_length_um       number  0.13    1.0
+        cascode_ratio      number  0.5     4.0
+        cascode_fingers    integer 1       200
+        cascode_length_um  number  0.45    2.0
+        cgd_per_um_ff      number  0.05    2.0
+        neut_ratio         number  0.2     2.0
+        lin_width_um       number  0.5     200
+        lin_fingers        integer 1       50
+        lin_length_um      number  0.13    1.0
+        feed_width_um      number  0.5     5.0
+        feed_length_um     number  0.5     100
+        bypass_side_um     number  2.0     30
+        cin_per_um_ff      number  0.1     10
+        cout_per_um_ff     number  0.1     10
+    }
+    variable kits {ihp-sg13g2}
+}
+
+# ---------------------------------------------------------------------------
+# Reading
+# ---------------------------------------------------------------------------
+# A preset is a script of "preset KEY VALUE" lines, run in a safe interpreter
+# so that a preset can hold comments but no other code.
+proc ::putsizer::preset::load {path} {
+    if {![file readable $path]} {
+        error "preset $path: file missing or unreadable"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set reader [interp create -safe]
+    $reader eval {set ::values {}}
+    $reader alias preset ::putsizer::preset::Collect $reader
+    set failed [catch {$reader eval $text} message]
+    set values [$reader eval {set ::values}]
+    interp delete $reader
+    if {$failed} {
+        error "preset $path: $message"
+    }
+    return [check $values $path]
+}
+
+proc ::putsizer::preset::Collect {reader args} {
+    if {[llength $args] != 2} {
+        error "preset line must be 'preset KEY VALUE', got 'preset $args'"
+    }
+    lassign $args key value
+    set values [$reader eval {set ::values}]
+    if {[dict exists $values $key]} {
+        error "key $key is given twice"
+    }
+    dict set values $key $value
+    $reader eval [list set ::values $values]
+    return
+}
+
+# ---------------------------------------------------------------------------
+# Checking
+# ---------------------------------------------------------------------------
+proc ::putsizer::preset::check {values {where preset}} {
+    variable keys
+    variable kits
+    set known [dict create]
+    foreach {key type least greatest} $keys {
+        dict set known $key 1
+        if {![dict exists $values $key]} {
+            error "$where: key $key is missing"
+        }
+        set value [dict get $values $key]
+        switch -- $type {
+            word {
+                if {![regexp {^[A-Za-z][A-Za-z0-9_-]*$} $value]} {
+                    error "$where: key $key has the value '$value', which is no name"
+                }
+            }
+            integer {
+                if {![string is entier -strict $value]} {
+                    error "$where: key $key has the value '$value', which is no whole number"
+                }
+            }
+            number {
+                if {![string is double -strict $value]} {
+                    error "$where: key $key has the value '$value', which is no number"
+                }
+            }
+        }
+        if {$type ne "word" && ($value < $least || $value > $greatest)} {
+            error "$where: key $key = $value lies outside $least to $greatest"
+        }
+    }
+    dict for {key value} $values {
+        if {![dict exists $known $key]} {
+            error "$where: key $key is not a preset key"
+        }
+    }
+    if {[dict get $values kit] ni $kits} {
+        error "$where: key kit names [dict get $values kit], but only $kits is supported"
+    }
+    return $values
+}
