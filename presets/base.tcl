@@ -34,7 +34,7 @@ preset cascode_length_um   0.45
 # Cgd per um is cgd plus cgdol of one 100 um device at 0.77 V and Vds 0.45 V
 # (tt, 27 C), the only operating point known before characterisation.
 preset cgd_per_um_ff       0.44
-preset neut_ratio          0.8
+preset neut_ratio          1.0
 
 # ---------------------------------------------------------------------------
 # Cold-FET linearizer (sg13_lv_nmos at Vds = 0)
@@ -47,11 +47,19 @@ preset lin_length_um       0.13
 # Bias feed (rppd) and vcas bypass (cap_cmim)
 # ---------------------------------------------------------------------------
 preset feed_width_um       0.5
-preset feed_length_um      4.0
+preset feed_length_um      2.0
 preset bypass_side_um      25
 
 # ---------------------------------------------------------------------------
-# Bench estimates per um of device width, for the first match
+# Bench bias and first match
 # ---------------------------------------------------------------------------
+# Until the bias block is drawn, the bench mirrors a reference current into
+# the CS gates and holds vcas and vlin with ideal sources.
+preset cs_current_ma       8.0
+preset mirror_ratio        10
+preset cascode_bias_v      1.75
+preset lin_bias_v          0.9
+
+# Device capacitances per um of width, for the first bench match
 preset cin_per_um_ff       1.6
 preset cout_per_um_ff      0.9

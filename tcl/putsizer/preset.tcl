@@ -25,10 +25,23 @@ namespace eval ::putsizer::preset {
         feed_width_um      number  0.5     5.0
         feed_length_um     number  0.5     100
         bypass_side_um     number  2.0     30
+        cs_current_ma      number  0.1     50
+        mirror_ratio       integer 1       100
+        cascode_bias_v     number  0.5     3.3
+        lin_bias_v         number  0.0     3.3
         cin_per_um_ff      number  0.1     10
         cout_per_um_ff     number  0.1     10
     }
     variable kits {ihp-sg13g2}
+}
+
+# ---------------------------------------------------------------------------
+# Numbers
+# ---------------------------------------------------------------------------
+# Tcl reads nan and inf as numbers, and ngspice can write them, so a plain
+# decimal pattern decides.
+proc ::putsizer::isNumber {word} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word]
 }
 
 # ---------------------------------------------------------------------------
@@ -76,6 +89,10 @@ proc ::putsizer::preset::Collect {reader args} {
 proc ::putsizer::preset::check {values {where preset}} {
     variable keys
     variable kits
+    if {[dict exists $values kit] && [dict get $values kit] ni $kits} {
+        error "$where: key kit names [dict get $values kit], but only $kits is supported"
+    }
+
     set known [dict create]
     foreach {key type least greatest} $keys {
         dict set known $key 1
@@ -95,7 +112,7 @@ proc ::putsizer::preset::check {values {where preset}} {
                 }
             }
             number {
-                if {![string is double -strict $value]} {
+                if {![::putsizer::isNumber $value]} {
                     error "$where: key $key has the value '$value', which is no number"
                 }
             }
@@ -108,9 +125,6 @@ proc ::putsizer::preset::check {values {where preset}} {
         if {![dict exists $known $key]} {
             error "$where: key $key is not a preset key"
         }
-    }
-    if {[dict get $values kit] ni $kits} {
-        error "$where: key kit names [dict get $values kit], but only $kits is supported"
     }
     return $values
 }

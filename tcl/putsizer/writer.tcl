@@ -12,6 +12,9 @@ namespace eval ::putsizer::writer {
 
     # Magic's grid in um, to which every drawn size is snapped
     variable grid 0.005
+
+    # rppd sheet resistance at tt, ohm per square
+    variable rppdSheet 260.0
 }
 
 # ---------------------------------------------------------------------------
@@ -90,31 +93,45 @@ proc ::putsizer::writer::sizes {preset} {
 }
 
 # ---------------------------------------------------------------------------
-# Bench match
+# Bench match and bias
 # ---------------------------------------------------------------------------
-# The bench builds each balun from these inductances and the corner's k_balun
-# and Q values. The device-side winding resonates the device capacitance at
-# the carrier; the tuning capacitors make up the rest.
+# The bench builds each balun from these values and the corner's k_balun and
+# Q values. The device-side winding resonates the device capacitance at the
+# carrier, with a tuning capacitor as large again as the device's own.
 proc ::putsizer::writer::match {preset sizes} {
+    variable rppdSheet
     set omega [expr {2.0 * acos(-1) * [dict get $preset frequency_hz]}]
     set cin  [expr {[dict get $preset cin_per_um_ff] * 1e-15 * [dict get $sizes cs_w]}]
     set cout [expr {[dict get $preset cout_per_um_ff] * 1e-15 * [dict get $sizes cas_w]}]
 
-    # differential capacitance is half of one side
+    # differential values are half of one side's capacitance, twice its resistance
     set cinDiff  [expr {$cin / 2.0}]
     set coutDiff [expr {$cout / 2.0}]
-
-    # inductances that leave a tuning capacitor of the same size as the device's
+    set rinDiff  [expr {2.0 * $rppdSheet * [dict get $sizes feed_l] / [dict get $sizes feed_w]}]
     set lin  [expr {1.0 / ($omega * $omega * 2.0 * $cinDiff)}]
     set lout [expr {1.0 / ($omega * $omega * 2.0 * $coutDiff)}]
 
+    # reference device of the bench mirror
+    set ratio [dict get $preset mirror_ratio]
+    set fingers [expr {[dict get $sizes cs_ng] / $ratio}]
+    if {$fingers < 1 || $fingers * $ratio != [dict get $sizes cs_ng]} {
+        error "mirror_ratio $ratio does not divide the [dict get $sizes cs_ng] CS fingers"
+    }
+
     return [dict create \
-        f0       [dict get $preset frequency_hz] \
-        rload    [dict get $preset load_diff_ohm] \
-        cin_dev  [format %.4g $cinDiff] \
-        cout_dev [format %.4g $coutDiff] \
-        lin_dev  [format %.4g $lin] \
-        lout_dev [format %.4g $lout]]
+        f0        [dict get $preset frequency_hz] \
+        rin_dev   [format %.4g $rinDiff] \
+        rout_dev  [dict get $preset load_diff_ohm] \
+        cin_dev   [format %.4g $cinDiff] \
+        cout_dev  [format %.4g $coutDiff] \
+        lin_dev   [format %.4g $lin] \
+        lout_dev  [format %.4g $lout] \
+        iref      [format %.4g [expr {[dict get $preset cs_current_ma] * 1e-3 / $ratio}]] \
+        wref      [format %.4gu [expr {[dict get $sizes cs_w] / $ratio}]] \
+        lref      [dict get $sizes cs_l]u \
+        ngref     $fingers \
+        vcas_bias [dict get $preset cascode_bias_v] \
+        vlin_bias [dict get $preset lin_bias_v]]
 }
 
 # ---------------------------------------------------------------------------
@@ -172,7 +189,7 @@ proc ::putsizer::writer::emit {preset folder} {
     set match [match $preset $sizes]
 
     set cell [dict get $sizes cell]
-    Put [file join $folder match.inc] [Params match.inc $match]
+    Put [file join $folder bench.inc] [Params bench.inc $match]
     Put [file join $folder sizes.tcl] [Dict sizes.tcl $sizes]
     Put [file join $folder $cell.spice] [Schematic $sizes]
     return $sizes

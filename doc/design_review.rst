@@ -1,0 +1,158 @@
+=============================
+putsizer design review record
+=============================
+
+1. Scope
+========
+
+This record holds the faults that were found in the plan of the driver
+before design work, each with the case that showed it, its severity, the
+fix and the test or run that covers it. The first review (R1 to R10) was
+made on the plan alone. The second (S1 to S4) came from reading the plan and
+the specification, and was checked against the design as it stood when the
+RF core and its ``sp`` bench were built.
+
+Where the covering test or row belongs to a block that is not built yet, the
+table says so, and the item stays on ``signoff/pending``.
+
+2. First review
+===============
+
+The findings of the first review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A resistor-fed mirror spread the CS current from 7.3 mA (ss_hot) to
+       11.2 mA (ff_cold). Sized for tt, the pair drew about 27 mA at
+       ff_cold and fell short of the 6 dBm current at ss_hot.
+     - high
+     - The load and current sweep holds the current rows at ff_cold and
+       OP1dB at ss_hot in one pass, and two other references are compared
+       on the spread before the bias block is drawn.
+     - ``idd`` and ``pcomp`` rows at every corner, and the bias-spread
+       study. Not built yet (bias block and power sweep).
+   * - R2
+     - 11.1 mA a side at 180 ohm rose 16 % at compression, and with the
+       reference and ladders the supply drew about 27 mA.
+     - high
+     - The current is budgeted at the OP1dB drive with every bias current
+       included.
+     - ``pcomp.idd_p1db_ma`` at every corner. Not built yet.
+   * - R3
+     - With ``en = 0`` the CS reference resistor kept 0.46 to 1.7 mA.
+     - high
+     - A thick-oxide switch opened by ``en`` is placed in series with every
+       rppd path from ``vdd``.
+     - ``pd.idd_off_ua`` at three temperatures. Not built yet.
+   * - R4
+     - Without overlap terms Cgs read 2.2 times low and fT 3.2 times high.
+     - high
+     - Every table capacitance includes its overlap terms. The first
+       neutralisation estimate already uses ``cgd + cgdol``.
+     - fT, Cgs and Cgd cross-checks of the characterisation. Not built yet.
+   * - R5
+     - A fault patch on a value that the tool computes was re-sized away
+       or did not apply.
+     - high
+     - Each patch acts on the writer after its choice. The CS width is
+       halved after the bench match and bias are computed, and the
+       neutralisation ratio is forced after it is chosen.
+     - ``signoff`` faults ``cs_width_halved`` and
+       ``neutralisation_twice_cgd``.
+   * - R6
+     - A power-down bench that only loaded ``en = 0`` passed with a dead
+       load strobe.
+     - medium
+     - One transient loads ``en = 1``, checks the enabled current, then
+       loads ``en = 0``.
+     - ``pd.idd_on_ma`` goal and ``pd.idd_off_ua``. Not built yet.
+   * - R7
+     - A 20 um cold FET conducted 2.23 mS at ss_hot and 0.26 mS at ff_cold
+       at one gate voltage, so a code chosen at tt did not hold.
+     - medium
+     - The linearizer sweep runs at every corner, and ``vlin`` is referenced
+       to the interstage level.
+     - ``pcomp.ampm_peak_deg`` at every corner. Not built yet.
+   * - R8
+     - About 26 of 30 CI minutes ran in core-sized pools, about 108 minutes
+       on 2 cores.
+     - high
+     - The budget is set in core-minutes, and CI prints the wall and CPU
+       time of each step.
+     - The timing lines of ``.ci/run``. A run on two cores has not been
+       made yet.
+   * - R9
+     - The neutralise and linearize steps needed a netlist that only the
+       later write step made.
+     - medium
+     - The writers are library procedures (``::putsizer::writer``) that
+       any step can call into its own folder.
+     - ``writer-3.1`` to ``writer-3.5``. The calling steps are not built
+       yet.
+   * - R10
+     - ``vcas`` from a ladder of VDD lost the interstage headroom at
+       ss_hot.
+     - medium
+     - ``vcas`` comes from a replica stack trimmed by the 3-bit code.
+     - Interstage level printed at every corner. The ``sp`` bench prints
+       ``xp_v`` and ``xn_v``, but with an ideal ``vcas`` of 1.75 V, so the
+       replica is not built yet.
+
+3. Second review
+================
+
+The cases of the second review are listed below, with the check that was
+run on each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - AM-PM taken against the input node voltage is not the phase of S21,
+       because that node moves with S11 as the gate capacitance changes
+       with drive.
+     - high
+     - The power sweep will reference gain and phase to the source EMF
+       behind its 50 ohm resistor, and its cross-check will include a
+       network whose input capacitance changes with drive.
+     - ``pcomp`` bench. Not built yet, so the case was not simulated.
+   * - S2
+     - Thin-oxide devices of a beta-multiplier reference can hold full VDD
+       in power-down, and the Vds rows only saw labelled nets in the
+       enabled sweep.
+     - high
+     - Every drain and source node of the bias block will be labelled, and
+       the Vds figures will also be taken over the ``pd`` transient.
+     - ``pcomp`` and ``pd`` benches. Not built yet.
+   * - S3
+     - No bench enabled the driver a second time, so a start-up node that
+       stays charged in power-down was not seen.
+     - medium
+     - The ``pd`` bench will load ``en = 1`` again after the off window, and
+       the enabled-current goal will hold for both enabled windows.
+     - ``pd`` bench. Not built yet.
+   * - S4
+     - Stability was measured at the default codes only, and linearizer
+       code 0 removes the cold FET's loss.
+     - medium
+     - The ``sp`` bench repeats its 0.1 to 10 GHz sweep with ``vlin`` at
+       ``vss`` (code 0, linearizer off) and at ``vdd`` (fully on), and
+       prints the least K and largest delta of all three sweeps. On the
+       schematic at ss_hot the least K fell from 12.5 at the default code
+       to 9.2 over the three (``signoff sim signoff/driver.toml sp
+       --schematic``). The cascode DAC end codes are not built yet.
+     - ``sp.k_min`` and ``sp.delta_max``, three sweeps at every corner.

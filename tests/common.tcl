@@ -1,0 +1,70 @@
+# ---------------------------------------------------------------------------
+# common.tcl  shared set-up of the test files
+# ---------------------------------------------------------------------------
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require putsizer
+
+set cases [file join $root tests cases]
+
+# One run folder per test file, emptied first.
+proc runFolder {name} {
+    global root
+    set folder [file join $root build tests $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+proc writeFile {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc readFile {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# ---------------------------------------------------------------------------
+# ngspice
+# ---------------------------------------------------------------------------
+# Runs a deck in its folder with the kit's start-up file and one thread. An
+# exit code, an error line or a fatal message fails the caller.
+proc ngspiceRun {folder deck} {
+    global env
+    set init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    file copy -force $init [file join $folder .spiceinit]
+    set channel [open [file join $folder .spiceinit] a]
+    puts $channel "set num_threads=1"
+    close $channel
+    writeFile [file join $folder run.sp] $deck
+
+    set here [pwd]
+    cd $folder
+    set env(PDK) ihp-sg13g2
+    set failed [catch {exec ngspice -b run.sp 2>@1} output]
+    cd $here
+    writeFile [file join $folder run.out] $output
+    if {$failed || [regexp -line {^(Error|ERROR)\b.*$} $output line]} {
+        error "ngspice failed in $folder: [expr {[info exists line] ? $line : {exit code}}]"
+    }
+    return $output
+}
+
+proc modelHeader {process} {
+    global env
+    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set passive [dict get {tt typ ss wcs ff bcs} $process]
+    return [join [list \
+        ".lib $models/cornerMOSlv.lib mos_$process" \
+        ".lib $models/cornerMOShv.lib mos_$process" \
+        ".lib $models/cornerCAP.lib cap_$passive" \
+        ".lib $models/cornerRES.lib res_$passive"] \n]
+}

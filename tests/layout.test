@@ -1,0 +1,145 @@
+# ---------------------------------------------------------------------------
+# layout.test  RF core layout script and guard-ring check
+# ---------------------------------------------------------------------------
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+set drawing [file join $root layout rf_core.tcl]
+set guard   [file join $root layout check_guard.tcl]
+
+# batch Magic run, as {status output}
+proc magicRun {script name value} {
+    global env magicrc
+    set env($name) $value
+    set status [catch {exec magic -dnull -noconsole -rcfile $magicrc $script < /dev/null 2>@1} output]
+    unset env($name)
+    return [list $status $output]
+}
+
+# core drawn from a sizes case
+proc drawCore {name sizes {script {}}} {
+    global drawing
+    if {$script eq {}} {
+        set script $drawing
+    }
+    set folder [runFolder layout-$name]
+    file copy $sizes [file join $folder sizes.tcl]
+    lassign [magicRun $script PUTSIZER_BUILD $folder] status output
+    if {$status} {
+        error "layout of $name failed: $output"
+    }
+    return [file join $folder rf_core.gds]
+}
+
+proc guardCheck {layout} {
+    global guard
+    return [magicRun $guard GUARD_LAYOUT $layout]
+}
+
+# layout script without one ring call
+proc withoutRing {name group} {
+    global drawing
+    set folder [runFolder layout-script-$name]
+    set text [readFile $drawing]
+    set call "    GuardRing \[dict get \$plan ${group}_ring\]\n"
+    if {[string first $call $text] < 0} {
+        error "no ring call for $group in $drawing"
+    }
+    set script [file join $folder rf_core.tcl]
+    writeFile $script [string map [list $call {}] $text]
+    return $script
+}
+
+set base [drawCore base [file join $cases rf_core_base_sizes.tcl]]
+
+# ---------------------------------------------------------------------------
+# Layout script
+# ---------------------------------------------------------------------------
+test layout-1.1 {the base sizes give the GDS and the Magic view} -body {
+    list [file exists $base] [file exists [file join [file dirname $base] rf_core.mag]]
+} -result {1 1}
+
+test layout-1.2 {every port and inner net is labelled in the top cell} -body {
+    set text [readFile [file join [file dirname $base] rf_core.mag]]
+    lsort [regexp -all -inline -line {(?:inp|inn|outp|outn|vbcs|vcas|vlin|vss|xp|xn)$} $text]
+} -result {inn inp outn outp vbcs vcas vlin vss xn xp}
+
+test layout-1.3 {odd finger counts and small caps are drawn} -body {
+    file exists [drawCore odd [file join $cases rf_core_odd_sizes.tcl]]
+} -result 1
+
+test layout-1.4 {a finger just under the least width fails} -setup {
+    set folder [runFolder layout-narrow-case]
+    set text [readFile [file join $cases rf_core_base_sizes.tcl]]
+    writeFile [file join $folder narrow.tcl] [string map {"100.000" "26.000"} $text]
+} -body {
+    drawCore narrow [file join $folder narrow.tcl]
+} -returnCodes error -match glob -result {*cs finger width 1.3 um is below 1.35 um*}
+
+test layout-1.5 {a missing sizes file fails} -setup {
+    set folder [runFolder layout-nosizes]
+} -body {
+    magicRun $drawing PUTSIZER_BUILD $folder
+} -match glob -result {1 *cannot read sizes*}
+
+# ---------------------------------------------------------------------------
+# Guard-ring check
+# ---------------------------------------------------------------------------
+test layout-2.1 {the clean layout passes} -body {
+    guardCheck $base
+} -match glob -result {0 *check_guard: 5 transistors inside closed ptap rings*}
+
+test layout-2.2 {the odd-finger layout passes} -body {
+    guardCheck [file join $root build tests layout-odd rf_core.gds]
+} -match glob -result {0 *check_guard: 5 transistors inside closed ptap rings*}
+
+test layout-2.3 {without the cascode ring both cascodes fail and no other device} -body {
+    lassign [guardCheck [drawCore nocascode [file join $cases rf_core_base_sizes.tcl] [withoutRing cascode cas]]] status output
+    list $status [lsort [regexp -all -inline {guard ring missing: \S+} $output]]
+} -result {1 {{guard ring missing: Mcasn} {guard ring missing: Mcasp}}}
+
+test layout-2.4 {without the cold-FET ring only the cold FET fails} -body {
+    lassign [guardCheck [drawCore nolin [file join $cases rf_core_base_sizes.tcl] [withoutRing lin lin]]] status output
+    list $status [regexp -all -inline {guard ring missing: \S+} $output]
+} -result {1 {{guard ring missing: Mlin}}}
+
+test layout-2.5 {a missing layout fails} -body {
+    guardCheck [file join $cases no_such_layout.gds]
+} -match glob -result {1 *check_guard: cannot read *no_such_layout.gds*}
+
+test layout-2.6 {a garbled layout fails} -setup {
+    set folder [runFolder layout-garbled]
+    writeFile [file join $folder rf_core_garbled.gds] "text in place of a GDS library\n"
+} -body {
+    guardCheck [file join $folder rf_core_garbled.gds]
+} -match glob -result {1 *check_guard: *rf_core_garbled.gds is not a whole GDS library*}
+
+test layout-2.7 {a cut layout fails} -setup {
+    set folder [runFolder layout-cut]
+    set channel [open $base r]
+    fconfigure $channel -translation binary
+    set data [read $channel]
+    close $channel
+    set cut [file join $folder rf_core.gds]
+    set channel [open $cut w]
+    fconfigure $channel -translation binary
+    puts -nonewline $channel [string range $data 0 [expr {[string length $data] / 2}]]
+    close $channel
+} -body {
+    guardCheck $cut
+} -match glob -result {1 *check_guard: *is not a whole GDS library*}
+
+test layout-2.8 {a layout without transistors fails} -setup {
+    set folder [runFolder layout-caponly]
+    set script [file join $folder caponly.tcl]
+    writeFile $script [join [list \
+        "cellname rename (UNNAMED) caponly" \
+        "getcell \[magic::gencell_makecell sg13g2::cap_cmim w 5 l 5\] child 0 0" \
+        "gds write [file join $folder caponly.gds]" \
+        "quit -noprompt"] \n]
+    magicRun $script PUTSIZER_BUILD $folder
+} -body {
+    guardCheck [file join $folder caponly.gds]
+} -match glob -result {1 *check_guard: no transistor in *caponly.gds*}
+
+cleanupTests

@@ -1,0 +1,41 @@
+# putsizer
+
+putsizer is a Tcl sizing tool for the differential cascode RF driver of the
+IHP SG13G2 transceiver chips. It writes the driver's netlist and bench values
+from a preset, draws the active core in Magic and hands both to `signoff`.
+The first product is a 1.85 GHz driver at 1.8 V (preset `base`).
+
+## Set-up on a fresh machine
+
+The project needs the tools of the `chip` machine: Tcl 8.6 with tcltest,
+ngspice 45, Magic 8.3, netgen, KLayout, the IHP SG13G2 kit under
+`$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine
+(`signoff help`). The Debian packages that the project calls on its own are
+installed by `.ci/run`.
+
+Two commands, from the root of a fresh clone:
+
+    make          # sizes, schematic, bench values and layout of the base preset
+    make test     # the test suite, ending in one line "N passed, N failed"
+
+Sign-off is a third step on what `make` has built:
+
+    signoff run signoff/driver.toml
+
+Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`, which CI prints.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `bin/putsizer` | command-line entry (`putsizer write PRESET`) |
+| `tcl/putsizer/` | the package: preset reader, writers, two-port figures |
+| `presets/` | presets, one Tcl file each |
+| `layout/` | Magic Tcl layout script and the guard-ring check |
+| `benches/` | ngspice decks and their post scripts |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | tcltest suite, `cases/`, `fixtures/` and planted faults in `faults/` |
+| `doc/` | datasheet notes and the design review |
+
+Everything that is built goes to `build/`, which is never committed.
