@@ -57,8 +57,10 @@ Xbout  p2   outp outn vdd  balun ldev={lout_dev} rdev={rout_dev} cdev={cout_dev}
 V2     p2   0    dc 0 ac 0 portnum 2 z0 50
 
 *******************************************************************************
-* Bias, ideal until the bias block is drawn
+* Bias
 *******************************************************************************
+* Until the bias block is drawn, a bench mirror feeds the CS gates through the
+* core's feed resistors, and ideal sources hold vcas and vlin.
 Vdd    vdd  0    {vdd}
 Iref   vdd  vbcs {iref}
 XMref  vbcs vbcs 0    0    sg13_lv_nmos w={wref} l={lref} ng={ngref}

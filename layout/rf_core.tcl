@@ -234,17 +234,22 @@ proc rf_core::GuardRing {ring} {
     sg13g2::subconn_guard_draw
 }
 
+# two devices mirrored about the centre line, as {left right}
+proc rf_core::Mirrored {plan key generator names} {
+    set parameters [Mos [dict get $plan ${key}_l] [dict get $plan ${key}_ng] [dict get $plan ${key}_finger]]
+    set x [dict get $plan pair_x]
+    set y [dict get $plan ${key}_y]
+    lassign $names left right
+    return [list [Device $generator $left $parameters [- $x] $y] \
+                 [Device $generator $right $parameters $x $y h]]
+}
+
 # common-source pair
 proc rf_core::CsPair {plan} {
     set length  [dict get $plan cs_l]
     set fingers [dict get $plan cs_ng]
     set width   [dict get $plan cs_finger]
-    set x       [dict get $plan pair_x]
-    set y       [dict get $plan cs_y]
-    set parameters [Mos $length $fingers $width]
-
-    set left  [Device sg13_lv_nmos Mcsp $parameters [- $x] $y]
-    set right [Device sg13_lv_nmos Mcsn $parameters $x $y h]
+    lassign [Mirrored $plan cs sg13_lv_nmos {Mcsp Mcsn}] left right
 
     # sources to vss
     set split [dict get $plan bus_split]
@@ -280,12 +285,7 @@ proc rf_core::CascodePair {plan} {
     set length  [dict get $plan cas_l]
     set fingers [dict get $plan cas_ng]
     set width   [dict get $plan cas_finger]
-    set x       [dict get $plan pair_x]
-    set y       [dict get $plan cas_y]
-    set parameters [Mos $length $fingers $width]
-
-    set left  [Device sg13_hv_nmos Mcasp $parameters [- $x] $y]
-    set right [Device sg13_hv_nmos Mcasn $parameters $x $y h]
+    lassign [Mirrored $plan cas sg13_hv_nmos {Mcasp Mcasn}] left right
 
     # sources into the plates
     set split [dict get $plan bus_split]

@@ -35,8 +35,13 @@ test preset-1.5 {a preset cannot run commands} -setup {
     cd $here
 } -result {1 0}
 
-test preset-1.6 {a kit named nokit is refused, naming the key} -body {
-    ::putsizer::preset::load [file join $cases preset_nokit.tcl]
+test preset-1.6 {a kit named nokit is refused, naming the key} -setup {
+    set folder [runFolder preset-nokit]
+    set text [readFile [file join $root presets base.tcl]]
+    regsub -line {^preset kit .*$} $text {preset kit nokit} text
+    writeFile [file join $folder nokit.tcl] $text
+} -body {
+    ::putsizer::preset::load [file join $folder nokit.tcl]
 } -returnCodes error -match glob -result {*key kit names nokit*}
 
 # ---------------------------------------------------------------------------
