@@ -66,7 +66,10 @@ The findings of the first review are listed below.
        halved after the bench match and bias are computed, and the
        neutralisation ratio is forced after it is chosen.
      - ``signoff`` faults ``cs_width_halved`` and
-       ``neutralisation_twice_cgd``.
+       ``neutralisation_twice_cgd``. The second is caught (least K 0.52
+       after extraction). The first is not caught and stands as a listed
+       miss, because the half-width pair still gave 15.04 dB at ss_hot
+       against the 15 dB row (``signoff run signoff/driver.toml``).
    * - R6
      - A power-down bench that only loaded ``en = 0`` passed with a dead
        load strobe.
@@ -87,8 +90,9 @@ The findings of the first review are listed below.
      - high
      - The budget is set in core-minutes, and CI prints the wall and CPU
        time of each step.
-     - The timing lines of ``.ci/run``. A run on two cores has not been
-       made yet.
+     - The timing lines of ``.ci/run``. With the RF core and the ``sp``
+       bench, a whole CI run held to two cores (``taskset -c 0,1``) took
+       71 s.
    * - R9
      - The neutralise and linearize steps needed a netlist that only the
        later write step made.
