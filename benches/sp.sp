@@ -44,7 +44,7 @@ Rctune dp   dn   {q_cap/(w0*ctune)}
 * Ports, baluns and core
 *******************************************************************************
 V1     p1   0    dc 0 ac 1 portnum 1 z0 50
-Xbin   p1   gp   gn   0    balun ldev={lin_dev} rdev={rin_dev} cdev={cin_dev}
+Xbin   p1   gp   gn   0    balun ldev={l_gate} rdev={r_gate} cdev={c_gate}
 * A DC block must not conduct, so its loss is a series resistance of X/Q.
 Cbp    gp   bp   20p
 Rbp    bp   inp  {1/(q_cap*w0*20p)}
@@ -53,7 +53,7 @@ Rbn    bn   inn  {1/(q_cap*w0*20p)}
 
 Xdut   inp  inn  outp outn vbcs vcas vlin 0 rf_core
 
-Xbout  p2   outp outn vdd  balun ldev={lout_dev} rdev={rout_dev} cdev={cout_dev}
+Xbout  p2   outp outn vdd  balun ldev={l_drain} rdev={r_drain} cdev={c_drain}
 V2     p2   0    dc 0 ac 0 portnum 2 z0 50
 
 *******************************************************************************

@@ -1,8 +1,6 @@
 # ---------------------------------------------------------------------------
 # layout.mk  RF core layout and its guard-ring check
 # ---------------------------------------------------------------------------
-PRESET  ?= base
-BUILD   ?= build/$(PRESET)
 MAGIC   ?= magic
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 

@@ -108,8 +108,8 @@ proc ::putsizer::writer::match {preset sizes} {
     set cinDiff  [expr {$cin / 2.0}]
     set coutDiff [expr {$cout / 2.0}]
     set rinDiff  [expr {2.0 * $rppdSheet * [dict get $sizes feed_l] / [dict get $sizes feed_w]}]
-    set lin  [expr {1.0 / ($omega * $omega * 2.0 * $cinDiff)}]
-    set lout [expr {1.0 / ($omega * $omega * 2.0 * $coutDiff)}]
+    set gateWinding  [expr {1.0 / ($omega * $omega * 2.0 * $cinDiff)}]
+    set drainWinding [expr {1.0 / ($omega * $omega * 2.0 * $coutDiff)}]
 
     # reference device of the bench mirror
     set ratio [dict get $preset mirror_ratio]
@@ -120,12 +120,12 @@ proc ::putsizer::writer::match {preset sizes} {
 
     return [dict create \
         f0        [dict get $preset frequency_hz] \
-        rin_dev   [format %.4g $rinDiff] \
-        rout_dev  [dict get $preset load_diff_ohm] \
-        cin_dev   [format %.4g $cinDiff] \
-        cout_dev  [format %.4g $coutDiff] \
-        lin_dev   [format %.4g $lin] \
-        lout_dev  [format %.4g $lout] \
+        r_gate   [format %.4g $rinDiff] \
+        r_drain  [dict get $preset load_diff_ohm] \
+        c_gate   [format %.4g $cinDiff] \
+        c_drain  [format %.4g $coutDiff] \
+        l_gate   [format %.4g $gateWinding] \
+        l_drain  [format %.4g $drainWinding] \
         iref      [format %.4g [expr {[dict get $preset cs_current_ma] * 1e-3 / $ratio}]] \
         wref      [format %.4gu [expr {[dict get $sizes cs_w] / $ratio}]] \
         lref      [dict get $sizes cs_l]u \
