@@ -2,8 +2,9 @@
 # check_guard.tcl  ptap guard ring check of every transistor
 # ---------------------------------------------------------------------------
 # Run in batch Magic with the kit's magicrc. GUARD_LAYOUT names the GDS to
-# check (default build/base/rf_core.gds). Each transistor instance of the
-# top cell must sit inside a closed ptap ring, which extraction cannot see.
+# check (default build/base/rf_core.gds). Every transistor, at any depth of
+# the hierarchy, must sit inside a closed ptap ring, which extraction cannot
+# see.
 
 set gates  nmos,hvnmos,pmos,hvpmos
 set ptap   psd,psc,hvpsd,hvpsc
@@ -42,33 +43,72 @@ proc readLayout {layout} {
 # ---------------------------------------------------------------------------
 # Transistors
 # ---------------------------------------------------------------------------
-# A transistor is an instance of a child cell that holds gate layers. The
-# instances are listed before any child is loaded, because loading a cell
-# adds its window use to the list. Returns instance names and boxes.
-proc transistors {top} {
+# Own gate paint of a cell and its instances, as {paint {instance cell ...}}.
+# Magic lists an array by an escaped name that has no cell behind it, so an
+# array stops the check. Select area also takes paint from expanded
+# subcells, so they are closed before the gate layers are selected.
+proc contents {cell} {
     global gates
-    load $top
-    set uses [dict create]
-    foreach cell [cellname list children $top] {
-        dict set uses $cell [cellname list instances $cell]
+    load $cell
+    select top cell
+    set instances {}
+    foreach instance [instance list children] {
+        set child [instance list celldef $instance]
+        if {$child eq {}} {
+            error "cannot resolve instance [string map {\\ {}} $instance] in cell $cell (arrays are not checked)"
+        }
+        lappend instances $instance $child
     }
 
+    expand
+    unexpand
+    select area $gates
+    set paint [expr {[llength [lindex [what -list] 0]] > 0}]
+    select clear
+    return [list $paint $instances]
+}
+
+# A transistor is an instance, at any depth, of a leaf cell with gate paint,
+# named by its instance path. Gate paint in the top cell or beside instances
+# in one cell stops the check, because no instance box stands for that one
+# device.
+proc walk {cell path known} {
+    upvar 1 $known cells
+    if {![dict exists $cells $cell]} {
+        dict set cells $cell [contents $cell]
+    }
+    lassign [dict get $cells $cell] paint instances
+    if {$paint && $path eq {}} {
+        error "gate paint in top cell $cell"
+    }
+    if {$paint && [llength $instances] > 0} {
+        error "gate paint beside instances in cell $cell"
+    }
+    if {$paint} {
+        return [list $path]
+    }
+
+    set paths {}
+    foreach {instance child} $instances {
+        lappend paths {*}[walk $child [string trimleft $path/$instance /] cells]
+    }
+    return $paths
+}
+
+# Returns instance paths and their boxes in top-cell coordinates.
+proc transistors {top} {
+    set cells [dict create]
+    set paths [walk $top {} cells]
+
+    load $top
     set devices {}
-    dict for {cell instances} $uses {
-        load $cell
-        select top cell
-        select area $gates
-        set found [llength [lindex [what -list] 0]]
+    foreach path $paths {
+        select cell $path
+        if {[llength [lindex [what -list] 2]] != 1} {
+            error "cannot select instance $path"
+        }
+        lappend devices $path [select bbox]
         select clear
-        load $top
-        if {!$found} {
-            continue
-        }
-        foreach instance $instances {
-            select cell $instance
-            lappend devices $instance [select bbox]
-            select clear
-        }
     }
     return $devices
 }
@@ -76,9 +116,9 @@ proc transistors {top} {
 # ---------------------------------------------------------------------------
 # Ring test
 # ---------------------------------------------------------------------------
-# Only the ptap is kept, on a filler of the same plane that it cuts into
-# regions. A transistor whose filler region reaches the outer margin has no
-# closed ring around it.
+# Only the ptap is kept, and a filler of the same plane fills the rest. A
+# transistor whose filler region reaches the outer margin has no closed ring
+# around it.
 proc unguarded {top devices} {
     global ptap filler
     load $top
@@ -89,20 +129,40 @@ proc unguarded {top devices} {
     set outer [box values]
     erase *,-$ptap
 
-    load guard_fill
-    box values {*}[lmap value $outer {format %.3fum $value}]
+    # filler with the ptap left out
+    load guard_space
+    box values {*}$outer
     paint $filler
     box values 0 0 0 0
     dump guard_flat child 0 0 parent 0 0
+    box values {*}$outer
+    erase $ptap
+
+    # Region selection joins tiles across edges only, so two arms that meet
+    # at one corner point would still close a ring. The filler is grown by
+    # one grid unit in all nine directions, which opens such points and
+    # leaves every ring of the least diffusion width closed.
+    load guard_fill
+    foreach dx {-1 0 1} {
+        foreach dy {-1 0 1} {
+            box values 0 0 0 0
+            dump guard_space child 0 0 parent $dx $dy
+        }
+    }
+    select top cell
+    set frame [box values]
 
     set missing {}
     foreach {instance bounds} $devices {
         lassign $bounds x0 y0 x1 y1
-        set x [format %.3fum [expr {($x0 + $x1) / 2.0}]]
-        set y [format %.3fum [expr {($y0 + $y1) / 2.0}]]
+        set x [expr {($x0 + $x1) / 2}]
+        set y [expr {($y0 + $y1) / 2}]
         box values $x $y $x $y
         select region $filler
-        if {[select bbox] eq $outer} {
+        if {[llength [lindex [what -list] 0]] == 0} {
+            error "centre of $instance lies on ptap, its ring is undecided"
+        }
+        if {[select bbox] eq $frame} {
             lappend missing $instance
         }
         select clear
@@ -114,7 +174,8 @@ proc unguarded {top devices} {
 # Check
 # ---------------------------------------------------------------------------
 # Magic ends a batch script that stops on an error with status 0, so every
-# step is caught and a failure exits with status 1.
+# step is caught and a failure exits with status 1. Magic works in internal
+# grid units here, so the ring test can shift by exactly one.
 set root [file dirname [file dirname [file normalize [info script]]]]
 set layout [file join $root build base rf_core.gds]
 if {[info exists env(GUARD_LAYOUT)]} {
@@ -122,6 +183,7 @@ if {[info exists env(GUARD_LAYOUT)]} {
 }
 
 if {[catch {
+    units internal
     set top [readLayout $layout]
     set devices [transistors $top]
     set count [expr {[llength $devices] / 2}]

@@ -1,0 +1,21 @@
+# ---------------------------------------------------------------------------
+# guard_deep.tcl  transistor two levels down
+# ---------------------------------------------------------------------------
+source [file join [file dirname [file normalize [info script]]] guard_draw.tcl]
+
+guard::Draw {
+    set variant [guard::Variant {bare inner outer}]
+    guard::Cell core {
+        set bounds [guard::Device M1 0 0]
+        if {$variant eq "inner"} {
+            guard::Ring $bounds
+        }
+    }
+    guard::Cell block {
+        guard::Place core core 4 0
+    }
+    set bounds [guard::Place block block 0 6]
+    if {$variant eq "outer"} {
+        guard::Ring $bounds
+    }
+}
