@@ -24,8 +24,16 @@ namespace eval rf_core {
         top_via       0.62  \
         vcas_rise     1.0   \
         bypass_gap    1.2   \
-        out_tab       1.5   \
+        out_tab       1.64  \
+        out_top_length 12.0 \
+        top_least     1.64  \
+        top_space     1.64  \
+        output_space  6.0   \
+        top_via_row   0.62  \
+        top_via_inset 0.32  \
+        via_endcap    0.05  \
         finger_least  1.35  \
+        section_reach 0.25  \
     ]
 
     # gate edge to S/D contact centre
@@ -33,6 +41,9 @@ namespace eval rf_core {
 
     # cells made so far
     variable cells [dict create]
+
+    # current paths for the density check, one list a line
+    variable elements {}
 }
 
 # ---------------------------------------------------------------------------
@@ -96,6 +107,37 @@ proc rf_core::Pin {name layer x y index} {
 proc rf_core::Tag {name layer x y} {
     Box [- $x 0.1] [- $y 0.1] [+ $x 0.1] [+ $y 0.1]
     label $name c $layer
+}
+
+# ---------------------------------------------------------------------------
+# Current paths
+# ---------------------------------------------------------------------------
+# SHARE is the element's part of one half's supply current. A section is a
+# line across strapped conductors, a cut box holds the cuts of one via layer.
+proc rf_core::Section {name share layers x0 y0 x1 y1} {
+    variable elements
+    lappend elements [list section $name $share $layers \
+        [min $x0 $x1] [min $y0 $y1] [max $x0 $x1] [max $y0 $y1]]
+}
+
+proc rf_core::Cuts {name share layer x0 y0 x1 y1} {
+    variable elements
+    lappend elements [list cuts $name $share $layer \
+        [min $x0 $x1] [min $y0 $y1] [max $x0 $x1] [max $y0 $y1]]
+}
+
+proc rf_core::WritePaths {path} {
+    variable elements
+    set channel [open $path w]
+    puts $channel "# [file tail $path]  written by layout/rf_core.tcl, do not edit"
+    puts $channel [format "# %-7s %-22s %-7s %-34s %9s %9s %9s %9s" \
+        kind name share layers x0 y0 x1 y1]
+    foreach element $elements {
+        lassign $element kind name share layers x0 y0 x1 y1
+        puts $channel [format "%-9s %-22s %-7.4f %-34s %9.3f %9.3f %9.3f %9.3f" \
+            $kind $name $share $layers $x0 $y0 $x1 $y1]
+    }
+    close $channel
 }
 
 # ---------------------------------------------------------------------------
@@ -169,19 +211,71 @@ proc rf_core::Place {device x0 y0 x1 y1} {
     return [list [min $x0 $x1] [min $y0 $y1] [max $x0 $x1] [max $y0 $y1]]
 }
 
-# metal3 bus over one role's stripes
-proc rf_core::Bus {device length fingers width role low high} {
+# metal3 bus over one role's stripes, with the current paths of each stripe
+# as SHARE of one half's current through the device
+proc rf_core::Bus {device length fingers width role low high share} {
+    variable rules
     set reach [- [/ [- $width 0.06] 2.0] 0.045]
     set low  [max $low [- $reach]]
     set high [min $high $reach]
     set first [- [lindex [Stripes $length $fingers] 0] 0.15]
     Paint metal3 {*}[Place $device $first $low [- $first] $high]
+
+    # Current enters a stripe evenly along the finger, so the stripe carries
+    # the part collected beyond the bus edge along the finger.
+    set half [/ $width 2.0]
+    if {$high <= 0} {
+        set edge $high
+        set beyond [/ [- $half $high] $width]
+    } else {
+        set edge $low
+        set beyond [/ [+ $half $low] $width]
+    }
+    set side [dict get $rules section_reach]
+    set name [dict get $device name]
+    set index 0
     foreach {x kind} [Stripes $length $fingers] {
         if {$kind eq $role} {
             Paint via2 {*}[Place $device [- $x 0.1] [+ $low 0.05] [+ $x 0.1] [- $high 0.05]]
+
+            set adjacent [expr {$index == 0 || $index == $fingers ? 1 : 2}]
+            set stripe [expr {$share * $adjacent / double($fingers)}]
+            set label $name.$role.$index
+            Section $label [expr {$stripe * $beyond}] Metal1,Metal2 \
+                {*}[Place $device [- $x $side] $edge [+ $x $side] $edge]
+            Cuts $label.cont $stripe Cont {*}[Place $device [- $x 0.2] [- $half] [+ $x 0.2] $half]
+            Cuts $label.via1 $stripe Via1 {*}[Place $device [- $x 0.2] [- $half] [+ $x 0.2] $half]
+            Cuts $label.via2 $stripe Via2 {*}[Place $device [- $x 0.15] $low [+ $x 0.15] $high]
         }
+        incr index
     }
     return [Place $device $first $low [- $first] $high]
+}
+
+# Via3 and Via4 stacked over a metal3 bus, with a TopVia1 row under a
+# TopMetal1 strap at least as tall as the kit allows, between TOP0 and TOP1
+# (the whole bus by default). The arrays keep the endcap enclosure of the
+# lower vias and the TopMetal1 enclosure of TopVia1.
+proc rf_core::Strap {name share x0 y0 x1 y1 {top0 {}} {top1 {}}} {
+    variable rules
+    if {$top0 eq {}} {
+        set top0 $x0
+        set top1 $x1
+    }
+    set endcap [dict get $rules via_endcap]
+    set inset  [dict get $rules top_via_inset]
+    Paint via3 [+ $x0 $endcap] [+ $y0 $endcap] [- $x1 $endcap] [- $y1 $endcap]
+    Paint via4 [+ $x0 $endcap] [+ $y0 $endcap] [- $x1 $endcap] [- $y1 $endcap]
+    set middle [/ [+ $y0 $y1] 2.0]
+    set row [/ [dict get $rules top_via_row] 2.0]
+    Paint via5 [+ [min $top0 $top1] $inset] [- $middle $row] [- [max $top0 $top1] $inset] [+ $middle $row]
+    set strap [/ [max [dict get $rules top_least] [- $y1 $y0]] 2.0]
+    Paint metal6 $top0 [- $middle $strap] $top1 [+ $middle $strap]
+
+    Cuts $name.via3    $share Via3    $x0 $y0 $x1 $y1
+    Cuts $name.via4    $share Via4    $x0 $y0 $x1 $y1
+    Cuts $name.topvia1 $share TopVia1 $top0 $y0 $top1 $y1
+    return [list $top0 [- $middle $strap] $top1 [+ $middle $strap]]
 }
 
 # gate ring tab with a via
@@ -251,15 +345,24 @@ proc rf_core::CsPair {plan} {
     set width   [dict get $plan cs_finger]
     lassign [Mirrored $plan cs sg13_lv_nmos {Mcsp Mcsn}] left right
 
-    # sources to vss
+    # sources to vss, up to a TopMetal1 plate across both halves
     set split [dict get $plan bus_split]
-    lassign [Bus $left  $length $fingers $width source -100 [- $split]] x0 y0
-    lassign [Bus $right $length $fingers $width source -100 [- $split]] - - x1 y1
+    set leftBus  [Bus $left  $length $fingers $width source -100 [- $split] 1.0]
+    set rightBus [Bus $right $length $fingers $width source -100 [- $split] 1.0]
+    lassign $leftBus  x0 y0
+    lassign $rightBus - - x1 y1
     Paint metal3 $x0 $y0 $x1 $y1
+    lassign [Strap Mcsp.vss 1.0 {*}$leftBus] - low - high
+    Strap Mcsn.vss 1.0 {*}$rightBus
+    Paint metal6 $x0 $low $x1 $high
+    set pin [/ [+ $low $high] 2.0]
+    foreach {name x} {vss.left -0.5 vss.right 0.5} {
+        Section $name 1.0 Metal3,TopMetal1 $x $low $x $high
+    }
 
     # drains into the plates
-    Bus $left  $length $fingers $width drain $split 100
-    Bus $right $length $fingers $width drain $split 100
+    Bus $left  $length $fingers $width drain $split 100 1.0
+    Bus $right $length $fingers $width drain $split 100 1.0
 
     # gates out to the feed columns
     set rail [+ [lindex [dict get $left bounds] 1] 0.15]
@@ -275,7 +378,7 @@ proc rf_core::CsPair {plan} {
     Paint metal3 -0.25 $ring 0.25 $y0
     Paint metal1 -0.25 [- $ring 0.25] 0.25 [+ $ring 0.25]
     Stack 0 $ring 1 3
-    return [list vss [list 0 [/ [+ $y0 $y1] 2.0]] \
+    return [list vss [list 0 $pin] \
                  inp [list [- $middle] $rail] inn [list $middle $rail]]
 }
 
@@ -289,16 +392,37 @@ proc rf_core::CascodePair {plan} {
 
     # sources into the plates
     set split [dict get $plan bus_split]
-    Bus $left  $length $fingers $width source -100 [- $split]
-    Bus $right $length $fingers $width source -100 [- $split]
+    Bus $left  $length $fingers $width source -100 [- $split] 1.0
+    Bus $right $length $fingers $width source -100 [- $split] 1.0
 
-    # drains to the outputs, out past the ring at the outer corners
+    # Drains up to TopMetal1 only near the outer corners, where the outputs
+    # leave past the ring. TopMetal1 along the whole bus faces the input
+    # crossover of the upper neutralisation cap and couples each output to
+    # the input of its own side.
     set top [dict get $plan vcas_y]
     set tab [dict get $rules out_tab]
-    lassign [Bus $left  $length $fingers $width drain $split 100] x0 - - y0
-    lassign [Bus $right $length $fingers $width drain $split 100] - - x1 -
-    Paint metal3 $x0 $y0 [+ $x0 $tab] $top
-    Paint metal3 $x1 $y0 [- $x1 $tab] $top
+    set reach [dict get $rules out_top_length]
+    set leftBus  [Bus $left  $length $fingers $width drain $split 100 1.0]
+    set rightBus [Bus $right $length $fingers $width drain $split 100 1.0]
+    lassign $leftBus x0
+    lassign $rightBus - - x1
+    lassign [Strap Mcasp.out 1.0 {*}$leftBus $x0 [+ $x0 $reach]] - y0 - y1
+    Strap Mcasn.out 1.0 {*}$rightBus [- $x1 $reach] $x1
+    Paint metal6 $x0 $y0 [+ $x0 $tab] $top
+    Paint metal6 $x1 $y0 [- $x1 $tab] $top
+    set middle [/ [+ $y1 $top] 2.0]
+    foreach {device x sign} [list Mcasp $x0 1 Mcasn $x1 -1] bus [list $leftBus $rightBus] {
+        set length [- [lindex $bus 2] [lindex $bus 0]]
+        set inner [+ $x [* $sign $tab]]
+        Section $device.out.strap 1.0 Metal3,Metal4,Metal5,TopMetal1 \
+            $inner [lindex $bus 1] $inner [lindex $bus 3]
+
+        # Metal3 to Metal5 carry what the bus collects inside the TopMetal1
+        set edge [+ $x [* $sign $reach]]
+        Section $device.out.bus [/ [- $length $reach] $length] Metal3,Metal4,Metal5 \
+            $edge [lindex $bus 1] $edge [lindex $bus 3]
+        Section $device.out.tab 1.0 TopMetal1 [- $x [* $sign 0.5]] $middle [+ $inner [* $sign 0.5]] $middle
+    }
 
     # gates joined on vcas and taken up past the ring
     lassign [dict get $left bounds] - - inner rail
@@ -323,7 +447,7 @@ proc rf_core::ColdFet {plan} {
     set device [Device sg13_lv_nmos Mlin [Mos $length $fingers $width] 0 $y 90]
 
     foreach {role low high} [list drain -100 [- $split] source $split 100] {
-        lassign [Bus $device $length $fingers $width $role $low $high] x0 y0 x1 y1
+        lassign [Bus $device $length $fingers $width $role $low $high 0.0] x0 y0 x1 y1
         if {$x0 < 0} {
             Paint metal3 [min $x0 [- $edge]] $y0 [- $split] $y1
         } else {
@@ -351,6 +475,16 @@ proc rf_core::Plates {plan} {
     set middle [dict get $plan lin_y]
     return [list xp [list [- [/ [+ $outer $inner] 2.0]] $middle] \
                  xn [list [/ [+ $outer $inner] 2.0] $middle]]
+}
+
+# Each plate carries one half's current from the cascode source bus down to
+# the CS drain bus.
+proc rf_core::PlateSections {plan} {
+    set outer [dict get $plan plate_x]
+    set inner [/ [dict get $plan pair_gap] 2.0]
+    set middle [/ [+ [dict get $plan cs_y] [dict get $plan cas_y]] 2.0]
+    Section xp.plate 1.0 Metal3 [- $outer] $middle [- $inner] $middle
+    Section xn.plate 1.0 Metal3 $inner $middle $outer $middle
 }
 
 # gate feeds
@@ -484,16 +618,35 @@ proc rf_core::Floorplan {sizes} {
     dict set plan pair_x  $x
     dict set plan plate_x [+ $x [/ [max $cs_width $cas_width] 2.0]]
 
+    # TopMetal1 straps over the CS source bus and the cascode drain bus, as
+    # offsets from their own row
+    set split [dict get $rules bus_split]
+    set least [dict get $rules top_least]
+    set reach [- [/ [- [dict get $plan cs_finger] 0.06] 2.0] 0.045]
+    set vss_top [+ [- [/ [+ $reach $split] 2.0]] [/ [max $least [- $reach $split]] 2.0]]
+    set reach [- [/ [- [dict get $plan cas_finger] 0.06] 2.0] 0.045]
+    set out_bottom [- [/ [+ $reach $split] 2.0] [/ [max $least [- $reach $split]] 2.0]]
+
+    # The neutralisation caps' TopMetal1 plates sit between those straps, so
+    # the cold-FET row moves up, and the cascode row with it, to keep the
+    # TopMetal1 space on both sides.
+    set cn_offset [Snap [/ [+ $cn_extent [dict get $rules cap_gap]] 2.0]]
+    set space [dict get $rules top_space]
+    set cap_reach [+ $cn_offset [/ $cn_extent 2.0] $space]
+    set output_reach [+ $cn_offset [/ $cn_extent 2.0] [dict get $rules output_space]]
+
     # rows, bottom to top
     set cs_y 0.0
     set cs_ring [list [- [+ $x [/ $cs_width 2.0] $clear]] [- [+ [/ $cs_height 2.0] $clear]] \
                       [+ $x [/ $cs_width 2.0] $clear] [+ [/ $cs_height 2.0] $clear]]
-    set lin_bottom [+ [lindex $cs_ring 3] $step]
+    set lin_y [Snap [max [+ [lindex $cs_ring 3] $step $clear [/ $lin_height 2.0]] \
+                         [+ $cs_y $vss_top $cap_reach]]]
+    set lin_bottom [- $lin_y $clear [/ $lin_height 2.0]]
     set lin_ring [list [- [+ [/ $lin_width 2.0] $clear]] $lin_bottom \
                        [+ [/ $lin_width 2.0] $clear] [+ $lin_bottom $lin_height [* 2 $clear]]]
-    set lin_y [Snap [+ $lin_bottom $clear [/ $lin_height 2.0]]]
-    set cas_bottom [+ [lindex $lin_ring 3] $step]
-    set cas_y [Snap [+ $cas_bottom $clear [/ $cas_height 2.0]]]
+    set cas_y [Snap [max [+ [lindex $lin_ring 3] $step $clear [/ $cas_height 2.0]] \
+                         [- [+ $lin_y $output_reach] $out_bottom]]]
+    set cas_bottom [- $cas_y $clear [/ $cas_height 2.0]]
     set cas_ring [list [- [+ $x [/ $cas_width 2.0] $clear]] $cas_bottom \
                        [+ $x [/ $cas_width 2.0] $clear] [+ $cas_y [/ $cas_height 2.0] $clear]]
     set vcas_y [Snap [+ [lindex $cas_ring 3] [dict get $rules vcas_rise]]]
@@ -514,7 +667,7 @@ proc rf_core::Floorplan {sizes} {
     dict set plan vlin_y [Snap [- [dict get $plan cs_rail] 0.6 $feed_length 1.0]]
 
     # neutralisation cap landings
-    dict set plan cn_offset [Snap [/ [+ $cn_extent [dict get $rules cap_gap]] 2.0]]
+    dict set plan cn_offset $cn_offset
     dict set plan land_x [Snap [+ [/ $gap 2.0] [dict get $rules land_offset]]]
     foreach sign {1 -1} {
         set y [+ $lin_y [* $sign [dict get $plan cn_offset]]]
@@ -537,6 +690,7 @@ proc rf_core::RfCore {sizes} {
     set labels [dict merge $labels [CascodePair $plan]]
     set labels [dict merge $labels [ColdFet $plan]]
     set labels [dict merge $labels [Plates $plan]]
+    PlateSections $plan
     set labels [dict merge $labels [Feeds $plan]]
     Risers $plan
     NeutralisationCaps $plan
@@ -550,8 +704,8 @@ proc rf_core::RfCore {sizes} {
 
     # ports in the schematic's order, then the inner nets
     set index 0
-    foreach {name layer} {inp metal2 inn metal2 outp metal3 outn metal3
-                          vbcs metal2 vcas metal2 vlin metal4 vss metal3} {
+    foreach {name layer} {inp metal2 inn metal2 outp metal6 outn metal6
+                          vbcs metal2 vcas metal2 vlin metal4 vss metal6} {
         Pin $name $layer {*}[dict get $labels $name] [incr index]
     }
     foreach name {xp xn} {
@@ -577,12 +731,14 @@ if {[catch {source [file join $build sizes.tcl]} message]} {
 # Magic ends a batch script that stops on an error with status 0, so every
 # step is caught and a failure exits with status 1.
 if {[catch {
-    file delete [file join $build rf_core.mag] [file join $build rf_core.gds]
+    file delete [file join $build rf_core.mag] [file join $build rf_core.gds] \
+        [file join $build rf_core.paths]
     cd $build
     rf_core::RfCore $sizes
     select top cell
     writeall force
     gds write rf_core.gds
+    rf_core::WritePaths rf_core.paths
 } message]} {
     puts stderr "rf_core.tcl: $message"
     exit 1

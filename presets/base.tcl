@@ -17,15 +17,18 @@ preset load_diff_ohm       250
 # ---------------------------------------------------------------------------
 # Common-source pair (sg13_lv_nmos)
 # ---------------------------------------------------------------------------
+# Both finger counts keep every source and drain stripe inside the metal
+# current density at 12.5 mA a side (make check-current). Fewer, longer
+# fingers put more current into each stripe's metal1.
 preset cs_width_um         100
-preset cs_fingers          20
+preset cs_fingers          40
 preset cs_length_um        0.13
 
 # ---------------------------------------------------------------------------
 # Cascode pair (sg13_hv_nmos), width as a ratio of the CS width
 # ---------------------------------------------------------------------------
 preset cascode_ratio       1.5
-preset cascode_fingers     20
+preset cascode_fingers     30
 preset cascode_length_um   0.45
 
 # ---------------------------------------------------------------------------

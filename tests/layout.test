@@ -71,16 +71,73 @@ test layout-1.3 {odd finger counts and small caps are drawn} -body {
 test layout-1.4 {a finger just under the least width fails} -setup {
     set folder [runFolder layout-narrow-case]
     set text [readFile [file join $cases rf_core_base_sizes.tcl]]
-    writeFile [file join $folder narrow.tcl] [string map {"100.000" "26.000"} $text]
+    writeFile [file join $folder narrow.tcl] [string map {"100.000" "53.900"} $text]
 } -body {
     drawCore narrow [file join $folder narrow.tcl]
-} -returnCodes error -match glob -result {*cs finger width 1.3 um is below 1.35 um*}
+} -returnCodes error -match glob -result {*cs finger width 1.3475 um is below 1.35 um*}
 
 test layout-1.5 {a missing sizes file fails} -setup {
     set folder [runFolder layout-nosizes]
 } -body {
     magicRun $drawing PUTSIZER_BUILD $folder
 } -match glob -result {1 *cannot read sizes*}
+
+# ---------------------------------------------------------------------------
+# Current paths
+# ---------------------------------------------------------------------------
+# element lines of the base core, as {kind name share layers}
+proc elements {} {
+    global base
+    set lines {}
+    foreach line [split [readFile [file join [file dirname $base] rf_core.paths]] \n] {
+        if {[regexp {^(section|cuts)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> kind name share layers]} {
+            lappend lines [list $kind $name $share $layers]
+        }
+    }
+    return $lines
+}
+
+test layout-3.1 {the element list holds one section for every stripe of each device} -body {
+    set counts [dict create]
+    foreach element [elements] {
+        lassign $element kind name
+        if {$kind eq "section" && [regexp {^(M\w+)\.(source|drain)\.\d+$} $name -> device]} {
+            dict incr counts $device
+        }
+    }
+    lsort -stride 2 $counts
+} -result {Mcasn 31 Mcasp 31 Mcsn 41 Mcsp 41 Mlin 5}
+
+# Hand calculation: an inner CS source stripe serves 2 of 40 fingers, and
+# its section at the bus edge 0.3 um below the finger centre carries the
+# part collected over 1.25 + 0.3 of the 2.5 um finger. An end drain stripe
+# serves one finger, and an inner cascode drain stripe 2 of 30 fingers
+# over 2.5 + 0.3 of 5 um.
+test layout-3.2 {stripe shares match a hand calculation} -body {
+    set shares [dict create]
+    foreach element [elements] {
+        dict set shares [lindex $element 1] [lindex $element 2]
+    }
+    list [dict get $shares Mcsp.source.1] [dict get $shares Mcsp.source.1.via2] \
+         [dict get $shares Mcsp.drain.0] [dict get $shares Mcasp.drain.2] \
+         [dict get $shares Mcasp.drain.2.via2] [dict get $shares Mlin.source.1]
+} -result [list [format %.4f [expr {2.0 / 40 * 1.55 / 2.5}]] [format %.4f [expr {2.0 / 40}]] \
+                [format %.4f [expr {1.0 / 40 * 1.55 / 2.5}]] [format %.4f [expr {2.0 / 30 * 2.8 / 5.0}]] \
+                [format %.4f [expr {2.0 / 30}]] 0.0000]
+
+test layout-3.3 {each half's whole current path to vss and to its output is listed} -body {
+    set whole {}
+    foreach element [elements] {
+        lassign $element kind name share
+        if {$share == 1.0} {
+            lappend whole $name
+        }
+    }
+    lsort $whole
+} -result [lsort {vss.left vss.right xp.plate xn.plate
+    Mcsp.vss.via3 Mcsp.vss.via4 Mcsp.vss.topvia1 Mcsn.vss.via3 Mcsn.vss.via4 Mcsn.vss.topvia1
+    Mcasp.out.via3 Mcasp.out.via4 Mcasp.out.topvia1 Mcasp.out.strap Mcasp.out.tab
+    Mcasn.out.via3 Mcasn.out.via4 Mcasn.out.topvia1 Mcasn.out.strap Mcasn.out.tab}]
 
 # ---------------------------------------------------------------------------
 # Guard-ring check

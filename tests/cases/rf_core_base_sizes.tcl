@@ -5,10 +5,10 @@ set sizes {
     cell       rf_core
     cs_w       100.000
     cs_l       0.130
-    cs_ng      20
+    cs_ng      40
     cas_w      150.000
     cas_l      0.450
-    cas_ng     20
+    cas_ng     30
     cn_w       5.365
     cn_l       5.365
     lin_w      20.000

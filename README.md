@@ -8,7 +8,7 @@ The first product is a 1.85 GHz driver at 1.8 V (preset `base`).
 ## Set-up on a fresh machine
 
 The project needs the tools of the `chip` machine: Tcl 8.6 with tcltest,
-ngspice 45, Magic 8.3, netgen, KLayout, the IHP SG13G2 kit under
+ngspice 45, Magic 8.3, netgen, KLayout with its Python module (`$PYTHON_EXE`), the IHP SG13G2 kit under
 `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine
 (`signoff help`). The Debian packages that the project calls on its own are
 installed by `.ci/run`.
@@ -22,6 +22,11 @@ Sign-off is a third step on what `make` has built:
 
     signoff run signoff/driver.toml
 
+`signoff` runs neither current density nor antenna rules, so the project
+checks the built layout itself (`doc/layout_checks.rst`):
+
+    make check-layout   # check-current, check-antenna and check-guard
+
 Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -32,10 +37,10 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 | `bin/putsizer` | command-line entry (`putsizer write PRESET`) |
 | `tcl/putsizer/` | the package: preset reader, writers, two-port figures |
 | `presets/` | presets, one Tcl file each |
-| `layout/` | Magic Tcl layout script and the guard-ring check |
+| `layout/` | Magic Tcl layout script, the guard-ring check, the current-density and antenna checks |
 | `benches/` | ngspice decks and their post scripts |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tcltest suite, `cases/`, `fixtures/` and planted faults in `faults/` |
-| `doc/` | datasheet notes and the design review |
+| `doc/` | layout checks and the design review |
 
 Everything that is built goes to `build/`, which is never committed.
