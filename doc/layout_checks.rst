@@ -148,7 +148,7 @@ gives it. RMS heating of the RF current is not checked.
 
 The worst element of each group is listed below, from ``make
 check-current`` on the base preset at the commit that holds this page. All
-618 elements pass, and the least margin is 17.1 %.
+618 elements pass, and the least margin is 17.0 %.
 
 .. list-table::
    :header-rows: 1
@@ -161,9 +161,9 @@ check-current`` on the base preset at the commit that holds this page. All
      - Margin (%)
    * - Cascode inner stripe (``Mcasp.source.1``)
      - Metal1, Metal2
-     - 0.466
+     - 0.467
      - 0.562
-     - 17.1
+     - 17.0
    * - CS stripe Via2 (``Mcsp.source.1.via2``)
      - Via2
      - 0.625

@@ -130,11 +130,11 @@ proc rf_core::WritePaths {path} {
     variable elements
     set channel [open $path w]
     puts $channel "# [file tail $path]  written by layout/rf_core.tcl, do not edit"
-    puts $channel [format "# %-7s %-22s %-7s %-34s %9s %9s %9s %9s" \
+    puts $channel [format "# %-7s %-22s %-9s %-34s %9s %9s %9s %9s" \
         kind name share layers x0 y0 x1 y1]
     foreach element $elements {
         lassign $element kind name share layers x0 y0 x1 y1
-        puts $channel [format "%-9s %-22s %-7.4f %-34s %9.3f %9.3f %9.3f %9.3f" \
+        puts $channel [format "%-9s %-22s %-9.6f %-34s %9.3f %9.3f %9.3f %9.3f" \
             $kind $name $share $layers $x0 $y0 $x1 $y1]
     }
     close $channel

@@ -121,9 +121,9 @@ test layout-3.2 {stripe shares match a hand calculation} -body {
     list [dict get $shares Mcsp.source.1] [dict get $shares Mcsp.source.1.via2] \
          [dict get $shares Mcsp.drain.0] [dict get $shares Mcasp.drain.2] \
          [dict get $shares Mcasp.drain.2.via2] [dict get $shares Mlin.source.1]
-} -result [list [format %.4f [expr {2.0 / 40 * 1.55 / 2.5}]] [format %.4f [expr {2.0 / 40}]] \
-                [format %.4f [expr {1.0 / 40 * 1.55 / 2.5}]] [format %.4f [expr {2.0 / 30 * 2.8 / 5.0}]] \
-                [format %.4f [expr {2.0 / 30}]] 0.0000]
+} -result [list [format %.6f [expr {2.0 / 40 * 1.55 / 2.5}]] [format %.6f [expr {2.0 / 40}]] \
+                [format %.6f [expr {1.0 / 40 * 1.55 / 2.5}]] [format %.6f [expr {2.0 / 30 * 2.8 / 5.0}]] \
+                [format %.6f [expr {2.0 / 30}]] 0.000000]
 
 test layout-3.3 {each half's whole current path to vss and to its output is listed} -body {
     set whole {}
