@@ -5,12 +5,7 @@ source [file join [file dirname [file normalize [info script]]] guard_draw.tcl]
 
 guard::Draw {
     set variant [guard::Variant {bare inner outer}]
-    guard::Cell core {
-        set bounds [guard::Device M1 0 0]
-        if {$variant eq "inner"} {
-            guard::Ring $bounds
-        }
-    }
+    guard::Core $variant
     guard::Cell block {
         guard::Place core core 4 0
     }

@@ -72,6 +72,16 @@ proc guard::ThinRing {bounds} {
     return [Grow $bounds [+ $ring_clear $half]]
 }
 
+# subcell core with one transistor, ringed inside for the inner variant
+proc guard::Core {variant} {
+    Cell core {
+        set bounds [Device M1 0 0]
+        if {$variant eq "inner"} {
+            Ring $bounds
+        }
+    }
+}
+
 # cell drawn by a script, then back to the top cell
 proc guard::Cell {name script} {
     load $name

@@ -7,12 +7,7 @@ source [file join [file dirname [file normalize [info script]]] guard_draw.tcl]
 # coordinates would fall outside a ring drawn in the top cell.
 guard::Draw {
     set variant [guard::Variant {bare inner outer}]
-    guard::Cell core {
-        set bounds [guard::Device M1 0 0]
-        if {$variant eq "inner"} {
-            guard::Ring $bounds
-        }
-    }
+    guard::Core $variant
     set bounds [guard::Place core core 6 6]
     if {$variant eq "outer"} {
         guard::Ring $bounds
