@@ -6,10 +6,24 @@ BUILD  ?= build/$(PRESET)
 TCLSH  ?= tclsh
 
 PACKAGE := $(wildcard tcl/putsizer/*.tcl)
+CHAR    := build/char
 
-.PHONY: all views test clean
+.PHONY: all char char-report views test clean
 
-all: views
+all: char views
+
+# ---------------------------------------------------------------------------
+# Device tables
+# ---------------------------------------------------------------------------
+# The index is written after every table, so it stands for the whole set.
+char: $(CHAR)/index
+
+$(CHAR)/index: signoff/driver.limits.toml $(PACKAGE) bin/putsizer
+	$(TCLSH) bin/putsizer char signoff/driver.limits.toml $(CHAR)
+
+# The report is committed, so it is written only on request.
+char-report: $(CHAR)/index
+	$(TCLSH) bin/putsizer char-report $(CHAR) doc/characterisation.rst
 
 # ---------------------------------------------------------------------------
 # Sizes, schematic and bench include
@@ -29,7 +43,7 @@ views: $(BUILD)/sizes.tcl $(BUILD)/rf_core.gds
 # ---------------------------------------------------------------------------
 # Tests
 # ---------------------------------------------------------------------------
-test: views
+test: char views
 	$(TCLSH) tests/all.tcl
 
 clean:

@@ -55,9 +55,13 @@ The findings of the first review are listed below.
    * - R4
      - Without overlap terms Cgs read 2.2 times low and fT 3.2 times high.
      - high
-     - Every table capacitance includes its overlap terms. The first
-       neutralisation estimate already uses ``cgd + cgdol``.
-     - fT, Cgs and Cgd cross-checks of the characterisation. Not built yet.
+     - Every table capacitance includes its overlap terms, Cgg the
+       gate-bulk overlap as well. The first neutralisation estimate already
+       uses ``cgd + cgdol``.
+     - ``char.test`` compares fT with the AC current gain, Cgs, Cgd, Cgg
+       and Cdd with AC Y-parameters and gm with a finite difference, and
+       shows that each tolerance rejects a factor of 2 and a dropped
+       overlap term.
    * - R5
      - A fault patch on a value that the tool computes was re-sized away
        or did not apply.

@@ -36,7 +36,7 @@ proc readFile {path} {
 # ngspice
 # ---------------------------------------------------------------------------
 # Runs a deck in its folder with the kit's start-up file and one thread. An
-# exit code, an error line or a fatal message fails the caller.
+# exit code or an error line fails the caller, as in the runner's pool.
 proc ngspiceRun {folder deck} {
     global env
     set init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
@@ -52,9 +52,10 @@ proc ngspiceRun {folder deck} {
     set failed [catch {exec ngspice -b run.sp 2>@1} output]
     cd $here
     writeFile [file join $folder run.out] $output
-    if {$failed || [regexp -line {^(Error|ERROR)\b.*$} $output line]} {
-        error "ngspice failed in $folder: [expr {[info exists line] ? $line : {exit code}}]"
+    if {$failed} {
+        error "ngspice failed in $folder: exit code"
     }
+    ::putsizer::runner::check $folder $output {}
     return $output
 }
 

@@ -45,17 +45,38 @@ proc ::putsizer::isNumber {word} {
 }
 
 # ---------------------------------------------------------------------------
+# Files
+# ---------------------------------------------------------------------------
+proc ::putsizer::readText {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$path: file missing or unreadable"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Number and words of each line that is not blank, as a flat list.
+proc ::putsizer::records {text} {
+    set records {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] ne ""} {
+            lappend records $number [regexp -all -inline {\S+} $line]
+        }
+    }
+    return $records
+}
+
+# ---------------------------------------------------------------------------
 # Reading
 # ---------------------------------------------------------------------------
 # A preset is a script of "preset KEY VALUE" lines, run in a safe interpreter
 # so that a preset can hold comments but no other code.
 proc ::putsizer::preset::load {path} {
-    if {![file readable $path]} {
-        error "preset $path: file missing or unreadable"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::putsizer::readText $path]
 
     set reader [interp create -safe]
     $reader eval {set ::values {}}

@@ -41,21 +41,10 @@ proc ::putsizer::sparam::Db {a} {
 # vector in the order asked. The result is a list of rows
 # {frequency {{re im} {re im} ...}}.
 proc ::putsizer::sparam::read {path count} {
-    if {![file readable $path]} {
-        error "$path: file missing or unreadable"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
+    set text [::putsizer::readText $path]
 
     set rows {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
+    foreach {number words} [::putsizer::records $text] {
         if {[llength $words] != 3 * $count} {
             error "$path line $number: [llength $words] columns, expected [expr {3 * $count}]"
         }

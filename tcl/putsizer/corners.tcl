@@ -1,0 +1,185 @@
+# ---------------------------------------------------------------------------
+# corners.tcl  reads the corner tables of a limits file
+# ---------------------------------------------------------------------------
+namespace eval ::putsizer::corners {
+    namespace export load forProcess sections
+
+    # key  {type required}
+    variable keys {
+        name     {string  1}
+        process  {string  1}
+        vdd      {number  1}
+        temp     {number  1}
+        res      {string  0}
+        cap      {string  0}
+        params   {inline  0}
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Kit sections
+# ---------------------------------------------------------------------------
+# The names after .LIB in one of the kit's corner files, less the prefix.
+proc ::putsizer::corners::sections {file prefix} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set text [::putsizer::readText [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models $file]]
+    set names {}
+    foreach {whole name} [regexp -all -inline -line -nocase "^\\.lib\\s+${prefix}_(\\w+)\\s*$" $text] {
+        lappend names $name
+    }
+    return $names
+}
+
+# ---------------------------------------------------------------------------
+# Reading
+# ---------------------------------------------------------------------------
+# Only the top-level kit line and the [[corner]] tables are read. Lines of
+# other tables are skipped whole, and a line that cannot be read inside a
+# corner table fails.
+proc ::putsizer::corners::load {path} {
+    variable keys
+    set text [::putsizer::readText $path]
+
+    set kit {}
+    set corners {}
+    set section top
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim [regsub {#.*$} $line {}]]
+        if {$line eq ""} {
+            continue
+        }
+        if {[regexp {^\[\[\s*(\w+)\s*\]\]$} $line -> name] || [regexp {^\[\s*([\w.]+)\s*\]$} $line -> name]} {
+            if {$section eq "corner"} {
+                lappend corners $corner
+            }
+            set section [expr {$name eq "corner" && [string match {\[\[*} $line] ? "corner" : "other"}]
+            set corner [dict create line $number]
+            continue
+        }
+        if {$section eq "other"} {
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
+            error "$path line $number: cannot read '$line'"
+        }
+        if {$section eq "top"} {
+            if {$key eq "kit"} {
+                set kit [Value $path $number string $value]
+            }
+            continue
+        }
+        if {![dict exists $keys $key]} {
+            error "$path line $number: unknown corner key '$key'"
+        }
+        if {[dict exists $corner $key]} {
+            error "$path line $number: corner key '$key' given twice"
+        }
+        dict set corner $key [Value $path $number [lindex [dict get $keys $key] 0] $value]
+    }
+    if {$section eq "corner"} {
+        lappend corners $corner
+    }
+    return [Check $path $kit $corners]
+}
+
+proc ::putsizer::corners::Value {path number type text} {
+    switch -- $type {
+        string {
+            if {![regexp {^"([^"\\]*)"$} $text -> value]} {
+                error "$path line $number: '$text' is no quoted string"
+            }
+            return $value
+        }
+        number {
+            if {![::putsizer::isNumber $text]} {
+                error "$path line $number: '$text' is no number"
+            }
+            return $text
+        }
+        inline {
+            if {![regexp {^\{[^{}]*\}$} $text]} {
+                error "$path line $number: '$text' is no inline table"
+            }
+            return $text
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Checks against the kit
+# ---------------------------------------------------------------------------
+proc ::putsizer::corners::Check {path kit corners} {
+    variable keys
+    if {$kit eq ""} {
+        error "$path: no kit line"
+    }
+    if {$kit ni $::putsizer::preset::kits} {
+        error "$path: kit '$kit' is not one of [join $::putsizer::preset::kits {, }]"
+    }
+    if {[llength $corners] == 0} {
+        error "$path: no \[\[corner\]\] table"
+    }
+
+    set processes [Common [sections cornerMOSlv.lib mos] [sections cornerMOShv.lib mos]]
+    set passives  [dict create res [sections cornerRES.lib res] cap [sections cornerCAP.lib cap]]
+    set names {}
+    set result {}
+    foreach corner $corners {
+        set number [dict get $corner line]
+        dict for {key form} $keys {
+            if {[lindex $form 1] && ![dict exists $corner $key]} {
+                error "$path line $number: corner has no '$key'"
+            }
+        }
+        set name [dict get $corner name]
+        if {$name in $names} {
+            error "$path line $number: corner '$name' given twice"
+        }
+        lappend names $name
+        if {[dict get $corner process] ni $processes} {
+            error "$path line $number: the kit has no process '[dict get $corner process]' in cornerMOSlv and cornerMOShv"
+        }
+        foreach key {res cap} {
+            if {![dict exists $corner $key]} {
+                dict set corner $key typ
+            }
+            if {[dict get $corner $key] ni [dict get $passives $key]} {
+                error "$path line $number: the kit has no $key corner '[dict get $corner $key]'"
+            }
+        }
+        lappend result [dict remove $corner line params]
+    }
+    return [dict create kit $kit corners $result]
+}
+
+proc ::putsizer::corners::Common {first second} {
+    set both {}
+    foreach name $first {
+        if {$name in $second && ![string match *_* $name]} {
+            lappend both $name
+        }
+    }
+    return $both
+}
+
+# ---------------------------------------------------------------------------
+# Lookup
+# ---------------------------------------------------------------------------
+proc ::putsizer::corners::forProcess {list process} {
+    set matches {}
+    foreach corner [dict get $list corners] {
+        if {[dict get $corner process] eq $process} {
+            lappend matches $corner
+        }
+    }
+    switch [llength $matches] {
+        0 { error "no corner of process '$process'" }
+        1 { return [lindex $matches 0] }
+        default { error "[llength $matches] corners of process '$process'" }
+    }
+}

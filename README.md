@@ -1,9 +1,10 @@
 # putsizer
 
 putsizer is a Tcl sizing tool for the differential cascode RF driver of the
-IHP SG13G2 transceiver chips. It writes the driver's netlist and bench values
-from a preset, draws the active core in Magic and hands both to `signoff`.
-The first product is a 1.85 GHz driver at 1.8 V (preset `base`).
+IHP SG13G2 transceiver chips. It characterises the kit's devices in ngspice,
+writes the driver's netlist and bench values from a preset, draws the active
+core in Magic and hands both to `signoff`. The first product is a 1.85 GHz
+driver at 1.8 V (preset `base`).
 
 ## Set-up on a fresh machine
 
@@ -15,8 +16,13 @@ installed by `.ci/run`.
 
 Two commands, from the root of a fresh clone:
 
-    make          # sizes, schematic, bench values and layout of the base preset
+    make          # device tables, then sizes, schematic, bench values and layout of the base preset
     make test     # the test suite, ending in one line "N passed, N failed"
+
+`make char` alone writes the device tables to `build/char/` (`putsizer
+char`, about 20 s of CPU time on a pool of one ngspice run per core).
+`make char-report` writes the committed report `doc/characterisation.rst`
+again from those tables.
 
 Sign-off is a third step on what `make` has built:
 
@@ -34,13 +40,13 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 
 | Path | Contents |
 |---|---|
-| `bin/putsizer` | command-line entry (`putsizer write PRESET`) |
-| `tcl/putsizer/` | the package: preset reader, writers, two-port figures |
+| `bin/putsizer` | command-line entry (`putsizer write PRESET`, `putsizer char`, `putsizer char-report`) |
+| `tcl/putsizer/` | the package: preset reader, writers, two-port figures, ngspice runner, corner reader, characterisation, table reader, report writer |
 | `presets/` | presets, one Tcl file each |
 | `layout/` | Magic Tcl layout script, the guard-ring check, the current-density and antenna checks |
 | `benches/` | ngspice decks and their post scripts |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tcltest suite, `cases/`, `fixtures/` and planted faults in `faults/` |
-| `doc/` | layout checks and the design review |
+| `doc/` | device characterisation, layout checks and the design review |
 
 Everything that is built goes to `build/`, which is never committed.
