@@ -180,9 +180,11 @@ foreach device {lv hv} {
     set run [set ${device}Run]
 
     # The unity crossing of the current gain sits above gm / (2 pi Cgg),
-    # because the feed-forward through Cgd adds to the output current there.
-    # The 20 % tolerance holds that and still rejects a factor of 2 or a
-    # Cgg without its overlaps.
+    # because the feed-forward through Cgd and the gate resistance act there.
+    # At these biases the table reads 11 % (lv) and 18 % (hv) under the
+    # crossing and the intrinsic-only value 176 % and 22 % over it, so for
+    # hv the 20 % band separates them only narrowly. The check at 1 GHz
+    # below is the tight one.
     set intrinsic [expr {[dict get $row gm] / (2 * acos(-1) * [dict get $run op_cgg])}]
     test char-3.1.$device "$device fT from the table against the unity current gain" -body {
         set reference [dict get $run ft_unity]

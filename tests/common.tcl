@@ -39,11 +39,7 @@ proc readFile {path} {
 # exit code or an error line fails the caller, as in the runner's pool.
 proc ngspiceRun {folder deck} {
     global env
-    set init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    file copy -force $init [file join $folder .spiceinit]
-    set channel [open [file join $folder .spiceinit] a]
-    puts $channel "set num_threads=1"
-    close $channel
+    ::putsizer::runner::startup $folder
     writeFile [file join $folder run.sp] $deck
 
     set here [pwd]
@@ -55,7 +51,9 @@ proc ngspiceRun {folder deck} {
     if {$failed} {
         error "ngspice failed in $folder: exit code"
     }
-    ::putsizer::runner::check $folder $output {}
+    if {[catch {::putsizer::runner::check $folder $output {}} message]} {
+        error "ngspice failed in $folder: $message"
+    }
     return $output
 }
 

@@ -487,9 +487,9 @@ proc ::putsizer::chardoc::Texts {data folder plotFolder} {
         device at tt (40 fingers of 2.5 um at Vgs 0.645 V and the second Vds point\
         for sg13_lv_nmos, 40 fingers of 5 um at Vgs 1.05 V and the fourth Vds point\
         for sg13_hv_nmos). fT is compared with the unity crossing of the AC current\
-        gain and with f |h21| at 1 GHz, Cgs, Cgd, Cgg and both drain columns with\
-        AC Y-parameters at 100 MHz, and gm with a finite difference of the drain\
-        current."]
+        gain and with f |h21| at 1 GHz, Cgs, Cgd, Cgg and Cdd at 100 MHz with AC\
+        Y-parameters at 100 MHz, the sum of drain terms with the drain admittance\
+        at Vgs = 0, and gm with a finite difference of the drain current."]
 
     # rppd
     lappend parts [Heading "2. rppd sheet resistance" =]

@@ -2,7 +2,7 @@
 # runner.tcl  pool of ngspice batch runs
 # ---------------------------------------------------------------------------
 namespace eval ::putsizer::runner {
-    namespace export run cores prepare check writeAtomic
+    namespace export run cores startup prepare check writeAtomic
 
     # A vector that print or meas cannot find is only a warning in ngspice.
     variable errorPattern {^\s*(Error|ERROR|Fatal)\y|simulation\(s\) aborted|Timestep too small|vector \S+ is not available}
@@ -21,21 +21,22 @@ proc ::putsizer::runner::cores {} {
 
 # The kit's start-up file loads the PSP and r3_cmc models through $PDK, so
 # each folder gets a copy with the thread count pinned to one.
-proc ::putsizer::runner::prepare {folder} {
+proc ::putsizer::runner::startup {folder} {
     global env
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
-    set init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file readable $init]} {
-        error "the kit's start-up file $init is missing"
-    }
+    set init [::putsizer::readText [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]]
+    set channel [open [file join $folder .spiceinit] w]
+    puts -nonewline $channel $init
+    puts $channel "\nset num_threads=1"
+    close $channel
+}
+
+proc ::putsizer::runner::prepare {folder} {
     file delete -force $folder
     file mkdir $folder
-    file copy $init [file join $folder .spiceinit]
-    set channel [open [file join $folder .spiceinit] a]
-    puts $channel "set num_threads=1"
-    close $channel
+    startup $folder
 }
 
 proc ::putsizer::runner::writeAtomic {path text} {

@@ -20,7 +20,8 @@ Two commands, from the root of a fresh clone:
     make test     # the test suite, ending in one line "N passed, N failed"
 
 `make char` alone writes the device tables to `build/char/` (`putsizer
-char`, about 20 s of CPU time on a pool of one ngspice run per core).
+char`, a pool of one ngspice run per core; 4 s wall and 25 s CPU time on 8
+cores in the fresh-clone `.ci/run` of the commit that added it).
 `make char-report` writes the committed report `doc/characterisation.rst`
 again from those tables.
 
