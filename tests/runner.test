@@ -133,9 +133,15 @@ test runner-2.8 {a run in flight finishes and the first failure is named} -body 
     list $result [file exists [file join $folder flight_table.txt]] $message
 } -match glob -result {1 1 {run bad failed in * exit code 2}}
 
+# The search path holds env and nproc only.
 test runner-2.9 {a missing ngspice fails} -setup {
     set path $env(PATH)
-    set env(PATH) /usr/bin:/bin
+    set bare [file join $folder bare]
+    file mkdir $bare
+    foreach tool {env nproc} {
+        file link -symbolic [file join $bare $tool] [lindex [auto_execok $tool] 0]
+    }
+    set env(PATH) $bare
 } -body {
     ::putsizer::runner::run [file join $folder nongspice] [list [dividerJob none 3]] -workers 1
 } -cleanup {
