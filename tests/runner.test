@@ -170,4 +170,11 @@ test runner-3.2 {a write that cannot finish leaves no table} -body {
     list [catch {::putsizer::runner::writeAtomic $target text}] [file exists $target]
 } -result {1 0}
 
+test runner-3.3 {files written together are all kept or none} -body {
+    set first [file join $folder together_first.txt]
+    set second [file join $folder nofolder together_second.txt]
+    list [catch {::putsizer::runner::writeAtomic $first one $second two}] \
+        [glob -nocomplain -tails -directory $folder together_first.txt*]
+} -result {1 {}}
+
 cleanupTests

@@ -55,7 +55,8 @@ proc ::putsizer::chardoc::write {folder rstPath} {
                 lappend paths [file join $plotFolder $name] $text
             }
         }
-        Commit $paths
+        file mkdir $plotFolder
+        ::putsizer::runner::writeAtomic {*}$paths
     } message]} {
         error [regsub -all {\s*\n\s*} [string trim $message] { }]
     }
@@ -70,29 +71,6 @@ proc ::putsizer::chardoc::Shown {folder} {
         return [string range $full [string length $root/] end]
     }
     return $full
-}
-
-proc ::putsizer::chardoc::Commit {paths} {
-    set written {}
-    set failed [catch {
-        foreach {path text} $paths {
-            file mkdir [file dirname $path]
-            set temporary $path.[pid].tmp
-            lappend written $temporary $path
-            set channel [open $temporary w]
-            puts -nonewline $channel $text
-            close $channel
-        }
-    } message]
-    if {$failed} {
-        foreach {temporary path} $written {
-            file delete -force $temporary
-        }
-        error "cannot write the report: $message"
-    }
-    foreach {temporary path} $written {
-        file rename -force $temporary $path
-    }
 }
 
 # ---------------------------------------------------------------------------
@@ -121,25 +99,8 @@ proc ::putsizer::chardoc::Index {folder} {
     return $entries
 }
 
-# Equal as numbers where both words are numbers, else as strings.
-proc ::putsizer::chardoc::Same {first second} {
-    if {[llength $first] != [llength $second]} {
-        return 0
-    }
-    foreach a $first b $second {
-        if {[::putsizer::isNumber $a] && [::putsizer::isNumber $b]} {
-            if {$a != $b} {
-                return 0
-            }
-        } elseif {$a ne $b} {
-            return 0
-        }
-    }
-    return 1
-}
-
 proc ::putsizer::chardoc::Agree {what path value kept keptPath} {
-    if {![Same $value $kept]} {
+    if {![::putsizer::same $value $kept]} {
         error "$path gives $what '$value' but $keptPath gives '$kept'"
     }
 }
@@ -172,7 +133,7 @@ proc ::putsizer::chardoc::Collect {folder} {
         lassign $row short finger fingers
         set listed 0
         foreach geometry [Geometries $entries $device] {
-            incr listed [Same $geometry [list $finger $fingers]]
+            incr listed [::putsizer::same $geometry [list $finger $fingers]]
         }
         if {!$listed} {
             error "no $device table of $fingers fingers of $finger um in [file join $folder index]"
@@ -183,8 +144,11 @@ proc ::putsizer::chardoc::Collect {folder} {
     set data [dict create run {} tables {} sheets {} conditions {} length {} geometries {}]
     set runPath {}
     foreach entry $entries {
-        lassign $entry device corner finger fingers
-        set path [::putsizer::table::find $folder $device $corner $finger $fingers]
+        lassign $entry device corner finger fingers name
+        set path [file join $folder $name]
+        if {![file isfile $path]} {
+            error "[file join $folder index]: table $name is missing"
+        }
         if {$device eq "rppd"} {
             set sheet [::putsizer::table::sheet $path]
             set header [dict remove $sheet rsh_ohm_sq rend_ohm_um]
@@ -204,7 +168,7 @@ proc ::putsizer::chardoc::Collect {folder} {
                 dict set data length $device [list [dict get $header length_um] $path]
             }
             lassign [dict get $devices $device] short shownFinger shownFingers
-            if {[Same [list $finger $fingers] [list $shownFinger $shownFingers]]} {
+            if {[::putsizer::same [list $finger $fingers] [list $shownFinger $shownFingers]]} {
                 dict set data tables $device $corner $table
             }
         }

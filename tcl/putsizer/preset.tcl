@@ -44,6 +44,26 @@ proc ::putsizer::isNumber {word} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word]
 }
 
+# Lists equal word by word, as numbers where both words are numbers. scan
+# reads 010 as ten, where expr would read it as octal.
+proc ::putsizer::same {first second} {
+    if {[llength $first] != [llength $second]} {
+        return 0
+    }
+    foreach a $first b $second {
+        if {[::putsizer::isNumber $a] && [::putsizer::isNumber $b]} {
+            scan $a %g a
+            scan $b %g b
+            if {$a != $b} {
+                return 0
+            }
+        } elseif {$a ne $b} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # ---------------------------------------------------------------------------
 # Files
 # ---------------------------------------------------------------------------

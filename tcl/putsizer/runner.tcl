@@ -39,15 +39,29 @@ proc ::putsizer::runner::prepare {folder} {
     startup $folder
 }
 
-proc ::putsizer::runner::writeAtomic {path text} {
-    set temporary $path.tmp
-    set channel [open $temporary w]
-    if {[catch {puts -nonewline $channel $text; close $channel} message]} {
-        catch {close $channel}
-        file delete -force $temporary
-        error "$path: $message"
+# Takes pairs of path and text. Every file is written under a temporary
+# name first and renamed only when all are written, so a failure leaves the
+# earlier files as they were.
+proc ::putsizer::runner::writeAtomic {args} {
+    set written {}
+    foreach {path text} $args {
+        set temporary $path.tmp
+        if {[catch {
+            set channel [open $temporary w]
+            lappend written $temporary $path
+            puts -nonewline $channel $text
+            close $channel
+        } message]} {
+            catch {close $channel}
+            foreach {temporary other} $written {
+                file delete -force $temporary
+            }
+            error "$path: $message"
+        }
     }
-    file rename -force $temporary $path
+    foreach {temporary path} $written {
+        file rename -force $temporary $path
+    }
 }
 
 # ---------------------------------------------------------------------------

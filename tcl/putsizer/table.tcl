@@ -394,15 +394,6 @@ proc ::putsizer::table::pick {which quantity gmid vds tables} {
 # ---------------------------------------------------------------------------
 # Index
 # ---------------------------------------------------------------------------
-proc ::putsizer::table::Same {a b} {
-    if {[::putsizer::isNumber $a] && [::putsizer::isNumber $b]} {
-        scan $a %g a
-        scan $b %g b
-        return [expr {$a == $b}]
-    }
-    return [expr {$a eq $b}]
-}
-
 # Lines of a folder's index as {number device corner finger fingers name},
 # each device, corner and geometry once.
 proc ::putsizer::table::index {folder} {
@@ -420,7 +411,7 @@ proc ::putsizer::table::index {folder} {
         foreach earlier $entries {
             lassign $earlier -> otherDevice otherCorner otherFinger otherFingers
             if {$otherDevice eq $device && $otherCorner eq $corner
-                    && [Same $otherFinger $finger] && [Same $otherFingers $fingers]} {
+                    && [::putsizer::same [list $otherFinger $otherFingers] [list $finger $fingers]]} {
                 error "$path line $number: $device $corner $finger $fingers is listed twice"
             }
         }
@@ -445,7 +436,7 @@ proc ::putsizer::table::find {folder device corner fingerUm fingers} {
             continue
         }
         lappend listed "$lineCorner $lineFinger $lineFingers"
-        if {$lineCorner eq $corner && [Same $lineFinger $fingerUm] && [Same $lineFingers $fingers]} {
+        if {$lineCorner eq $corner && [::putsizer::same [list $lineFinger $lineFingers] [list $fingerUm $fingers]]} {
             set found [list $number $name]
         }
     }
