@@ -7,10 +7,11 @@ TCLSH  ?= tclsh
 
 PACKAGE := $(wildcard tcl/putsizer/*.tcl)
 CHAR    := build/char
+BIAS    := build/bias
 
-.PHONY: all char char-report views test clean
+.PHONY: all char char-report bias bias-report views test clean
 
-all: char views
+all: char bias views
 
 # ---------------------------------------------------------------------------
 # Device tables
@@ -24,6 +25,19 @@ $(CHAR)/index: signoff/driver.limits.toml $(PACKAGE) bin/putsizer
 # The report is committed, so it is written only on request.
 char-report: $(CHAR)/index
 	$(TCLSH) bin/putsizer char-report $(CHAR) doc/characterisation.rst
+
+# ---------------------------------------------------------------------------
+# Bias reference study
+# ---------------------------------------------------------------------------
+# The replica table is written last, so it stands for the whole study.
+bias: $(BIAS)/replica.tbl
+
+$(BIAS)/replica.tbl: signoff/driver.limits.toml presets/base.tcl $(PACKAGE) bin/putsizer
+	$(TCLSH) bin/putsizer bias signoff/driver.limits.toml presets/base.tcl $(BIAS)
+
+# The report is committed, so it is written only on request.
+bias-report: $(BIAS)/replica.tbl $(CHAR)/index
+	$(TCLSH) bin/putsizer bias-report $(BIAS) $(CHAR) presets/base.tcl doc/bias_study.rst
 
 # ---------------------------------------------------------------------------
 # Sizes, schematic and bench include
@@ -43,7 +57,7 @@ views: $(BUILD)/sizes.tcl $(BUILD)/rf_core.gds
 # ---------------------------------------------------------------------------
 # Tests
 # ---------------------------------------------------------------------------
-test: char views
+test: char bias views
 	$(TCLSH) tests/all.tcl
 
 clean:

@@ -10,7 +10,8 @@ before design work, each with the case that showed it, its severity, the
 fix and the test or run that covers it. The first review (R1 to R10) was
 made on the plan alone. The second (S1 to S4) came from reading the plan and
 the specification, and was checked against the design as it stood when the
-RF core and its ``sp`` bench were built.
+RF core and its ``sp`` bench were built. The third (D1 to D6) reviewed the
+change of the sizing method to a cascode sized from headroom.
 
 Where the covering test or row belongs to a block that is not built yet, the
 table says so, and the item stays on ``signoff/pending``.
@@ -37,8 +38,10 @@ The findings of the first review are listed below.
      - The load and current sweep holds the current rows at ff_cold and
        OP1dB at ss_hot in one pass, and two other references are compared
        on the spread before the bias block is drawn.
-     - ``idd`` and ``pcomp`` rows at every corner, and the bias-spread
-       study. Not built yet (bias block and power sweep).
+     - ``idd`` and ``pcomp`` rows at every corner, not built yet (bias
+       block and power sweep). The bias-spread study compared three
+       references at the three corners and kept the beta multiplier (Bias
+       reference study, section 2).
    * - R2
      - 11.1 mA a side at 180 ohm rose 16 % at compression, and with the
        reference and ladders the supply drew about 27 mA.
@@ -51,7 +54,10 @@ The findings of the first review are listed below.
      - high
      - A thick-oxide switch opened by ``en`` is placed in series with every
        rppd path from ``vdd``.
-     - ``pd.idd_off_ua`` at three temperatures. Not built yet.
+     - ``pd.idd_off_ua`` at three temperatures. Not built yet. In the bias
+       study every reference sits behind the switch, and its supply current
+       with ``en`` cleared is taken at every corner (Bias reference study,
+       section 2).
    * - R4
      - Without overlap terms Cgs read 2.2 times low and fT 3.2 times high.
      - high
@@ -110,9 +116,11 @@ The findings of the first review are listed below.
        ss_hot.
      - medium
      - ``vcas`` comes from a replica stack trimmed by the 3-bit code.
-     - Interstage level printed at every corner. The ``sp`` bench prints
-       ``xp_v`` and ``xn_v``, but with an ideal ``vcas`` of 1.75 V, so the
-       replica is not built yet.
+     - Interstage level printed at every corner. The replica is simulated
+       on the schematic in the bias study, which gives the interstage level
+       of every code at every corner (Bias reference study, section 4). It
+       is not drawn into the core yet, so the ``sp`` bench still prints
+       ``xp_v`` and ``xn_v`` with an ideal ``vcas`` of 1.75 V.
 
 3. Second review
 ================
@@ -164,3 +172,93 @@ run on each.
        to 9.2 over the three (``signoff sim signoff/driver.toml sp
        --schematic``). The cascode DAC end codes are not built yet.
      - ``sp.k_min`` and ``sp.delta_max``, three sweeps at every corner.
+
+4. Review of the cascode headroom change
+========================================
+
+A transient power sweep of the first sizes on the schematic showed that a
+cascode at a fixed ratio of the CS width could not meet OP1dB at ss_hot.
+The sizing method was changed to compute the cascode width and ``vcas``
+from headroom, and the change was reviewed once more against the
+specification. The items of that review are listed below. The bias study
+that several of them name is reported in the Bias reference study, whose
+figures come from ``putsizer bias`` and ``putsizer bias-report``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A cascode at 1.5 times the CS width, with ``vcas`` at 1.75 V and
+       ``vlin`` at 0.9 V, left the interstage at 0.38 V at ss_hot. OP1dB
+       was 0.5 dBm at ss_hot, 3.5 dBm at tt and 6.9 dBm at ff_cold against
+       the 6 dBm row, and a change of load, gate feed or CS current alone
+       gained at most 1 dB.
+     - high
+     - The cascode width is computed from headroom at ss_hot and ff_cold,
+       never taken as a fixed ratio. The thick-oxide cascode needs about 6
+       to 8 times the thin-oxide CS width.
+     - ``putsizer size`` headroom tests and ``pcomp.op1db_dbm`` at ss_hot.
+       Not built yet (sizing and power sweep). The bias study gives the
+       interstage level of every cascode code at ratios 4, 6 and 8
+       (Bias reference study, section 4).
+   * - D2
+     - The case for a wider cascode used a ``vcas`` of 1.75 V, above the
+       1.71 V supply at ss_hot, which no bias block fed through the enable
+       switch can give.
+     - high
+     - The highest ``vcas`` that the cascode bias reaches at the ss_hot
+       supply is computed from its own devices, the enable switch
+       included, and no step may use more.
+     - The bias study simulates and models the highest ``vcas`` at ss_hot
+       for ratios 4, 6 and 8 (Bias reference study, section 4). The
+       refusal test of ``putsizer size`` is not built yet.
+   * - D3
+     - Above about 1.64 V no cascode width keeps the cascode saturated at
+       the drain's lowest point at ss_hot, and at ff_cold a cascode of 4
+       times the CS width held only to about 1.55 V.
+     - high
+     - ``vcas`` has a range at each of ss_hot and ff_cold, from CS
+       saturation at the peak current below to cascode saturation at the
+       drain's lowest point above, and the default cascode code must fall
+       inside both. Where nothing holds the tool stops and names the
+       corner and the bound.
+     - The bias study holds the default code against both ranges at
+       ratios 4, 6 and 8 (Bias reference study, section 5). The sizing
+       tests and ``pcomp`` at ff_cold are not built yet.
+   * - D4
+     - With the resistor-fed mirror, points that met 6 dBm at ss_hot drew
+       16.2 to 17.4 mA there, and its spread of 1.5 took the ff_cold
+       supply to 24.8 to 26.7 mA before the bias block's own current. The
+       bench's ideal reference current hid this.
+     - high
+     - The reference is chosen in the bias study before the load sweep, on
+       its spread at the three corners, and the sweep uses its modelled
+       ff_cold current with every bias current included.
+     - The bias study kept the beta multiplier and models its supply
+       current at every corner (Bias reference study, sections 2 and 3).
+       ``pcomp.idd_p1db_ma`` at ff_cold comes with the power sweep and the
+       drawn bias block.
+   * - D5
+     - A third sweep axis of three values took the load sweep to about 14
+       core-minutes for both presets, repeated by every planted fault's
+       build.
+     - medium
+     - Each sweep axis has at most three values, each sweep prints its CPU
+       time, and the planted faults reuse the sizing result.
+     - The CI timing lines, which print the core-minutes of the
+       characterisation and the bias study. The load sweep is not built
+       yet.
+   * - D6
+     - A cascode drain capacitance of about 0.40 fF/um left the output
+       tuned for the first width, about 0.4 dB against a wider cascode.
+     - medium
+     - Each candidate's output resonance is tuned to its own drain
+       capacitance before it is swept, and again after the choice.
+     - The sizing tests and the ``sp`` rows on the tool's sizes. Not built
+       yet.

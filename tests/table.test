@@ -39,7 +39,7 @@ test table-1.1 {the small table loads with its header and quantities} -body {
     list [::putsizer::table::header $small width_um] \
         [::putsizer::table::header $small vds_v] \
         [::putsizer::table::quantities $small]
-} -result {10 {0.2 0.6} {vds vgs id gm gds gm_id id_w cgs cgd cgg cdd cdd_ac ft gm_w gds_w cgs_w cgd_w cgg_w cdd_w cdd_ac_w}}
+} -result {10 {0.2 0.6} {vds vgs id gm gds gm_id id_w cgs cgd cgg cdd cdd_ac ft vdsat gm_w gds_w cgs_w cgd_w cgg_w cdd_w cdd_ac_w}}
 
 test table-1.2 {a missing table fails} -body {
     ::putsizer::table::load [file join $cases table_none.tbl]
@@ -88,61 +88,82 @@ test table-1.12 {a width that is not finger width times fingers fails} -body {
 
 test table-1.13 {a table without a column line fails} -body {
     set lines [split [readFile [file join $cases table_small.tbl]] \n]
-    writeFile [file join $folder header_only.tbl] [join [lrange $lines 0 12] \n]
+    writeFile [file join $folder header_only.tbl] [join [lrange $lines 0 13] \n]
     ::putsizer::table::load [file join $folder header_only.tbl]
 } -returnCodes error -match glob -result {*header_only.tbl: no column line}
 
 test table-1.14 {a column line without cdd fails} -body {
-    loadEdited no_cdd.tbl {14 {vds vgs id gm gds gm_id id_w cgs cgd cgg cdd_ac ft}}
-} -returnCodes error -match glob -result {*no_cdd.tbl line 14: column cdd is missing}
+    loadEdited no_cdd.tbl {15 {vds vgs id gm gds gm_id id_w cgs cgd cgg cdd_ac ft vdsat}}
+} -returnCodes error -match glob -result {*no_cdd.tbl line 15: column cdd is missing}
 
 test table-1.14.1 {a column line without cdd_ac fails} -body {
-    loadEdited no_cdd_ac.tbl {14 {vds vgs id gm gds gm_id id_w cgs cgd cgg cdd ft}}
-} -returnCodes error -match glob -result {*no_cdd_ac.tbl line 14: column cdd_ac is missing}
+    loadEdited no_cdd_ac.tbl {15 {vds vgs id gm gds gm_id id_w cgs cgd cgg cdd ft vdsat}}
+} -returnCodes error -match glob -result {*no_cdd_ac.tbl line 15: column cdd_ac is missing}
 
 test table-1.15 {a column given twice fails} -body {
-    loadEdited two_gm.tbl {14 {vds vgs id gm gds gm_id id_w cgs cgd cgg cdd cdd_ac gm}}
-} -returnCodes error -match glob -result {*two_gm.tbl line 14: column gm is given twice}
+    loadEdited two_gm.tbl {15 {vds vgs id gm gds gm_id id_w cgs cgd cgg cdd cdd_ac ft gm}}
+} -returnCodes error -match glob -result {*two_gm.tbl line 15: column gm is given twice}
 
-test table-1.16 {a row short of a field fails} -body {
-    loadEdited short.tbl {17 {0.2 0.8 4e-4 4e-3 3e-4 10 4e-5 3e-14 7e-15 6e-14 1.4e-14 1.4e-14}}
-} -returnCodes error -match glob -result {*short.tbl line 17: 12 fields, expected 13}
+test table-1.16 {a row short of its vdsat fails} -body {
+    loadEdited short.tbl {18 {0.2 0.8 4e-4 4e-3 3e-4 10 4e-5 3e-14 7e-15 6e-14 1.4e-14 1.4e-14 1e10}}
+} -returnCodes error -match glob -result {*short.tbl line 18: 13 fields, expected 14}
 
 test table-1.17 {a row with an extra field fails} -body {
-    loadEdited long.tbl {17 {0.2 0.8 4e-4 4e-3 3e-4 10 4e-5 3e-14 7e-15 6e-14 1.4e-14 1.4e-14 1e10 0}}
-} -returnCodes error -match glob -result {*long.tbl line 17: 14 fields, expected 13}
+    loadEdited long.tbl {18 {0.2 0.8 4e-4 4e-3 3e-4 10 4e-5 3e-14 7e-15 6e-14 1.4e-14 1.4e-14 1e10 0.3 0}}
+} -returnCodes error -match glob -result {*long.tbl line 18: 15 fields, expected 14}
 
 test table-1.18 {nan in a row fails} -body {
-    loadEdited nan.tbl {20 {0.6 0.4 2e-4 nan 2e-4 26 2e-5 2e-14 5e-15 4e-14 1.1e-14 1.1e-14 2e10}}
-} -returnCodes error -match glob -result {*nan.tbl line 20: 'nan' is no number}
+    loadEdited nan.tbl {21 {0.6 0.4 2e-4 nan 2e-4 26 2e-5 2e-14 5e-15 4e-14 1.1e-14 1.1e-14 2e10 0.16}}
+} -returnCodes error -match glob -result {*nan.tbl line 21: 'nan' is no number}
 
 test table-1.19 {inf in a row fails} -body {
-    loadEdited inf.tbl {20 {0.6 0.4 2e-4 5.2e-3 2e-4 inf 2e-5 2e-14 5e-15 4e-14 1.1e-14 1.1e-14 2e10}}
-} -returnCodes error -match glob -result {*inf.tbl line 20: 'inf' is no number}
+    loadEdited inf.tbl {21 {0.6 0.4 2e-4 5.2e-3 2e-4 inf 2e-5 2e-14 5e-15 4e-14 1.1e-14 1.1e-14 2e10 0.16}}
+} -returnCodes error -match glob -result {*inf.tbl line 21: 'inf' is no number}
 
 test table-1.20 {a garbled number fails} -body {
-    loadEdited comma.tbl {16 {0.2 0.4 1e-4 3e-3 2e-4 30 1e-5 2e-14 6e-15 4e-14 1,2e-14 1,2e-14 1.2e10}}
-} -returnCodes error -match glob -result {*comma.tbl line 16: '1,2e-14' is no number}
+    loadEdited comma.tbl {17 {0.2 0.4 1e-4 3e-3 2e-4 30 1e-5 2e-14 6e-15 4e-14 1,2e-14 1,2e-14 1.2e10 0.15}}
+} -returnCodes error -match glob -result {*comma.tbl line 17: '1,2e-14' is no number}
 
 test table-1.21 {a missing row fails on the row count} -body {
-    loadEdited seven.tbl {22 {}}
+    loadEdited seven.tbl {23 {}}
 } -returnCodes error -match glob -result {*seven.tbl: 7 rows, expected 8 (2 vds points x 4 vgs points)}
 
 test table-1.22 {an extra row fails on the row count} -body {
-    loadEdited nine.tbl {22 "0.6 1.2 1.2e-3 7.2e-3 5e-5 6 1.2e-4 4e-14 7e-15 6e-14 1.5e-14 1.5e-14 2e10\n0.6 1.6 1.4e-3 7e-3 4e-5 5 1.4e-4 5e-14 8e-15 7e-14 1.6e-14 1.6e-14 2e10"}
+    loadEdited nine.tbl {23 "0.6 1.2 1.2e-3 7.2e-3 5e-5 6 1.2e-4 4e-14 7e-15 6e-14 1.5e-14 1.5e-14 2e10 0.52\n0.6 1.6 1.4e-3 7e-3 4e-5 5 1.4e-4 5e-14 8e-15 7e-14 1.6e-14 1.6e-14 2e10 0.7"}
 } -returnCodes error -match glob -result {*nine.tbl: 9 rows, expected 8 (2 vds points x 4 vgs points)}
 
 test table-1.23 {a row whose vds disagrees with vds_v fails} -body {
-    loadEdited wrong_vds.tbl {20 {0.2 0.4 2e-4 5.2e-3 2e-4 26 2e-5 2e-14 5e-15 4e-14 1.1e-14 1.1e-14 2e10}}
-} -returnCodes error -match glob -result {*wrong_vds.tbl line 20: vds 0.2 V, expected 0.6 V}
+    loadEdited wrong_vds.tbl {21 {0.2 0.4 2e-4 5.2e-3 2e-4 26 2e-5 2e-14 5e-15 4e-14 1.1e-14 1.1e-14 2e10 0.16}}
+} -returnCodes error -match glob -result {*wrong_vds.tbl line 21: vds 0.2 V, expected 0.6 V}
 
 test table-1.24 {a vgs that repeats fails} -body {
-    loadEdited flat_vgs.tbl {17 {0.2 0.4 4e-4 4e-3 3e-4 10 4e-5 3e-14 7e-15 6e-14 1.4e-14 1.4e-14 1e10}}
-} -returnCodes error -match glob -result {*flat_vgs.tbl line 17: vgs 0.4 V does not rise above 0.4 V}
+    loadEdited flat_vgs.tbl {18 {0.2 0.4 4e-4 4e-3 3e-4 10 4e-5 3e-14 7e-15 6e-14 1.4e-14 1.4e-14 1e10 0.3}}
+} -returnCodes error -match glob -result {*flat_vgs.tbl line 18: vgs 0.4 V does not rise above 0.4 V}
 
 test table-1.25 {a vgs grid that differs between vds points fails} -body {
-    loadEdited other_grid.tbl {22 {0.6 1.3 1.2e-3 7.2e-3 5e-5 6 1.2e-4 4e-14 7e-15 6e-14 1.5e-14 1.5e-14 2e10}}
-} -returnCodes error -match glob -result {*other_grid.tbl line 22: vgs 1.3 V, expected 1.2 V as at the first vds point}
+    loadEdited other_grid.tbl {23 {0.6 1.3 1.2e-3 7.2e-3 5e-5 6 1.2e-4 4e-14 7e-15 6e-14 1.5e-14 1.5e-14 2e10 0.52}}
+} -returnCodes error -match glob -result {*other_grid.tbl line 23: vgs 1.3 V, expected 1.2 V as at the first vds point}
+
+test table-1.26 {a missing vsb_v fails} -body {
+    loadEdited no_vsb.tbl {13 {}}
+} -returnCodes error -match glob -result {*no_vsb.tbl: header key vsb_v is missing}
+
+test table-1.27 {a garbled vsb_v fails} -body {
+    loadEdited vsb_garbled.tbl {13 {# vsb_v       0.1x}}
+} -returnCodes error -match glob -result {*vsb_garbled.tbl: header key vsb_v: '0.1x' is no number}
+
+test table-1.28 {a source-bulk voltage reads as written} -body {
+    list [::putsizer::table::header $small vsb_v] \
+        [::putsizer::table::header [loadEdited vsb_body.tbl {13 {# vsb_v       0.15}}] vsb_v]
+} -result {0 0.15}
+
+test table-1.29 {a column line without vdsat fails} -body {
+    loadEdited no_vdsat.tbl {15 {vds vgs id gm gds gm_id id_w cgs cgd cgg cdd cdd_ac ft}}
+} -returnCodes error -match glob -result {*no_vdsat.tbl line 15: column vdsat is missing}
+
+test table-1.30 {a garbled vdsat fails} -body {
+    loadEdited vdsat_garbled.tbl {19 {0.2 1.2 8e-4 4e-3 4e-4 5 8e-5 4e-14 8e-15 8e-14 1.6e-14 1.6e-14 8e9 0.5V}}
+} -returnCodes error -match glob -result {*vdsat_garbled.tbl line 19: '0.5V' is no number}
 
 # ---------------------------------------------------------------------------
 # Interpolation
@@ -184,6 +205,19 @@ test table-2.5 {an unknown quantity fails, naming the known ones} -body {
 test table-2.6 {a garbled query voltage fails} -body {
     ::putsizer::table::at $small id nan 0.4
 } -returnCodes error -match glob -result {*table_small.tbl: vgs 'nan' is no number}
+
+# vdsat at vgs 0.6 is (0.15 + 0.3) / 2 = 0.225 at vds 0.2 and
+# (0.16 + 0.32) / 2 = 0.24 at vds 0.6, so 0.2325 at vds 0.4.
+test table-2.7 {vdsat is read as stored and interpolated like the others} -body {
+    rounded [list \
+        [::putsizer::table::at $small vdsat 0.8 0.2] \
+        [::putsizer::table::at $small vdsat 1.2 0.6] \
+        [::putsizer::table::at $small vdsat 0.6 0.4]]
+} -result {0.3 0.52 0.2325}
+
+test table-2.8 {vdsat has no per-width quantity} -body {
+    ::putsizer::table::at $small vdsat_w 0.8 0.2
+} -returnCodes error -match glob -result {*table_small.tbl: unknown quantity vdsat_w, known are *}
 
 # ---------------------------------------------------------------------------
 # Limits of Vgs and Vds
@@ -291,7 +325,7 @@ test table-4.9 {the greatest gm/ID is found early and late} -body {
 
 test table-4.10 {gm/ID rising again above its peak fails there only} -body {
     set bumpy [::putsizer::table::load [edited table_peaks.tbl bumpy.tbl \
-        {18 {0.2 0.9 3e-4 3.6e-3 3e-4 17 3e-6 2.5e-13 5e-14 5e-13 1e-13 1e-13 8e9}}]]
+        {19 {0.2 0.9 3e-4 3.6e-3 3e-4 17 3e-6 2.5e-13 5e-14 5e-13 1e-13 1e-13 8e9 0.36}}]]
     list [catch {::putsizer::table::vgsAtGmId $bumpy 14 0.2} message] $message \
         [catch {::putsizer::table::atGmId $bumpy ft 14 0.4}] \
         [rounded [::putsizer::table::vgsAtGmId $bumpy 14 0.6]]
@@ -299,14 +333,14 @@ test table-4.10 {gm/ID rising again above its peak fails there only} -body {
 
 test table-4.11 {an equal gm/ID next to the peak fails} -body {
     set flat [::putsizer::table::load [edited table_peaks.tbl flat_top.tbl \
-        {17 {0.2 0.6 1e-4 2e-3 2e-4 20 1e-6 2e-13 5e-14 4e-13 1e-13 1e-13 6e9}}]]
+        {18 {0.2 0.6 1e-4 2e-3 2e-4 20 1e-6 2e-13 5e-14 4e-13 1e-13 1e-13 6e9 0.2}}]]
     ::putsizer::table::vgsAtGmId $flat 14 0.2
 } -returnCodes error -match glob -result {*flat_top.tbl: gm_id is not strictly decreasing above its peak at vds 0.2 V (vgs 0.6 V)}
 
 # gm/ID 35 at vgs 0 falls to 30 at vgs 0.4, so gm/ID 32.5 is at vgs 0.2
 test table-4.12 {the greatest gm/ID on the first row} -body {
     set first [loadEdited peak_first.tbl \
-        {15 {0.2 0 1e-6 3.5e-5 1e-4 35 1e-7 1e-14 5e-15 2e-14 1e-14 1e-14 1e8}}]
+        {16 {0.2 0 1e-6 3.5e-5 1e-4 35 1e-7 1e-14 5e-15 2e-14 1e-14 1e-14 1e8 0.1}}]
     rounded [list \
         [::putsizer::table::vgsAtGmId $first 35 0.2] \
         [::putsizer::table::vgsAtGmId $first 32.5 0.2]]
@@ -315,10 +349,10 @@ test table-4.12 {the greatest gm/ID on the first row} -body {
 # gm/ID rises to 30 on the last row, which leaves that single value
 test table-4.13 {the greatest gm/ID on the last row} -body {
     set last [loadEdited peak_last.tbl {
-        15 {0.2 0 1e-6 5e-6 1e-4 5 1e-7 1e-14 5e-15 2e-14 1e-14 1e-14 1e8}
-        16 {0.2 0.4 1e-4 1e-3 2e-4 10 1e-5 2e-14 6e-15 4e-14 1.2e-14 1.2e-14 1.2e10}
-        17 {0.2 0.8 4e-4 8e-3 3e-4 20 4e-5 3e-14 7e-15 6e-14 1.4e-14 1.4e-14 1e10}
-        18 {0.2 1.2 8e-4 2.4e-2 4e-4 30 8e-5 4e-14 8e-15 8e-14 1.6e-14 1.6e-14 8e9}
+        16 {0.2 0 1e-6 5e-6 1e-4 5 1e-7 1e-14 5e-15 2e-14 1e-14 1e-14 1e8 0.1}
+        17 {0.2 0.4 1e-4 1e-3 2e-4 10 1e-5 2e-14 6e-15 4e-14 1.2e-14 1.2e-14 1.2e10 0.15}
+        18 {0.2 0.8 4e-4 8e-3 3e-4 20 4e-5 3e-14 7e-15 6e-14 1.4e-14 1.4e-14 1e10 0.3}
+        19 {0.2 1.2 8e-4 2.4e-2 4e-4 30 8e-5 4e-14 8e-15 8e-14 1.6e-14 1.6e-14 8e9 0.5}
     }]
     list [rounded [::putsizer::table::vgsAtGmId $last 30 0.2]] \
         [catch {::putsizer::table::vgsAtGmId $last 29 0.2} message] \
@@ -483,5 +517,51 @@ test table-8.7 {a value given twice fails} -body {
 test table-8.8 {an unknown line fails} -body {
     sheetEdited unknown.tbl {9 {rend_ohm     36.1}}
 } -returnCodes error -match glob -result {*unknown.tbl line 9: 'rend_ohm     36.1' is not one of *}
+
+# ---------------------------------------------------------------------------
+# Body-bias family folders
+# ---------------------------------------------------------------------------
+test table-9.1 {a listed vsb gives its folder, however it is written} -body {
+    lmap vsb {1.5e-1 0.15 0 0.0 0.30} {::putsizer::table::referenceFolder /tables $vsb}
+} -result {/tables/ref/vsb0.15 /tables/ref/vsb0.15 /tables/ref/vsb0 /tables/ref/vsb0 /tables/ref/vsb0.3}
+
+test table-9.2 {a vsb just off a listed one fails, naming the listed ones} -body {
+    ::putsizer::table::referenceFolder /tables 0.1501
+} -returnCodes error -result {no ref tables at vsb 0.1501 V, the listed values are 0, 0.15, 0.3 V}
+
+test table-9.3 {a vsb of the wrong sign fails} -body {
+    ::putsizer::table::referenceFolder /tables -0.15
+} -returnCodes error -result {no ref tables at vsb -0.15 V, the listed values are 0, 0.15, 0.3 V}
+
+test table-9.4 {a garbled vsb fails} -body {
+    ::putsizer::table::referenceFolder /tables 0.15x
+} -returnCodes error -result {no ref tables at vsb 0.15x V, the listed values are 0, 0.15, 0.3 V}
+
+test table-9.5 {each family gives the folder of a listed vsb, however it is written} -body {
+    lmap {family vsb} {cascode 6e-1 cascode 0.60 cascode 0 cascode 0.9 pmos 0 pmos 0.0 ref 1.5e-1} {
+        ::putsizer::table::familyFolder /tables $family $vsb
+    }
+} -result {/tables/cascode/vsb0.6 /tables/cascode/vsb0.6 /tables/cascode/vsb0 /tables/cascode/vsb0.9 /tables/pmos/vsb0 /tables/pmos/vsb0 /tables/ref/vsb0.15}
+
+test table-9.6 {an unknown family fails, naming the known ones} -body {
+    list [catch {::putsizer::table::familyFolder /tables nmos 0} unknown] $unknown \
+        [catch {::putsizer::table::familyFolder /tables Cascode 0.6} capital] $capital \
+        [catch {::putsizer::table::familyFolder /tables {} 0} empty] $empty
+} -result {1 {no body-bias family 'nmos', the known ones are ref, cascode, pmos} 1 {no body-bias family 'Cascode', the known ones are ref, cascode, pmos} 1 {no body-bias family '', the known ones are ref, cascode, pmos}}
+
+test table-9.7 {a cascode vsb just off a listed one fails, naming the cascode values} -body {
+    list [catch {::putsizer::table::familyFolder /tables cascode 0.9001} above] $above \
+        [catch {::putsizer::table::familyFolder /tables cascode 0.5999} below] $below
+} -result {1 {no cascode tables at vsb 0.9001 V, the listed values are 0, 0.3, 0.6, 0.9 V} 1 {no cascode tables at vsb 0.5999 V, the listed values are 0, 0.3, 0.6, 0.9 V}}
+
+test table-9.8 {a vsb listed for another family fails} -body {
+    list [catch {::putsizer::table::familyFolder /tables pmos 0.3} pmos] $pmos \
+        [catch {::putsizer::table::familyFolder /tables ref 0.6} ref] $ref
+} -result {1 {no pmos tables at vsb 0.3 V, the listed values are 0 V} 1 {no ref tables at vsb 0.6 V, the listed values are 0, 0.15, 0.3 V}}
+
+test table-9.9 {a garbled or negative cascode vsb fails} -body {
+    list [catch {::putsizer::table::familyFolder /tables cascode 0.6x} garbled] $garbled \
+        [catch {::putsizer::table::familyFolder /tables cascode -0.6} negative] $negative
+} -result {1 {no cascode tables at vsb 0.6x V, the listed values are 0, 0.3, 0.6, 0.9 V} 1 {no cascode tables at vsb -0.6 V, the listed values are 0, 0.3, 0.6, 0.9 V}}
 
 cleanupTests

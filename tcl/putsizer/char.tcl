@@ -5,24 +5,35 @@ namespace eval ::putsizer::char {
     namespace export plan deck run
 
     # name  model  instance  length  library  vgs span  vds points
-    # The spans and points are fractions of the corner's supply.
-    variable devices {
-        lv {sg13_lv_nmos nsg13_lv_nmos 0.13 cornerMOSlv.lib 0.8 {0.1 0.25 0.4 0.55 0.7}}
-        hv {sg13_hv_nmos nsg13_hv_nmos 0.45 cornerMOShv.lib 1.0 {0.1 0.25 0.5 0.75 1.0 1.5}}
+    # The spans and points are fractions of the corner's supply, and those
+    # of the pmos are source-gate and source-drain voltages.
+    variable forms {
+        lv  {sg13_lv_nmos nsg13_lv_nmos 0.13 cornerMOSlv.lib 0.8 {0.1 0.25 0.4 0.55 0.7}}
+        hv  {sg13_hv_nmos nsg13_hv_nmos 0.45 cornerMOShv.lib 1.0 {0.1 0.25 0.5 0.75 1.0 1.5}}
+        hvp {sg13_hv_pmos nsg13_hv_pmos 0.45 cornerMOShv.lib 1.0 {0.01 0.05 0.1 0.25 0.5 0.75 1.0}}
     }
+    variable devices      {lv hv}
     variable fingerWidths {1 2.5 5}
     variable fingerCounts {2 10 40}
     variable vgsSteps     96
     variable acFrequency  1e8
     variable processes    {tt ss ff}
 
+    # body-bias families, um and V
+    # family   form  length  finger  finger counts  vsb
+    variable families {
+        ref     {lv   0.5   1    {2 10}   {0 0.15 0.3}}
+        cascode {hv   0.45  2.5  {10 40}  {0 0.3 0.6 0.9}}
+        pmos    {hvp  0.45  5    {10}     {0}}
+    }
+
     # rppd test resistors, um
     variable rppdWidth    1
     variable rppdLengths  {5 20}
     variable rppdVolts    0.1
 
-    variable columns {vds vgs id gm gds gm_id id_w cgs cgd cgg cdd cdd_ac ft}
-    variable saved   {ids gm gds cgs cgsol cgd cgdol cgg cdd cjd lp_cgbov}
+    variable columns {vds vgs id gm gds gm_id id_w cgs cgd cgg cdd cdd_ac ft vdsat}
+    variable saved   {ids gm gds cgs cgsol cgd cgdol cgg cdd cjd lp_cgbov vdss}
 }
 
 # ---------------------------------------------------------------------------
@@ -36,41 +47,75 @@ proc ::putsizer::char::Round {value} {
 # Plan
 # ---------------------------------------------------------------------------
 # One device table for each device, corner, finger width and finger count,
-# and one rppd table for each corner.
+# and one rppd table for each corner, all in the tables folder. Then one
+# table of each body-bias family for each source-bulk voltage, corner and
+# finger count, in the family's sub-folder of that voltage.
 proc ::putsizer::char::plan {cornerList} {
+    variable forms
     variable devices
     variable fingerWidths
     variable fingerCounts
     variable processes
-    variable vgsSteps
+    variable families
     set tables {}
     foreach process $processes {
         set corner [::putsizer::corners::forProcess $cornerList $process]
-        set vdd [dict get $corner vdd]
-        foreach {short form} $devices {
-            lassign $form model instance length library span fractions
-            set vdsPoints [lmap fraction $fractions {Round [expr {$fraction * $vdd}]}]
+        foreach short $devices {
+            set form [dict get $forms $short]
+            set length [lindex $form 2]
             foreach fingerWidth $fingerWidths {
                 foreach fingers $fingerCounts {
-                    lappend tables [dict create kind device \
-                        name        ${short}_[dict get $corner name]_w${fingerWidth}_ng$fingers \
-                        corner      $corner \
-                        model       $model \
-                        instance    $instance \
-                        library     $library \
-                        length_um   $length \
-                        finger_um   $fingerWidth \
-                        fingers     $fingers \
-                        width_um    [Round [expr {$fingerWidth * $fingers}]] \
-                        vgs_stop    [Round [expr {$span * $vdd}]] \
-                        vgs_points  [expr {$vgsSteps + 1}] \
-                        vds_v       $vdsPoints]
+                    lappend tables [DeviceTable ${short}_[dict get $corner name]_w${fingerWidth}_ng$fingers \
+                        $corner $form $length $fingerWidth $fingers]
                 }
             }
         }
-        lappend tables [dict create kind resistor name rppd_[dict get $corner name] corner $corner]
+        lappend tables [dict create kind resistor name rppd_[dict get $corner name] corner $corner folder {}]
+    }
+
+    # body-bias families
+    foreach {family shape} $families {
+        lassign $shape short length fingerWidth counts voltages
+        set form [dict get $forms $short]
+        foreach vsb $voltages {
+            set folder [::putsizer::table::familyFolder {} $family $vsb]
+            foreach process $processes {
+                set corner [::putsizer::corners::forProcess $cornerList $process]
+                foreach fingers $counts {
+                    set name ${family}_[dict get $corner name]_w${fingerWidth}_ng${fingers}_vsb$vsb
+                    lappend tables [DeviceTable $name $corner $form $length $fingerWidth $fingers $vsb $folder]
+                }
+            }
+        }
     }
     return $tables
+}
+
+# Family tables drive the bulk from a source of their own at bulk_v, below
+# the source for nmos and above it for pmos, and the others tie it to the
+# source.
+proc ::putsizer::char::DeviceTable {name corner form length fingerWidth fingers {vsb 0} {folder {}}} {
+    variable vgsSteps
+    lassign $form model instance -> library span fractions
+    set vdd [dict get $corner vdd]
+    set polarity [expr {[string match *_pmos $model] ? -1 : 1}]
+    return [dict create kind device \
+        name        $name \
+        corner      $corner \
+        folder      $folder \
+        model       $model \
+        instance    $instance \
+        library     $library \
+        polarity    $polarity \
+        length_um   $length \
+        finger_um   $fingerWidth \
+        fingers     $fingers \
+        width_um    [Round [expr {$fingerWidth * $fingers}]] \
+        vgs_stop    [Round [expr {$span * $vdd}]] \
+        vgs_points  [expr {$vgsSteps + 1}] \
+        vds_v       [lmap fraction $fractions {Round [expr {$fraction * $vdd}]}] \
+        vsb_v       $vsb \
+        bulk_v      [expr {$folder eq "" ? "" : [Round [expr {-$polarity * $vsb}]]}]]
 }
 
 # ---------------------------------------------------------------------------
@@ -92,15 +137,36 @@ proc ::putsizer::char::deck {table} {
     set stop     [dict get $table vgs_stop]
     set step     [expr {$stop / ([dict get $table vgs_points] - 1)}]
     set grid     [lmap index [Count [dict get $table vgs_points]] {Round [expr {$index * $step}]}]
+    if {[dict get $table bulk_v] eq ""} {
+        set bulk       0
+        set bulkSource {}
+    } else {
+        set bulk       b
+        set bulkSource [list "Vb   b 0 [dict get $table bulk_v]"]
+    }
+
+    # The pmos gate and drain sources are turned round, so the swept values
+    # are the source-gate and source-drain voltages and -i(Vd) is still the
+    # current into the drain per volt of drain swing. PSP reports ids, gm,
+    # gds and vdss of a pmos as magnitudes, so the rows need no change of
+    # sign.
+    if {[dict get $table polarity] < 0} {
+        set gate  "0 g"
+        set drain "0 d"
+    } else {
+        set gate  "g 0"
+        set drain "d 0"
+    }
 
     set lines [list \
         "* [dict get $table name]  [dict get $table model] tables" \
         ".lib [file join [Models] [dict get $table library]] mos_[dict get $corner process]" \
         ".temp [dict get $corner temp]" \
         "" \
-        "Xdut d g 0 0 [dict get $table model] w=[dict get $table width_um]u l=[dict get $table length_um]u ng=[dict get $table fingers]" \
-        "Vg   g 0 0" \
-        "Vd   d 0 dc 0 ac 1" \
+        "Xdut d g 0 $bulk [dict get $table model] w=[dict get $table width_um]u l=[dict get $table length_um]u ng=[dict get $table fingers]" \
+        "Vg   $gate 0" \
+        "Vd   $drain dc 0 ac 1" \
+        {*}$bulkSource \
         "" \
         ".control" \
         "set wr_singlescale" \
@@ -203,7 +269,8 @@ proc ::putsizer::char::Header {table stamp} {
             fingers    [dict get $table fingers] \
             width_um   [dict get $table width_um] \
             vds_v      [dict get $table vds_v] \
-            vgs_points [dict get $table vgs_points]
+            vgs_points [dict get $table vgs_points] \
+            vsb_v      [dict get $table vsb_v]
     } else {
         lappend fields res [dict get $corner res] temp_c [dict get $corner temp]
     }
@@ -232,7 +299,8 @@ proc ::putsizer::char::Row {vds values admittance width fingers} {
     set gmId     [expr {$gm / $ids}]
     set ft       [expr {$gm / (2.0 * acos(-1) * $cggTotal)}]
     return [lmap value [list $vds [lindex $values 0] $ids $gm $gds $gmId \
-        [expr {$ids / $width}] $cgsTotal $cgdTotal $cggTotal $cddTotal [lindex $admittance 1] $ft] {Round $value}]
+        [expr {$ids / $width}] $cgsTotal $cgdTotal $cggTotal $cddTotal [lindex $admittance 1] $ft \
+        $vdss] {Round $value}]
 }
 
 proc ::putsizer::char::Write {table stamp target folder} {
@@ -286,17 +354,38 @@ proc ::putsizer::char::Job {table stamp output} {
         }
     }
     return [dict create name $name deck [deck $table] rows $rows \
-        done [list ::putsizer::char::Write $table $stamp [file join $output $name.tbl]]]
+        done [list ::putsizer::char::Write $table $stamp [file join $output [dict get $table folder] $name.tbl]]]
 }
 
-# Tables are written as runs finish, and the index last, so a folder with
-# an index holds every table it names.
+proc ::putsizer::char::IndexLine {table} {
+    if {[dict get $table kind] eq "resistor"} {
+        set key "rppd [dict get $table corner name] - -"
+    } else {
+        set key "[dict get $table model] [dict get $table corner name] [dict get $table finger_um] [dict get $table fingers]"
+    }
+    return "$key [dict get $table name].tbl"
+}
+
+# Tables are written as runs finish and each index after them, so a folder
+# with an index holds every table it names. The main index goes last, so it
+# stands for the sub-folders too.
 proc ::putsizer::char::run {limitsPath output args} {
     set cornerList [::putsizer::corners::load $limitsPath]
     set tables [plan $cornerList]
     set output [file normalize $output]
+    set folders {}
+    foreach table $tables {
+        set folder [dict get $table folder]
+        if {$folder ne "" && $folder ni $folders} {
+            lappend folders $folder
+        }
+    }
     file mkdir $output
     file delete [file join $output index]
+    foreach folder $folders {
+        file mkdir [file join $output $folder]
+        file delete [file join $output $folder index]
+    }
     set stamp [Stamp]
 
     set jobs {}
@@ -305,15 +394,14 @@ proc ::putsizer::char::run {limitsPath output args} {
     }
     ::putsizer::runner::run [file join $output runs] $jobs -progress char {*}$args
 
-    set lines {}
-    foreach table $tables {
-        if {[dict get $table kind] eq "resistor"} {
-            set key "rppd [dict get $table corner name] - -"
-        } else {
-            set key "[dict get $table model] [dict get $table corner name] [dict get $table finger_um] [dict get $table fingers]"
+    foreach folder [concat $folders [list {}]] {
+        set lines {}
+        foreach table $tables {
+            if {[dict get $table folder] eq $folder} {
+                lappend lines [IndexLine $table]
+            }
         }
-        lappend lines "$key [dict get $table name].tbl"
+        ::putsizer::runner::writeAtomic [file join $output $folder index] "[join $lines \n]\n"
     }
-    ::putsizer::runner::writeAtomic [file join $output index] "[join $lines \n]\n"
     return [llength $tables]
 }

@@ -2,14 +2,14 @@
 # table.tcl  reads and interpolates the device tables
 # ---------------------------------------------------------------------------
 namespace eval ::putsizer::table {
-    namespace export load header quantities at vgsAtGmId atGmId range pick index find sheet
+    namespace export load header quantities at vgsAtGmId atGmId range pick index find sheet familyFolder referenceFolder
 
     variable deviceKeys {
         device corner process temp_c vdd_v length_um finger_um fingers
-        width_um vds_v vgs_points run
+        width_um vds_v vgs_points vsb_v run
     }
-    variable numberKeys {temp_c vdd_v length_um finger_um width_um}
-    variable columns    {vds vgs id gm gds gm_id id_w cgs cgd cgg cdd cdd_ac ft}
+    variable numberKeys {temp_c vdd_v length_um finger_um width_um vsb_v}
+    variable columns    {vds vgs id gm gds gm_id id_w cgs cgd cgg cdd cdd_ac ft vdsat}
     variable perWidth   {id gm gds cgs cgd cgg cdd cdd_ac}
 
     variable resistorKeys {device corner process res temp_c run}
@@ -52,14 +52,21 @@ proc ::putsizer::table::Argument {table name value} {
 # has checked that x lies on the grid's span.
 proc ::putsizer::table::Bracket {grid x} {
     set last [expr {[llength $grid] - 1}]
-    for {set i 0} {$i < $last} {incr i} {
-        set low  [lindex $grid $i]
-        set high [lindex $grid $i+1]
-        if {$x < $high} {
-            return [list $i [expr {($x - $low) / ($high - $low)}]]
+    if {$x >= [lindex $grid $last]} {
+        return [list $last 0.0]
+    }
+    set low 0
+    set high $last
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {$x < [lindex $grid $middle]} {
+            set high $middle
+        } else {
+            set low $middle
         }
     }
-    return [list $last 0.0]
+    set base [lindex $grid $low]
+    return [list $low [expr {($x - $base) / ([lindex $grid $high] - $base)}]]
 }
 
 proc ::putsizer::table::Along {values i fraction} {
@@ -454,6 +461,26 @@ proc ::putsizer::table::find {folder device corner fingerUm fingers} {
         error "$path line $number: table $name is missing"
     }
     return $table
+}
+
+# Sub-folder of a body-bias family at one source-bulk voltage. The folder
+# is named by the listed value, however vsb is written.
+proc ::putsizer::table::familyFolder {folder family vsb} {
+    set families $::putsizer::char::families
+    if {![dict exists $families $family]} {
+        error "no body-bias family '$family', the known ones are [join [dict keys $families] {, }]"
+    }
+    set listed [lindex [dict get $families $family] end]
+    foreach value $listed {
+        if {[::putsizer::same $value $vsb]} {
+            return [file join $folder $family vsb$value]
+        }
+    }
+    error "no $family tables at vsb $vsb V, the listed values are [join $listed {, }] V"
+}
+
+proc ::putsizer::table::referenceFolder {folder vsb} {
+    return [familyFolder $folder ref $vsb]
 }
 
 # ---------------------------------------------------------------------------

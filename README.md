@@ -16,7 +16,7 @@ installed by `.ci/run`.
 
 Two commands, from the root of a fresh clone:
 
-    make          # device tables, then sizes, schematic, bench values and layout of the base preset
+    make          # device tables, bias study, then sizes, schematic, bench values and layout of the base preset
     make test     # the test suite, ending in one line "N passed, N failed"
 
 `make char` alone writes the device tables to `build/char/` (`putsizer
@@ -24,6 +24,14 @@ char`, a pool of one ngspice run per core; 4 s wall and 25 s CPU time on 8
 cores in the fresh-clone `.ci/run` of the commit that added it).
 `make char-report` writes the committed report `doc/characterisation.rst`
 again from those tables.
+
+`make bias` runs the bias reference study on the schematic (`putsizer
+bias`): three CS bias references and the cascode replica, each at the
+three locked corners, 18 ngspice runs in the same pool, written to
+`build/bias/`. `make bias-report` writes the committed report
+`doc/bias_study.rst` from the study and the device tables, with the sizing
+tool's model of the kept reference and replica held against the
+simulation.
 
 Sign-off is a third step on what `make` has built:
 
@@ -41,13 +49,13 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 
 | Path | Contents |
 |---|---|
-| `bin/putsizer` | command-line entry (`putsizer write PRESET`, `putsizer char`, `putsizer char-report`) |
-| `tcl/putsizer/` | the package: preset reader, writers, two-port figures, ngspice runner, corner reader, characterisation, table reader, report writer |
+| `bin/putsizer` | command-line entry (`putsizer write PRESET`, `putsizer char`, `putsizer char-report`, `putsizer bias`, `putsizer bias-report`) |
+| `tcl/putsizer/` | the package: preset reader, writers, two-port figures, ngspice runner, corner reader, characterisation, table reader, report writers, bias netlists and study, bias model |
 | `presets/` | presets, one Tcl file each |
 | `layout/` | Magic Tcl layout script, the guard-ring check, the current-density and antenna checks |
 | `benches/` | ngspice decks and their post scripts |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tcltest suite, `cases/`, `fixtures/` and planted faults in `faults/` |
-| `doc/` | device characterisation, layout checks and the design review |
+| `doc/` | device characterisation, bias reference study, layout checks and the design review |
 
 Everything that is built goes to `build/`, which is never committed.
