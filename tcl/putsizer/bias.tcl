@@ -2,7 +2,8 @@
 # bias.tcl  CS bias references and cascode replica netlists
 # ---------------------------------------------------------------------------
 namespace eval ::putsizer::bias {
-    namespace export kinds label enable reference replica subckt
+    namespace export sizes label enable reference replicaSizes replica \
+        referenceDeck replicaDeck study rows spread startFault choose
 
     # Each reference is sized for about 7.3 mA a side at ss_hot, the
     # quiescent current of the 6 dBm point of the headroom estimate.
@@ -11,13 +12,6 @@ namespace eval ::putsizer::bias {
         mirror "resistor-fed mirror"
         vgsr   "self-biased Vgs over R"
         beta   "beta multiplier"
-    }
-
-    # Ports of each reference as seen from the bias block
-    variable ports {
-        mirror {vddb enb vbcs vss}
-        vgsr   {vddb enb vbcs pg vss}
-        beta   {vddb enb vbcs pg vss}
     }
 
     # Zero-current state of the self-biased references: node and level,
@@ -108,10 +102,6 @@ proc ::putsizer::bias::Rppd {name a b width length} {
     return [Line $name [list $a $b vss] rppd w=[Um $width] l=[Um $length]]
 }
 
-proc ::putsizer::bias::subckt {name ports body} {
-    return [join [concat [list ".subckt $name [join $ports]"] $body [list ".ends $name"]] \n]
-}
-
 # ---------------------------------------------------------------------------
 # Enable
 # ---------------------------------------------------------------------------
@@ -179,13 +169,14 @@ proc ::putsizer::bias::reference {kind} {
 # ---------------------------------------------------------------------------
 # Cascode replica
 # ---------------------------------------------------------------------------
-# A quarter of the reference current runs down the diode-connected replica
+# An eighth of the reference current runs down the diode-connected replica
 # cascode, an rppd ladder and a diode-connected thin-oxide device, so vcas
 # is two gate-source voltages and a ladder drop above vss and does not
 # follow the supply. A cas bit of 1 puts its ladder section in series, so
 # vcas rises with the code. The bypass switches are scaled as 4, 2 and 1
 # so that their on-resistance keeps the steps binary. The copy is kept
-# small so that its pmos stays saturated at the top code at ss_hot.
+# small so that its pmos leaves saturation only near the top codes at
+# ss_hot.
 proc ::putsizer::bias::replicaSizes {cascodeRatio} {
     if {![string is integer -strict $cascodeRatio] || $cascodeRatio < 1} {
         error "cascode ratio '$cascodeRatio' is no whole number of replica fingers"
@@ -215,7 +206,7 @@ proc ::putsizer::bias::replica {cascodeRatio} {
         [Fet XPrep  {vcas pg vddb vddb} sg13_hv_pmos [dict get $s copy_w] 0.45 [dict get $s copy_ng]] \
         [Fet XNrep  {vcas vcas xr vss}  sg13_hv_nmos [dict get $s hv_w] 0.45 [dict get $s hv_ng]] \
         [Fet XMrep  {xl xl vss vss}     sg13_lv_nmos [dict get $replicaLv w] [dict get $replicaLv l] [dict get $replicaLv ng]] \
-        [Fet XNcas  {vcas enb vss vss}  sg13_hv_nmos 1 0.45]
+        [Fet XNvcas {vcas enb vss vss}  sg13_hv_nmos 1 0.45]
 
     # ladder, base section then one section per bit
     lappend body [Rppd XRbase xr t0 [dict get $s unit_w] [dict get $s base_l]]
@@ -240,13 +231,8 @@ proc ::putsizer::bias::replica {cascodeRatio} {
 # ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
-proc ::putsizer::bias::Models {} {
-    global env
-    return [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-}
-
 proc ::putsizer::bias::Head {title corner} {
-    set models [Models]
+    set models [::putsizer::char::Models]
     set process [dict get $corner process]
     set res [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}]
     return [list \
@@ -404,21 +390,13 @@ proc ::putsizer::bias::replicaDeck {kind cascodeRatio corner preset} {
             lappend lines "set keep_${name}_$code = \"\$&$name\""
         }
     }
-    lappend lines "" "setplot new" "compose code values [Count $codes]"
+    lappend lines "" "setplot new" "compose code values [::putsizer::char::Count $codes]"
     foreach name $names {
-        set values [lmap code [Count $codes] {string cat \$keep_ ${name} _ $code}]
+        set values [lmap code [::putsizer::char::Count $codes] {string cat \$keep_ ${name} _ $code}]
         lappend lines "compose $name values [join $values]"
     }
     lappend lines "wrdata replica.txt [join $names]" ".endc" ".end"
     return "[join $lines \n]\n"
-}
-
-proc ::putsizer::bias::Count {count} {
-    set values {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend values $index
-    }
-    return $values
 }
 
 # ---------------------------------------------------------------------------

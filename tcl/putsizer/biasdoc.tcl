@@ -283,7 +283,7 @@ proc ::putsizer::biasdoc::Text {data studyFolder tablesFolder} {
 
     # replica
     append text [Heading "4. Cascode replica" =] \n
-    append text [Paragraph "A quarter of the reference current runs down a diode-connected\
+    append text [Paragraph "An eighth of the reference current runs down a diode-connected\
         sg13_hv_nmos, an rppd ladder and a diode-connected sg13_lv_nmos. The\
         three ``cas`` bits put binary-weighted ladder sections in series, so\
         ``vcas`` rises with the code and does not follow the supply. The main\

@@ -20,15 +20,17 @@ Two commands, from the root of a fresh clone:
     make test     # the test suite, ending in one line "N passed, N failed"
 
 `make char` alone writes the device tables to `build/char/` (`putsizer
-char`, a pool of one ngspice run per core; 4 s wall and 25 s CPU time on 8
-cores in the fresh-clone `.ci/run` of the commit that added it).
+char`, a pool of one ngspice run per core; 6 s wall and 37 s CPU time on 8
+cores in the fresh-clone `.ci/run` of the commit that added the bias
+study).
 `make char-report` writes the committed report `doc/characterisation.rst`
 again from those tables.
 
 `make bias` runs the bias reference study on the schematic (`putsizer
 bias`): three CS bias references and the cascode replica, each at the
 three locked corners, 18 ngspice runs in the same pool, written to
-`build/bias/`. `make bias-report` writes the committed report
+`build/bias/` (2 s wall and 8 s CPU time in the same run). `make
+bias-report` writes the committed report
 `doc/bias_study.rst` from the study and the device tables, with the sizing
 tool's model of the kept reference and replica held against the
 simulation.
