@@ -10,8 +10,9 @@ before design work, each with the case that showed it, its severity, the
 fix and the test or run that covers it. The first review (R1 to R10) was
 made on the plan alone. The second (S1 to S4) came from reading the plan and
 the specification, and was checked against the design as it stood when the
-RF core and its ``sp`` bench were built. The third (D1 to D6) reviewed the
-change of the sizing method to a cascode sized from headroom.
+RF core and its ``sp`` bench were built. The third (D1 to D6) holds the
+findings on the change of the sizing method to a cascode sized from
+headroom.
 
 Where the covering test or row belongs to a block that is not built yet, the
 table says so, and the item stays on ``signoff/pending``.
@@ -179,8 +180,7 @@ run on each.
 A transient power sweep of the first sizes on the schematic showed that a
 cascode at a fixed ratio of the CS width could not meet OP1dB at ss_hot.
 The sizing method was changed to compute the cascode width and ``vcas``
-from headroom, and the change was reviewed once more against the
-specification. The items of that review are listed below. The bias study
+from headroom. The findings on that change are listed below. The bias study
 that several of them name is reported in the Bias reference study, whose
 figures come from ``putsizer bias`` and ``putsizer bias-report``.
 

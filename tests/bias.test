@@ -149,7 +149,7 @@ test bias-3.8 {an ngspice result file with names only fails} -body {
     set path [file join $folder names.txt]
     writeFile $path " point ics\n"
     ::putsizer::bias::Read $path
-} -returnCodes error -match glob -result {*holds no values}
+} -returnCodes error -match glob -result {*names.txt holds no rows}
 
 # ---------------------------------------------------------------------------
 # Spread and choice

@@ -522,46 +522,46 @@ test table-8.8 {an unknown line fails} -body {
 # Body-bias family folders
 # ---------------------------------------------------------------------------
 test table-9.1 {a listed vsb gives its folder, however it is written} -body {
-    lmap vsb {1.5e-1 0.15 0 0.0 0.30} {::putsizer::table::referenceFolder /tables $vsb}
-} -result {/tables/ref/vsb0.15 /tables/ref/vsb0.15 /tables/ref/vsb0 /tables/ref/vsb0 /tables/ref/vsb0.3}
+    lmap vsb {1.5e-1 0.15 0 0.0 0.30} {::putsizer::table::referenceFolder tables $vsb}
+} -result {tables/ref/vsb0.15 tables/ref/vsb0.15 tables/ref/vsb0 tables/ref/vsb0 tables/ref/vsb0.3}
 
 test table-9.2 {a vsb just off a listed one fails, naming the listed ones} -body {
-    ::putsizer::table::referenceFolder /tables 0.1501
+    ::putsizer::table::referenceFolder tables 0.1501
 } -returnCodes error -result {no ref tables at vsb 0.1501 V, the listed values are 0, 0.15, 0.3 V}
 
 test table-9.3 {a vsb of the wrong sign fails} -body {
-    ::putsizer::table::referenceFolder /tables -0.15
+    ::putsizer::table::referenceFolder tables -0.15
 } -returnCodes error -result {no ref tables at vsb -0.15 V, the listed values are 0, 0.15, 0.3 V}
 
 test table-9.4 {a garbled vsb fails} -body {
-    ::putsizer::table::referenceFolder /tables 0.15x
+    ::putsizer::table::referenceFolder tables 0.15x
 } -returnCodes error -result {no ref tables at vsb 0.15x V, the listed values are 0, 0.15, 0.3 V}
 
 test table-9.5 {each family gives the folder of a listed vsb, however it is written} -body {
     lmap {family vsb} {cascode 6e-1 cascode 0.60 cascode 0 cascode 0.9 pmos 0 pmos 0.0 ref 1.5e-1} {
-        ::putsizer::table::familyFolder /tables $family $vsb
+        ::putsizer::table::familyFolder tables $family $vsb
     }
-} -result {/tables/cascode/vsb0.6 /tables/cascode/vsb0.6 /tables/cascode/vsb0 /tables/cascode/vsb0.9 /tables/pmos/vsb0 /tables/pmos/vsb0 /tables/ref/vsb0.15}
+} -result {tables/cascode/vsb0.6 tables/cascode/vsb0.6 tables/cascode/vsb0 tables/cascode/vsb0.9 tables/pmos/vsb0 tables/pmos/vsb0 tables/ref/vsb0.15}
 
 test table-9.6 {an unknown family fails, naming the known ones} -body {
-    list [catch {::putsizer::table::familyFolder /tables nmos 0} unknown] $unknown \
-        [catch {::putsizer::table::familyFolder /tables Cascode 0.6} capital] $capital \
-        [catch {::putsizer::table::familyFolder /tables {} 0} empty] $empty
+    list [catch {::putsizer::table::familyFolder tables nmos 0} unknown] $unknown \
+        [catch {::putsizer::table::familyFolder tables Cascode 0.6} capital] $capital \
+        [catch {::putsizer::table::familyFolder tables {} 0} empty] $empty
 } -result {1 {no body-bias family 'nmos', the known ones are ref, cascode, pmos} 1 {no body-bias family 'Cascode', the known ones are ref, cascode, pmos} 1 {no body-bias family '', the known ones are ref, cascode, pmos}}
 
 test table-9.7 {a cascode vsb just off a listed one fails, naming the cascode values} -body {
-    list [catch {::putsizer::table::familyFolder /tables cascode 0.9001} above] $above \
-        [catch {::putsizer::table::familyFolder /tables cascode 0.5999} below] $below
+    list [catch {::putsizer::table::familyFolder tables cascode 0.9001} above] $above \
+        [catch {::putsizer::table::familyFolder tables cascode 0.5999} below] $below
 } -result {1 {no cascode tables at vsb 0.9001 V, the listed values are 0, 0.3, 0.6, 0.9 V} 1 {no cascode tables at vsb 0.5999 V, the listed values are 0, 0.3, 0.6, 0.9 V}}
 
 test table-9.8 {a vsb listed for another family fails} -body {
-    list [catch {::putsizer::table::familyFolder /tables pmos 0.3} pmos] $pmos \
-        [catch {::putsizer::table::familyFolder /tables ref 0.6} ref] $ref
+    list [catch {::putsizer::table::familyFolder tables pmos 0.3} pmos] $pmos \
+        [catch {::putsizer::table::familyFolder tables ref 0.6} ref] $ref
 } -result {1 {no pmos tables at vsb 0.3 V, the listed values are 0 V} 1 {no ref tables at vsb 0.6 V, the listed values are 0, 0.15, 0.3 V}}
 
 test table-9.9 {a garbled or negative cascode vsb fails} -body {
-    list [catch {::putsizer::table::familyFolder /tables cascode 0.6x} garbled] $garbled \
-        [catch {::putsizer::table::familyFolder /tables cascode -0.6} negative] $negative
+    list [catch {::putsizer::table::familyFolder tables cascode 0.6x} garbled] $garbled \
+        [catch {::putsizer::table::familyFolder tables cascode -0.6} negative] $negative
 } -result {1 {no cascode tables at vsb 0.6x V, the listed values are 0, 0.3, 0.6, 0.9 V} 1 {no cascode tables at vsb -0.6 V, the listed values are 0, 0.3, 0.6, 0.9 V}}
 
 cleanupTests

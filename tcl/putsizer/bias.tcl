@@ -415,21 +415,25 @@ namespace eval ::putsizer::bias {
     variable replicaColumns   {kind ratio corner code vcas vxr vxl vxm idd imain}
 }
 
-proc ::putsizer::bias::Read {path} {
+# Rows of named columns under one line of names, as dicts. Comment and
+# blank lines are skipped. Every value is a number but those of the text
+# columns, and "-" stands for none where dashes are allowed.
+proc ::putsizer::bias::Records {path text dashes} {
     set lines [split [string trim [::putsizer::readText $path]] \n]
-    if {[llength $lines] < 2} {
-        error "$path holds no values"
+    set body [lsearch -all -inline -not -regexp $lines {^\s*(#|$)}]
+    if {[llength $body] < 2} {
+        error "$path holds no rows"
     }
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set names [regexp -all -inline {\S+} [lindex $body 0]]
     set rows {}
-    foreach line [lrange $lines 1 end] {
+    foreach line [lrange $body 1 end] {
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] != [llength $names]} {
-            error "$path: '$line' has [llength $words] values for [llength $names] names"
+            error "$path: '[string trim $line]' has [llength $words] values for [llength $names] columns"
         }
         set row {}
         foreach name $names word $words {
-            if {![::putsizer::isNumber $word]} {
+            if {$name ni $text && !($dashes && $word eq "-") && ![::putsizer::isNumber $word]} {
                 error "$path: $name '$word' is no number"
             }
             dict set row $name $word
@@ -437,6 +441,11 @@ proc ::putsizer::bias::Read {path} {
         lappend rows $row
     }
     return $rows
+}
+
+# One row of values written by wrdata
+proc ::putsizer::bias::Read {path} {
+    return [Records $path {} 0]
 }
 
 proc ::putsizer::bias::Number {value} {
@@ -560,28 +569,7 @@ proc ::putsizer::bias::choose {rows} {
 }
 
 proc ::putsizer::bias::rows {path} {
-    set lines [split [string trim [::putsizer::readText $path]] \n]
-    set body [lsearch -all -inline -not -regexp $lines {^\s*(#|$)}]
-    if {[llength $body] < 2} {
-        error "$path holds no rows"
-    }
-    set names [regexp -all -inline {\S+} [lindex $body 0]]
-    set rows {}
-    foreach line [lrange $body 1 end] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != [llength $names]} {
-            error "$path: '$line' has [llength $words] values for [llength $names] columns"
-        }
-        set row {}
-        foreach name $names word $words {
-            if {$name ni {kind corner} && $word ne "-" && ![::putsizer::isNumber $word]} {
-                error "$path: $name '$word' is no number"
-            }
-            dict set row $name $word
-        }
-        lappend rows $row
-    }
-    return $rows
+    return [Records $path {kind corner} 1]
 }
 
 # ---------------------------------------------------------------------------
