@@ -154,7 +154,7 @@ test char-2.2 {table headers carry the corner of the limits file} -body {
 test char-2.3 {each reference folder has an index of six tables at its own vsb} -body {
     set results {}
     foreach vsb {0 0.15 0.3} {
-        set reference [::putsizer::table::referenceFolder $tables $vsb]
+        set reference [::putsizer::table::familyFolder $tables ref $vsb]
         set entries [::putsizer::table::index $reference]
         set bad {}
         foreach entry $entries {
@@ -175,7 +175,7 @@ test char-2.3 {each reference folder has an index of six tables at its own vsb} 
 } -result {{vsb0 6 {}} {vsb0.15 6 {}} {vsb0.3 6 {}}}
 
 test char-2.4 {find reads a reference folder given vsb as 1.5e-1} -body {
-    file tail [::putsizer::table::find [::putsizer::table::referenceFolder $tables 1.5e-1] sg13_lv_nmos ss_hot 1 10]
+    file tail [::putsizer::table::find [::putsizer::table::familyFolder $tables ref 1.5e-1] sg13_lv_nmos ss_hot 1 10]
 } -result ref_ss_hot_w1_ng10_vsb0.15.tbl
 
 # Modification times in nanoseconds, read through stat because file mtime
@@ -548,7 +548,7 @@ proc bodyDeck {corner vgs vds bulk} {
 # The 51st Vgs point (0.75 V at tt, gm/ID near 4.5) and the third Vds
 # point (0.72 V), where the body effect at vsb 0.3 V takes about 15 % off ID.
 proc bodyPoint {tables vsb} {
-    set path [file join [::putsizer::table::referenceFolder $tables $vsb] ref_tt_w1_ng10_vsb$vsb.tbl]
+    set path [file join [::putsizer::table::familyFolder $tables ref $vsb] ref_tt_w1_ng10_vsb$vsb.tbl]
     set table [::putsizer::table::load $path]
     set vgs [lindex [dict get $table vgs] 50]
     set vds [lindex [dict get $table vds] 2]
@@ -596,7 +596,7 @@ test char-7.5 {ID falls from vsb 0 to 0.15 to 0.3 at every corner and finger cou
             set currents {}
             foreach vsb {0 0.15 0.3} {
                 set table [::putsizer::table::load [::putsizer::table::find \
-                    [::putsizer::table::referenceFolder $tables $vsb] sg13_lv_nmos $corner 1 $fingers]]
+                    [::putsizer::table::familyFolder $tables ref $vsb] sg13_lv_nmos $corner 1 $fingers]]
                 set vgs [lindex [dict get $table vgs] 50]
                 lappend currents [::putsizer::table::at $table id $vgs [lindex [dict get $table vds] 2]]
             }

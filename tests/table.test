@@ -522,19 +522,19 @@ test table-8.8 {an unknown line fails} -body {
 # Body-bias family folders
 # ---------------------------------------------------------------------------
 test table-9.1 {a listed vsb gives its folder, however it is written} -body {
-    lmap vsb {1.5e-1 0.15 0 0.0 0.30} {::putsizer::table::referenceFolder tables $vsb}
+    lmap vsb {1.5e-1 0.15 0 0.0 0.30} {::putsizer::table::familyFolder tables ref $vsb}
 } -result {tables/ref/vsb0.15 tables/ref/vsb0.15 tables/ref/vsb0 tables/ref/vsb0 tables/ref/vsb0.3}
 
 test table-9.2 {a vsb just off a listed one fails, naming the listed ones} -body {
-    ::putsizer::table::referenceFolder tables 0.1501
+    ::putsizer::table::familyFolder tables ref 0.1501
 } -returnCodes error -result {no ref tables at vsb 0.1501 V, the listed values are 0, 0.15, 0.3 V}
 
 test table-9.3 {a vsb of the wrong sign fails} -body {
-    ::putsizer::table::referenceFolder tables -0.15
+    ::putsizer::table::familyFolder tables ref -0.15
 } -returnCodes error -result {no ref tables at vsb -0.15 V, the listed values are 0, 0.15, 0.3 V}
 
 test table-9.4 {a garbled vsb fails} -body {
-    ::putsizer::table::referenceFolder tables 0.15x
+    ::putsizer::table::familyFolder tables ref 0.15x
 } -returnCodes error -result {no ref tables at vsb 0.15x V, the listed values are 0, 0.15, 0.3 V}
 
 test table-9.5 {each family gives the folder of a listed vsb, however it is written} -body {

@@ -2,7 +2,7 @@
 # table.tcl  reads and interpolates the device tables
 # ---------------------------------------------------------------------------
 namespace eval ::putsizer::table {
-    namespace export load header quantities at vgsAtGmId atGmId range pick index find sheet familyFolder referenceFolder
+    namespace export load header quantities at vgsAtGmId atGmId range pick index find sheet familyFolder
 
     variable deviceKeys {
         device corner process temp_c vdd_v length_um finger_um fingers
@@ -477,10 +477,6 @@ proc ::putsizer::table::familyFolder {folder family vsb} {
         }
     }
     error "no $family tables at vsb $vsb V, the listed values are [join $listed {, }] V"
-}
-
-proc ::putsizer::table::referenceFolder {folder vsb} {
-    return [familyFolder $folder ref $vsb]
 }
 
 # ---------------------------------------------------------------------------
