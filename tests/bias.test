@@ -235,9 +235,7 @@ test bias-5.8 {the start-up check fails when the start-up device is removed} -bo
         set corner [::putsizer::corners::forProcess [::putsizer::corners::load @LIMITS] tt]
         set preset [::putsizer::preset::load @PRESET]
         set ::rows {}
-        set job [dict create name beta_tt deck [::putsizer::bias::referenceDeck beta $corner $preset] \
-            rows {op.txt 1 off.txt 1 zero.txt 1 ramp.txt 1} \
-            done [list ::putsizer::bias::ReferenceDone beta $corner ::rows]]
+        set job [::putsizer::bias::referenceJob beta $corner $preset ::rows]
         ::putsizer::runner::run [file join @COPY runs] [list $job] -workers 1
         set names $::putsizer::bias::referenceColumns
         set row [dict create {*}[concat {*}[lmap name $names value [lindex $::rows 0] {list $name $value}]]]

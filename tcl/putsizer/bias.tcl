@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 namespace eval ::putsizer::bias {
     namespace export sizes label enable reference replicaSizes replica \
-        referenceDeck replicaDeck study rows spread startFault choose
+        referenceDeck replicaDeck referenceJob study rows spread startFault choose
 
     # Each reference is sized for about 7.3 mA a side at ss_hot, the
     # quiescent current of the 6 dBm point of the headroom estimate.
@@ -68,7 +68,7 @@ proc ::putsizer::bias::sizes {kind} {
 
 proc ::putsizer::bias::Known {} {
     variable kinds
-    return "[join [lrange $kinds 0 end-1] {, }] and [lindex $kinds end]"
+    return [::putsizer::chardoc::Words $kinds]
 }
 
 proc ::putsizer::bias::label {kind} {
@@ -448,10 +448,6 @@ proc ::putsizer::bias::Read {path} {
     return [Records $path {} 0]
 }
 
-proc ::putsizer::bias::Number {value} {
-    return [format %.6g $value]
-}
-
 # Collects the figures of one reference run into a row of the table.
 proc ::putsizer::bias::ReferenceDone {kind corner rowsVariable folder} {
     upvar #0 $rowsVariable rows
@@ -466,8 +462,20 @@ proc ::putsizer::bias::ReferenceDone {kind corner rowsVariable folder} {
     }
     variable referenceColumns
     lappend rows [lmap column $referenceColumns {
-        expr {[string is double -strict [dict get $values $column]] ? [Number [dict get $values $column]] : [dict get $values $column]}
+        expr {[string is double -strict [dict get $values $column]] ? [::putsizer::char::Round [dict get $values $column]] : [dict get $values $column]}
     }]
+}
+
+# One run of a reference at a corner, whose row goes to rowsVariable
+proc ::putsizer::bias::referenceJob {kind corner preset rowsVariable} {
+    variable zeroState
+    set rows {op.txt 1 off.txt 1 ramp.txt 1}
+    if {[dict exists $zeroState $kind]} {
+        lappend rows zero.txt 1
+    }
+    return [dict create name ${kind}_[dict get $corner name] \
+        deck [referenceDeck $kind $corner $preset] rows $rows \
+        done [list ::putsizer::bias::ReferenceDone $kind $corner $rowsVariable]]
 }
 
 proc ::putsizer::bias::ReplicaDone {kind ratio corner rowsVariable folder} {
@@ -478,7 +486,7 @@ proc ::putsizer::bias::ReplicaDone {kind ratio corner rowsVariable folder} {
     }
     foreach values $codes {
         lappend rows [list $kind $ratio [dict get $corner name] [expr {int([dict get $values code])}] \
-            {*}[lmap name {vcas vxr vxl vxm idd imain} {Number [dict get $values $name]}]]
+            {*}[lmap name {vcas vxr vxl vxm idd imain} {::putsizer::char::Round [dict get $values $name]}]]
     }
 }
 
@@ -588,19 +596,14 @@ proc ::putsizer::bias::study {limitsPath presetPath output args} {
     set output [file normalize $output]
     file mkdir $output
     file delete [file join $output replica.tbl]
-    set stamp [::putsizer::char::Stamp]
-    set stamp [string map {"putsizer char" "putsizer bias"} $stamp]
+    set stamp [::putsizer::char::Stamp bias]
 
     set ::putsizer::bias::referenceRows {}
     set jobs {}
     foreach kind $kinds {
         foreach process $processes {
             set corner [::putsizer::corners::forProcess $cornerList $process]
-            lappend jobs [dict create name ${kind}_[dict get $corner name] \
-                deck [referenceDeck $kind $corner $preset] \
-                rows [expr {[dict exists [set [namespace current]::zeroState] $kind] \
-                    ? {op.txt 1 off.txt 1 zero.txt 1 ramp.txt 1} : {op.txt 1 off.txt 1 ramp.txt 1}}] \
-                done [list ::putsizer::bias::ReferenceDone $kind $corner ::putsizer::bias::referenceRows]]
+            lappend jobs [referenceJob $kind $corner $preset ::putsizer::bias::referenceRows]
         }
     }
     ::putsizer::runner::run [file join $output runs] $jobs -progress bias {*}$args

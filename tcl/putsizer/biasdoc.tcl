@@ -57,7 +57,7 @@ proc ::putsizer::biasdoc::evaluate {studyFolder tablesFolder preset} {
 
     set result [dict create chosen $chosen ratios $ratios references $references replicas $replicas \
         stamp [Stamp [file join $studyFolder references.tbl]] \
-        tables [Stamp [file join $tablesFolder rppd_tt.tbl]]]
+        tables [dict get [::putsizer::table::sheet [file join $tablesFolder rppd_tt.tbl]] run]]
     set items {}
     foreach corner $corners {
         set model [::putsizer::biasmodel::load $tablesFolder $corner $preset]

@@ -333,12 +333,12 @@ proc ::putsizer::char::Write {table stamp target folder} {
 # ---------------------------------------------------------------------------
 # Run
 # ---------------------------------------------------------------------------
-proc ::putsizer::char::Stamp {} {
+proc ::putsizer::char::Stamp {{command char}} {
     if {[catch {exec ngspice -v} version] || ![regexp {ngspice-\d+} $version release]} {
         error "cannot read the ngspice version"
     }
     set time [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
-    return "putsizer char $time, $release, kit ihp-sg13g2"
+    return "putsizer $command $time, $release, kit ihp-sg13g2"
 }
 
 proc ::putsizer::char::Job {table stamp output} {
