@@ -37,7 +37,7 @@ $(BIAS)/replica.tbl: signoff/driver.limits.toml presets/base.tcl $(PACKAGE) bin/
 
 # The report is committed, so it is written only on request.
 bias-report: $(BIAS)/replica.tbl $(CHAR)/index
-	$(TCLSH) bin/putsizer bias-report $(BIAS) $(CHAR) presets/base.tcl doc/bias_study.rst
+	$(TCLSH) bin/putsizer bias-report $(BIAS) $(CHAR) presets/base.tcl signoff/driver.limits.toml doc/bias_study.rst
 
 # ---------------------------------------------------------------------------
 # Sizes, schematic and bench include

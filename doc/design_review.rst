@@ -40,9 +40,10 @@ The findings of the first review are listed below.
        OP1dB at ss_hot in one pass, and two other references are compared
        on the spread before the bias block is drawn.
      - ``idd`` and ``pcomp`` rows at every corner, not built yet (bias
-       block and power sweep). The bias-spread study compared three
-       references at the three corners and kept the beta multiplier (Bias
-       reference study, section 2).
+       block and power sweep). The bias study compares three references
+       over the 81-point grid of the specification's ranges and keeps the
+       resistor-fed mirror, with a ratio of 1.555 (Bias reference study,
+       section 2). See D7.
    * - R2
      - 11.1 mA a side at 180 ohm rose 16 % at compression, and with the
        reference and ladders the supply drew about 27 mA.
@@ -57,8 +58,8 @@ The findings of the first review are listed below.
        rppd path from ``vdd``.
      - ``pd.idd_off_ua`` at three temperatures. Not built yet. In the bias
        study every reference sits behind the switch, and its supply current
-       with ``en`` cleared is taken at every corner (Bias reference study,
-       section 2).
+       with ``en`` cleared is taken at every grid point (Bias reference
+       study, section 2).
    * - R4
      - Without overlap terms Cgs read 2.2 times low and fT 3.2 times high.
      - high
@@ -119,7 +120,7 @@ The findings of the first review are listed below.
      - ``vcas`` comes from a replica stack trimmed by the 3-bit code.
      - Interstage level printed at every corner. The replica is simulated
        on the schematic in the bias study, which gives the interstage level
-       of every code at every corner (Bias reference study, section 4). It
+       of every code at every corner (Bias reference study, section 5). It
        is not drawn into the core yet, so the ``sp`` bench still prints
        ``xp_v`` and ``xn_v`` with an ideal ``vcas`` of 1.75 V.
 
@@ -206,7 +207,7 @@ figures come from ``putsizer bias`` and ``putsizer bias-report``.
      - ``putsizer size`` headroom tests and ``pcomp.op1db_dbm`` at ss_hot.
        Not built yet (sizing and power sweep). The bias study gives the
        interstage level of every cascode code at ratios 4, 6 and 8
-       (Bias reference study, section 4).
+       (Bias reference study, section 5).
    * - D2
      - The case for a wider cascode used a ``vcas`` of 1.75 V, above the
        1.71 V supply at ss_hot, which no bias block fed through the enable
@@ -215,8 +216,8 @@ figures come from ``putsizer bias`` and ``putsizer bias-report``.
      - The highest ``vcas`` that the cascode bias reaches at the ss_hot
        supply is computed from its own devices, the enable switch
        included, and no step may use more.
-     - The bias study simulates and models the highest ``vcas`` at ss_hot
-       for ratios 4, 6 and 8 (Bias reference study, section 4). The
+     - The bias study simulates and models the highest usable ``vcas`` at
+       ss_hot for ratios 4, 6 and 8 (Bias reference study, section 5). The
        refusal test of ``putsizer size`` is not built yet.
    * - D3
      - Above about 1.64 V no cascode width keeps the cascode saturated at
@@ -229,7 +230,7 @@ figures come from ``putsizer bias`` and ``putsizer bias-report``.
        inside both. Where nothing holds the tool stops and names the
        corner and the bound.
      - The bias study holds the default code against both ranges at
-       ratios 4, 6 and 8 (Bias reference study, section 5). The sizing
+       ratios 4, 6 and 8 (Bias reference study, section 6). The sizing
        tests and ``pcomp`` at ff_cold are not built yet.
    * - D4
      - With the resistor-fed mirror, points that met 6 dBm at ss_hot drew
@@ -240,8 +241,9 @@ figures come from ``putsizer bias`` and ``putsizer bias-report``.
      - The reference is chosen in the bias study before the load sweep, on
        its spread at the three corners, and the sweep uses its modelled
        ff_cold current with every bias current included.
-     - The bias study kept the beta multiplier and models its supply
-       current at every corner (Bias reference study, sections 2 and 3).
+     - The bias study keeps the reference of least spread over the whole
+       grid and holds its supply at the OP1dB drive at its greatest-current
+       point and at every corner (Bias reference study, sections 2 and 3).
        ``pcomp.idd_p1db_ma`` at ff_cold comes with the power sweep and the
        drawn bias block.
    * - D5
@@ -262,3 +264,109 @@ figures come from ``putsizer bias`` and ``putsizer bias-report``.
        capacitance before it is swept, and again after the choice.
      - The sizing tests and the ``sp`` rows on the tool's sizes. Not built
        yet.
+
+5. Review of the bias study at its landing
+==========================================
+
+A rerun of the landed bias study from the tool's own decks, outside the
+project's runner, found D7 to D9, and a second review of the changed plan
+found D11 to D15. Their figures come from short ngspice runs, those of D11
+to D15 partly on stand-in circuits, so they show each mechanism and not the
+project's values. The covering figures below come from the bias study named
+in the Bias reference study. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D7
+     - The reference was chosen at the three corners only. The kept beta
+       multiplier gave 7.15, 6.97 and 6.73 mA a side there, but 4.49 mA at
+       ss, -40 C, 1.71 V and 10.07 mA at ff, 85 C, 1.71 V.
+     - high
+     - Every reference runs over the grid of process, temperature, supply
+       and passive corner, 81 operating points. The one of least ratio of
+       greatest to least CS current that starts in time is kept, and its
+       least and greatest currents are held to the budget.
+     - Bias reference study, sections 2 and 3. The resistor-fed mirror is
+       kept at 6.43 to 9.99 mA (ratio 1.555), and the beta multiplier reads
+       4.50 to 10.6 mA (ratio 2.361). Tests ``bias-4.1`` to ``bias-4.13``.
+   * - D8
+     - At ss_hot, code 7 and ratio 8 the replica's pmos copy had 0.17 V
+       across it. Its probe reads 16 % under its current at 0.6 V, and
+       ``vcas`` followed the supply at 0.47 V/V.
+     - medium
+     - The replica is fed from a sink on ``vbcs`` through a wide pmos pair
+       of 2 um length in weak inversion. Every replica device that must be
+       saturated is held within 5 % of its current at 0.6 V at every code,
+       and the ladder was re-partitioned (1 um sections, a 0.5 um base and
+       bypass switches four times wider).
+     - Bias reference study, section 5. Ratios 6 and 8 hold at every code
+       and point, ratio 4 only at codes 0 to 4, which is listed on
+       ``signoff/pending``. ``vcas`` follows the supply at 0.17 to 0.34 V/V
+       at ss_hot. Tests ``bias-5.20`` to ``bias-5.29``.
+   * - D9
+     - With its start-up device removed the beta multiplier still left a
+       held zero-current state by leakage, in 6 us at ss_hot and 1.65 ms
+       at ss, -40 C, 1.71 V, so the ramp and restart checks passed.
+     - medium
+     - Start-up is timed from the zero-current state held as a solved DC
+       point and released, at the corners, at the slow low-supply points
+       and at each reference's least-current point.
+     - Bias reference study, section 4. ``bias-7.8`` applies the removal
+       patch to a copy. The beta multiplier then takes 18.2 us at tt and
+       does not reach 90 % within 20 us at ss, -40 C, 1.71 V, while
+       ss_hot alone (6.0 us) would pass.
+   * - D11
+     - A list of crossings missed the points where each reference reaches
+       its extremes, and ranked the references in another order than the
+       whole grid.
+     - high
+     - The study runs the whole grid, 81 points fixed by count, the same
+       at the desk and in CI.
+     - ``bias-3.1``. The mirror's least current falls at ss, -40 C,
+       1.71 V, wcs and its greatest at ff, 27 C, 1.89 V, bcs, neither of
+       them a corner (Bias reference study, section 2).
+   * - D12
+     - A start-up branch that ``en`` does not open draws current in
+       power-down, 22 to 45 uA in a stand-in against the 10 uA row.
+     - high
+     - Every path from ``vdd``, the start-up branches and the replica feed
+       included, runs from the switched rail.
+     - The grid takes the supply with ``en`` cleared at every point, at
+       most 6.23 nA over the three references (Bias reference study,
+       section 2). ``pd.idd_off_ua`` comes with the serial register.
+   * - D13
+     - A start-up without a time bound passed on leakage alone.
+     - medium
+     - 90 % of the operating-point CS current within 10 us.
+     - Bias reference study, section 4, and ``bias-5.6`` (9.9 us passes,
+       10.1 us fails).
+   * - D14
+     - The saturation rule caps ``vcas`` close to where 6 dBm needs it,
+       and the cap is lowest at the slow cold points, where the cascode
+       diode needs about 40 mV more.
+     - high
+     - The rule has its number, the copy runs in weak inversion at 2 um
+       length, the enable switch was widened to 600 um, and a code is
+       usable only where it holds at every check point, the slow cold
+       points included.
+     - Bias reference study, section 5. The highest usable ``vcas`` at
+       ss_hot is 1.519 V at ratio 6 and 1.500 V at ratio 8. The refusal
+       test of ``putsizer size`` comes with the sizing issue.
+   * - D15
+     - The current rows were held at ff_cold only, with the modelled
+       current, while a reference's greatest current can fall elsewhere.
+     - medium
+     - The budget holds the supply at the OP1dB drive at the greatest-
+       current point of the grid and at every corner, every bias current
+       included. The sizing step re-simulates its chosen point with the
+       reference's own netlist.
+     - Bias reference study, section 3 (23.7 mA at ff, 27 C, 1.89 V, bcs,
+       a margin of 1.30 mA), and ``bias-4.12`` and ``bias-4.13``. The
+       re-simulation of the sizing point comes with the sizing issue.

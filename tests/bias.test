@@ -113,30 +113,34 @@ test bias-2.1 {ladder tap voltages at code 6 agree with a hand calculation} -bod
 } -result {}
 
 # ---------------------------------------------------------------------------
-# Study tables
+# Grid
 # ---------------------------------------------------------------------------
-test bias-3.1 {the study kept the beta multiplier} -body {
-    ::putsizer::bias::choose [::putsizer::bias::rows [file join $study references.tbl]]
-} -result beta
+set points [::putsizer::bias::grid $corners]
 
-test bias-3.2 {the replica table holds every ratio, corner and code} -body {
-    llength [::putsizer::bias::rows [file join $study replica.tbl]]
-} -result 72
+test bias-3.1 {the grid crosses every process, temperature, supply and passive corner} -body {
+    list [llength $points] [lmap point $points {
+        expr {[dict get $point corner] ne "-" ? "[dict get $point corner] [dict get $point name]" : [continue]}
+    }]
+} -result {81 {{tt tt_27C_1.8V_typ} {ss_hot ss_85C_1.71V_wcs} {ff_cold ff_-40C_1.89V_bcs}}}
+
+test bias-3.2 {the check points are the corners and the slow low-supply points} -body {
+    lmap point [::putsizer::bias::checkPoints $points] {dict get $point name}
+} -result {tt_27C_1.8V_typ ss_85C_1.71V_wcs ff_-40C_1.89V_bcs ss_-40C_1.71V_wcs ss_-40C_1.71V_typ ss_-40C_1.71V_bcs ss_85C_1.71V_typ ss_85C_1.71V_bcs}
 
 test bias-3.3 {a missing study table fails} -body {
     ::putsizer::bias::rows [file join $folder none.tbl]
 } -returnCodes error -match glob -result {*none.tbl*}
 
 test bias-3.4 {a row with a value missing fails} -body {
-    ::putsizer::bias::rows [tableFile short.tbl {"kind corner ics" "beta tt"}]
+    ::putsizer::bias::rows [tableFile short.tbl {"kind point ics" "beta tt"}]
 } -returnCodes error -match glob -result {*'beta tt' has 2 values for 3 columns}
 
 test bias-3.5 {a garbled number fails} -body {
-    ::putsizer::bias::rows [tableFile garbled.tbl {"kind corner ics" "beta tt 7e-3x"}]
+    ::putsizer::bias::rows [tableFile garbled.tbl {"kind point ics" "beta tt 7e-3x"}]
 } -returnCodes error -match glob -result {*ics '7e-3x' is no number}
 
 test bias-3.6 {a table of names only fails} -body {
-    ::putsizer::bias::rows [tableFile empty.tbl {"kind corner ics"}]
+    ::putsizer::bias::rows [tableFile empty.tbl {"kind point ics"}]
 } -returnCodes error -match glob -result {*holds no rows}
 
 test bias-3.7 {an ngspice result file with a garbled value fails} -body {
@@ -151,100 +155,245 @@ test bias-3.8 {an ngspice result file with names only fails} -body {
     ::putsizer::bias::Read $path
 } -returnCodes error -match glob -result {*names.txt holds no rows}
 
+test bias-3.9 {a replica run short of a code fails} -body {
+    set run [file join $folder shortreplica]
+    file mkdir $run
+    set names [::putsizer::bias::ReplicaNames]
+    set lines [list " [join $names]"]
+    for {set code 0} {$code < 7} {incr code} {
+        lappend lines " [join [lmap name $names {expr {$name eq "code" ? $code : 1.0}}]]"
+    }
+    writeFile [file join $run replica.txt] [join $lines \n]\n
+    set ::shortRows {}
+    ::putsizer::bias::ReplicaDone beta 6 [::putsizer::bias::Point $points tt] {} ::shortRows $run
+} -returnCodes error -result {replica.txt holds 7 rows, expected 8}
+
+test bias-3.10 {the grid names no point that is not in it} -body {
+    ::putsizer::bias::Point $points ss_0C_1.71V_wcs
+} -returnCodes error -result {no grid point 'ss_0C_1.71V_wcs'}
+
 # ---------------------------------------------------------------------------
-# Spread and choice
+# Spread, budget and choice
 # ---------------------------------------------------------------------------
-proc spreadRows {kind ss ff} {
-    return [list [referenceRow kind $kind corner ss_hot ics $ss ics_ramp $ss ics_again $ss] \
-        [referenceRow kind $kind corner ff_cold ics $ff ics_ramp $ff ics_again $ff]]
+proc gridRow {kind point ics {corner -} {idd 5e-4}} {
+    return [dict create kind $kind point $point corner $corner ics $ics idd $idd]
 }
 
-test bias-4.1 {the spread is ff_cold over ss_hot} -body {
-    format %.3f [::putsizer::bias::spread [spreadRows beta 7e-3 8.4e-3] beta]
-} -result 1.200
+proc startRow {kind point time {ics 7e-3} {end 7e-3}} {
+    return [dict create kind $kind point $point corner - start_us $time ics_end $end ics $ics]
+}
 
-test bias-4.2 {the least spread is kept, first order} -body {
-    ::putsizer::bias::choose [concat [spreadRows mirror 7e-3 1.05e-2] [spreadRows vgsr 7e-3 8e-3] [spreadRows beta 7e-3 7.7e-3]]
+# Rows of one reference: low at a cold point, high at a hot one
+proc spreadRows {kind low high} {
+    return [list [gridRow $kind ss_-40C_1.71V_wcs $low] [gridRow $kind tt_27C_1.8V_typ 7e-3 tt] \
+        [gridRow $kind ff_85C_1.89V_bcs $high]]
+}
+
+proc startRows {kind args} {
+    set rows {}
+    foreach time [concat 2.0 $args] {
+        lappend rows [startRow $kind tt_27C_1.8V_typ $time]
+    }
+    return $rows
+}
+
+test bias-4.1 {the spread is the greatest over the least current of the grid, with their points} -body {
+    set spread [::putsizer::bias::spread [spreadRows beta 5e-3 9e-3] beta]
+    list [dict get $spread least point] [dict get $spread greatest point] [format %.3f [dict get $spread ratio]]
+} -result {ss_-40C_1.71V_wcs ff_85C_1.89V_bcs 1.800}
+
+test bias-4.2 {the least ratio is kept, first order} -body {
+    ::putsizer::bias::choose [concat [spreadRows mirror 7e-3 1.05e-2] [spreadRows vgsr 6e-3 8e-3] [spreadRows beta 7e-3 7.7e-3]] \
+        [concat [startRows mirror] [startRows vgsr] [startRows beta]]
 } -result beta
 
-test bias-4.3 {the least spread is kept, other order} -body {
-    ::putsizer::bias::choose [concat [spreadRows beta 7e-3 8e-3] [spreadRows vgsr 7e-3 7.7e-3] [spreadRows mirror 7e-3 1.05e-2]]
+test bias-4.3 {the least ratio is kept, other order} -body {
+    ::putsizer::bias::choose [concat [spreadRows beta 7e-3 8.4e-3] [spreadRows vgsr 7e-3 7.7e-3] [spreadRows mirror 7e-3 1.05e-2]] \
+        [concat [startRows beta] [startRows vgsr] [startRows mirror]]
 } -result vgsr
 
-test bias-4.4 {a reference that does not start is passed over} -body {
-    set rows [concat [spreadRows mirror 7e-3 1.05e-2] [spreadRows beta 7e-3 7.1e-3]]
-    lset rows 2 [dict replace [lindex $rows 2] start 0.5e-6]
-    ::putsizer::bias::choose $rows
+test bias-4.4 {a reference that starts late at one point is passed over} -body {
+    ::putsizer::bias::choose [concat [spreadRows mirror 7e-3 1.05e-2] [spreadRows beta 7e-3 7.1e-3]] \
+        [concat [startRows mirror] [startRows beta 3.0 10.1]]
 } -result mirror
 
 test bias-4.5 {no reference that starts fails} -body {
-    set rows [spreadRows beta 7e-3 7.1e-3]
-    lset rows 0 [dict replace [lindex $rows 0] ics_ramp 0.0]
-    ::putsizer::bias::choose $rows
-} -returnCodes error -result {no bias reference starts at every corner}
+    ::putsizer::bias::choose [spreadRows beta 7e-3 7.1e-3] [startRows beta -]
+} -returnCodes error -result {no bias reference starts in time at every point}
 
 test bias-4.6 {an unknown reference in the rows fails the choice} -body {
-    ::putsizer::bias::choose [spreadRows bandgap 7e-3 7.1e-3]
-} -returnCodes error -result {no bias reference 'bandgap', the references are mirror, vgsr and beta}
+    ::putsizer::bias::choose [spreadRows bandgap 7e-3 7.1e-3] [startRows bandgap]
+} -returnCodes error -match glob -result {no bias reference 'bandgap', the references are *}
 
-test bias-4.7 {a missing corner fails the spread} -body {
-    ::putsizer::bias::spread [lrange [spreadRows beta 7e-3 7.1e-3] 0 0] beta
-} -returnCodes error -result {no ff_cold run of the beta reference}
+test bias-4.7 {a reference without start-up runs is passed over} -body {
+    ::putsizer::bias::choose [concat [spreadRows mirror 7e-3 1.05e-2] [spreadRows beta 7e-3 7.1e-3]] [startRows mirror]
+} -result mirror
+
+test bias-4.8 {no grid run of a reference fails its spread} -body {
+    ::putsizer::bias::spread [spreadRows beta 7e-3 7.1e-3] vgsr
+} -returnCodes error -result {no grid run of the vgsr reference}
+
+# 6 dBm plus 0.72 dB into 250 ohm is 4.70 mW, a differential swing of
+# sqrt(2 x 4.70 mW x 250 ohm) = 1.533 V and 6.13 mA a side.
+test bias-4.9 {the peak current of the 6 dBm swing agrees with a hand calculation} -body {
+    format %.3f [expr {[::putsizer::bias::peakCurrent 6 250] * 1e3}]
+} -result 6.131
+
+proc budgetFaults {low high {idd 5e-4}} {
+    global preset limits
+    set rows [list [gridRow beta ss_-40C_1.71V_wcs $low - $idd] [gridRow beta tt_27C_1.8V_typ 7e-3 tt $idd] \
+        [gridRow beta ff_85C_1.89V_bcs $high - $idd]]
+    dict get [::putsizer::bias::budget $rows beta $preset $limits] faults
+}
+
+test bias-4.10 {a least current just above the 6 dBm peak passes} -body {
+    budgetFaults 6.14e-3 9e-3
+} -result {}
+
+test bias-4.11 {a least current just under the 6 dBm peak fails} -body {
+    budgetFaults 6.12e-3 9e-3
+} -result {{the least CS current, 6.12 mA at ss_-40C_1.71V_wcs, is under the 6.13 mA peak of the 6 dBm swing}}
+
+# 2 x 1.16 x 10.56 mA + 0.5 mA = 24.999 mA, and 10.57 mA gives 25.02 mA
+test bias-4.12 {a supply at the OP1dB drive just inside 25 mA passes, just over fails} -body {
+    list [budgetFaults 7e-3 10.56e-3] [budgetFaults 7e-3 10.57e-3]
+} -result {{} {{the supply at the OP1dB drive is 25.02 mA at ff_85C_1.89V_bcs, over 25 mA}}}
+
+test bias-4.13 {the supply is held at every corner as well} -body {
+    global preset limits
+    set rows [list [gridRow beta ss_-40C_1.71V_wcs 7e-3] [gridRow beta tt_27C_1.8V_typ 9e-3 tt 4.2e-3] \
+        [gridRow beta ff_85C_1.89V_bcs 9.5e-3]]
+    dict get [::putsizer::bias::budget $rows beta $preset $limits] faults
+} -result {{the supply at the OP1dB drive is 25.08 mA at tt_27C_1.8V_typ, over 25 mA}}
 
 # ---------------------------------------------------------------------------
-# Start-up check
+# Start-up time
 # ---------------------------------------------------------------------------
-test bias-5.1 {a ramp current 1.9 % off passes} -body {
-    ::putsizer::bias::startFault [referenceRow ics_ramp [expr {7e-3 * 1.019}]]
-} -result {}
+set release [dict get $::putsizer::bias::start release]
 
-test bias-5.2 {a ramp current 2.1 % off fails} -body {
-    ::putsizer::bias::startFault [referenceRow ics_ramp [expr {7e-3 * 0.979}]]
-} -result {CS current after the supply ramp is 6.85 mA against 7 mA at tt}
+# Samples every 20 ns of a current that follows a function of the time
+# since the release
+proc samples {function {stop 20e-6}} {
+    global release
+    set list {}
+    for {set index 0} {$index <= 1000} {incr index} {
+        set time [expr {$index * $stop / 1000.0}]
+        lappend list [list $time [apply $function [expr {max(0.0, $time - $release)}]]]
+    }
+    return $list
+}
 
-test bias-5.3 {a restart current 2.1 % off fails} -body {
-    ::putsizer::bias::startFault [referenceRow ics_again [expr {7e-3 * 1.021}]]
-} -result {CS current after en was cleared and set is 7.15 mA against 7 mA at tt}
+# A first-order rise of 1 us reaches 90 % after 1 us x ln 10 = 2.303 us.
+test bias-5.1 {a first-order rise is timed as a hand calculation gives} -body {
+    format %.2f [expr {[::putsizer::bias::startTime [samples {{t} {expr {7e-3 * (1 - exp(-$t / 1e-6))}}}] 7e-3] * 1e6}]
+} -result 2.30
 
-test bias-5.4 {a start-up current of 1.01 uA passes} -body {
-    ::putsizer::bias::startFault [referenceRow start 1.01e-6]
-} -result {}
+test bias-5.2 {a rise that falls back under 90 % is timed at its last rise} -body {
+    set shape {{t} {expr {$t < 3e-6 ? 7e-3 : ($t < 5e-6 ? 3e-3 : 7e-3)}}}
+    format %.2f [expr {[::putsizer::bias::startTime [samples $shape] 7e-3] * 1e6}]
+} -result 5.01
 
-test bias-5.5 {a start-up current of 0.99 uA fails} -body {
-    ::putsizer::bias::startFault [referenceRow start 0.99e-6]
-} -result {the start-up device draws 0.99 uA from pg in the zero-current state at tt}
+test bias-5.3 {a current that ends under 90 % gives no time} -body {
+    ::putsizer::bias::startTime [samples {{t} {expr {6e-3}}}] 7e-3
+} -result -
 
-test bias-5.6 {a reference without a zero-current state needs no start-up current} -body {
-    ::putsizer::bias::startFault [referenceRow kind mirror start -]
-} -result {}
+test bias-5.4 {a garbled sample fails} -body {
+    ::putsizer::bias::startTime {{0 1e-3} {1e-8 x}} 7e-3
+} -returnCodes error -result {start-up sample '1e-8 x' is no pair of numbers}
 
-test bias-5.7 {no CS current fails} -body {
-    ::putsizer::bias::startFault [referenceRow ics 0.0]
-} -result {no CS current at tt}
+test bias-5.5 {a run of one sample fails} -body {
+    ::putsizer::bias::startTime {{0 1e-3}} 7e-3
+} -returnCodes error -result {the start-up run holds 1 samples}
 
-# A copy of the package without the start-up device runs the beta
-# multiplier at tt, and the start-up check must fail on it.
-test bias-5.8 {the start-up check fails when the start-up device is removed} -body {
-    set copy [file join $folder planted]
-    file mkdir $copy
-    file copy -force [file join $root tcl] $copy
-    exec patch -s -p1 -d $copy < [file join $root tests cases bias_startup_removed.patch]
-    set script [string map [list @COPY $copy @LIMITS $limits @PRESET [file join $root presets base.tcl]] {
-        lappend auto_path [file join @COPY tcl]
-        package require putsizer
-        set corner [::putsizer::corners::forProcess [::putsizer::corners::load @LIMITS] tt]
-        set preset [::putsizer::preset::load @PRESET]
-        set ::rows {}
-        set job [::putsizer::bias::referenceJob beta $corner $preset ::rows]
-        ::putsizer::runner::run [file join @COPY runs] [list $job] -workers 1
-        set names $::putsizer::bias::referenceColumns
-        set row [dict create {*}[concat {*}[lmap name $names value [lindex $::rows 0] {list $name $value}]]]
-        puts [::putsizer::bias::startFault $row]
-    }]
-    set fault [exec [info nameofexecutable] << $script]
-    list [string match {*XMstart*} [readFile [file join $copy tcl putsizer bias.tcl]]] \
-        [string match {the start-up device draws * uA from pg in the zero-current state at tt} $fault]
+test bias-5.6 {a start-up of 9.9 us passes, one of 10.1 us fails} -body {
+    list [::putsizer::bias::startFault [startRow beta tt 9.9]] [::putsizer::bias::startFault [startRow beta tt 10.1]]
+} -result {{} {start-up takes 10.1 us at tt, more than 10 us}}
+
+test bias-5.7 {a current that never reaches 90 % fails} -body {
+    ::putsizer::bias::startFault [startRow beta tt -]
+} -result {the CS current does not reach 90 % of its final value within 20 us at tt}
+
+test bias-5.8 {a current that ends 2.1 % off its operating point fails, 1.9 % passes} -body {
+    list [::putsizer::bias::startFault [startRow beta tt 2.0 7e-3 [expr {7e-3 * 0.979}]]] \
+        [::putsizer::bias::startFault [startRow beta tt 2.0 7e-3 [expr {7e-3 * 1.019}]]]
+} -result {{the CS current ends at 6.85 mA against 7 mA at tt} {}}
+
+# ---------------------------------------------------------------------------
+# Replica saturation
+# ---------------------------------------------------------------------------
+test bias-5.20 {a copy 4.9 % under or over its current at 0.6 V saturates} -body {
+    list [::putsizer::bias::saturates {sat_XPrep 0.951}] [::putsizer::bias::saturates {sat_XPrep 1.049}]
+} -result {1 1}
+
+test bias-5.21 {a copy 5.1 % under or over its current at 0.6 V does not} -body {
+    list [::putsizer::bias::saturates {sat_XPrep 0.949}] [::putsizer::bias::saturates {sat_XPrep 1.051}]
+} -result {0 0}
+
+test bias-5.22 {the worst device is found in either order} -body {
+    list [lindex [::putsizer::bias::saturation {sat_XPrep 0.97 sat_XMsink 1.04}] 0] \
+        [lindex [::putsizer::bias::saturation {sat_XMsink 1.02 sat_XPrep 0.96}] 0]
+} -result {XMsink XPrep}
+
+test bias-5.23 {a row without probes fails} -body {
+    ::putsizer::bias::saturation {vcas 1.4}
+} -returnCodes error -result {the replica row holds no saturation probe}
+
+# The probe of a pmos copy with 0.15 V across it against a second
+# operating point of the same device moved to 0.6 V. A probe whose drain
+# went the wrong way, or sat at twice the voltage, reads several per cent
+# off.
+test bias-5.29 {a saturation probe agrees with the device moved to 0.6 V} -body {
+    set run [file join $folder probe]
+    file mkdir $run
+    set body [list [::putsizer::bias::Fet XPrep {vcas pf vddb vddb} sg13_hv_pmos 400 2 80]]
+    set model sg13_hv_pmos
+    set deck [join [list "* probe against a second operating point" [modelHeader ss] ".temp 85" \
+        "Vdd vddb 0 1.71" "Vg pf 0 0.95" "Vd vcas 0 1.56" {*}$body {*}[::putsizer::bias::Probes $body XPrep] \
+        ".control" "op" \
+        "let probe = @n.xprep.n$model\[ids\] / @n.xprepp.n$model\[ids\]" "print probe" \
+        "let near = @n.xprep.n$model\[ids\]" "print near" \
+        "alter Vd dc 1.11" "op" "let far = @n.xprep.n$model\[ids\]" "print far" ".endc" ".end"] \n]
+    set output [ngspiceRun $run $deck]
+    foreach name {probe near far} {
+        regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value($name)
+    }
+    set second [expr {$value(near) / $value(far)}]
+    list [expr {abs($value(probe) - $second) < 1e-4}] [expr {$second < 0.99}]
+} -result {1 1}
+
+proc replicaRow {point code vcas {supply 1.71} {sat 1.0}} {
+    set corner [expr {$point eq "hot" ? "ss_hot" : "-"}]
+    return [dict create ratio 6 point $point corner $corner vdd 1.71 supply $supply code $code vcas $vcas sat_XPrep $sat]
+}
+
+test bias-5.24 {the highest usable code saturates at every point, either order} -body {
+    set first [list [replicaRow hot 0 1.40] [replicaRow hot 1 1.45] [replicaRow cold 0 1.44] [replicaRow cold 1 1.49 1.71 0.94]]
+    set second [lreverse $first]
+    lmap rows [list $first $second] {
+        set ceiling [::putsizer::bias::ceiling $rows 6]
+        list [dict get $ceiling code] [dict get $ceiling vcas] [dict get $ceiling points]
+    }
+} -result {{0 1.40 {hot 1.40 cold 1.44}} {0 1.40 {cold 1.44 hot 1.40}}}
+
+test bias-5.25 {the highest usable vcas is that of ss_hot, not the least over the points} -body {
+    set rows [list [replicaRow hot 0 1.40] [replicaRow hot 1 1.45] [replicaRow cold 0 1.30] [replicaRow cold 1 1.35]]
+    set ceiling [::putsizer::bias::ceiling $rows 6]
+    list [dict get $ceiling code] [dict get $ceiling vcas] [dict get $ceiling usable]
+} -result {1 1.45 {0 1}}
+
+test bias-5.26 {rows at other supplies do not count for the ceiling} -body {
+    set rows [list [replicaRow hot 0 1.40] [replicaRow hot 1 1.45] [replicaRow hot 1 1.47 1.76 0.90]]
+    dict get [::putsizer::bias::ceiling $rows 6] usable
 } -result {0 1}
+
+test bias-5.27 {no saturated code fails} -body {
+    ::putsizer::bias::ceiling [list [replicaRow hot 0 1.40 1.71 0.9]] 6
+} -returnCodes error -result {no cas code keeps the replica saturated at ratio 6}
+
+test bias-5.28 {vcas against supply is the slope over the supply steps} -body {
+    set rows [list [replicaRow hot 0 1.400 1.66] [replicaRow hot 0 1.405 1.71] [replicaRow hot 0 1.412 1.76]]
+    format %.3f [dict get [::putsizer::bias::sensitivity $rows 6 hot] 0]
+} -result 0.120
 
 # ---------------------------------------------------------------------------
 # Model comparison
@@ -282,11 +431,12 @@ test bias-6.7 {the worst error is the greatest magnitude, other order} -body {
 # ---------------------------------------------------------------------------
 # Model against the study
 # ---------------------------------------------------------------------------
-set evaluation [::putsizer::biasdoc::evaluate $study $tables $preset]
+set evaluation [::putsizer::biasdoc::evaluate $study $tables $preset $limits]
+set kept [dict get $evaluation chosen]
 
 test bias-7.1 {the reference model agrees with its simulation at every corner} -body {
     lmap row [::putsizer::biasmodel::misses [dict get $evaluation comparison]] {
-        if {![regexp {^(CS current|reference supply|vbcs)} [lindex $row 0]]} {
+        if {![regexp {^(CS current|bias supply|vbcs)} [lindex $row 0]]} {
             continue
         }
         lindex $row 0
@@ -308,10 +458,65 @@ test bias-7.3 {a simulated CS current 9 % above the model misses} -body {
         [list [list "CS current, tt" $model [expr {$model / 0.91}] current]]]]
 } -result 1
 
+test bias-7.4 {the study kept the resistor-fed mirror, which meets its budget} -body {
+    list $kept [dict get $evaluation budget $kept faults]
+} -result {mirror {}}
+
+test bias-7.5 {the study's grid, start-up and replica tables are whole} -body {
+    list [llength [dict get $evaluation grid]] \
+        [llength [lsort -unique [lmap row [dict get $evaluation start] {dict get $row point}]]] \
+        [llength [dict get $evaluation replicas]]
+} -result {243 9 240}
+
+test bias-7.6 {the model holds no reference it was not written for} -body {
+    ::putsizer::biasmodel::reference [::putsizer::biasmodel::load $tables tt $preset vgsr]
+} -returnCodes error -result {the model holds no vgsr reference}
+
+test bias-7.7 {a model of a reference that the study lacks is refused} -body {
+    ::putsizer::biasmodel::load $tables tt $preset bandgap
+} -returnCodes error -match glob -result {no bias reference 'bandgap', the references are *}
+
+# The patched copy leaves the start-up device out of both self-biased
+# references. The beta multiplier then leaves its held zero-current state
+# by leakage alone: in time at ss_hot, late at tt and not at all at the
+# slow cold point.
+test bias-7.8 {the start-up time fails when the start-up device is removed} -body {
+    set copy [file join $folder planted]
+    file mkdir $copy
+    file copy -force [file join $root tcl] $copy
+    exec patch -s -p1 -d $copy < [file join $root tests cases bias_startup_removed.patch]
+    set script [string map [list @COPY $copy @LIMITS $limits @PRESET [file join $root presets base.tcl] \
+            @GRID [file join $study grid.tbl]] {
+        lappend auto_path [file join @COPY tcl]
+        package require putsizer
+        set points [::putsizer::bias::grid [::putsizer::corners::load @LIMITS]]
+        set preset [::putsizer::preset::load @PRESET]
+        set grid [::putsizer::bias::rows @GRID]
+        set ::rows {}
+        set jobs {}
+        foreach name {ss_hot tt ss_-40C_1.71V_wcs} {
+            set point [::putsizer::bias::Point $points $name]
+            set final [dict get [::putsizer::bias::GridRow $grid beta [dict get $point name]] ics]
+            lappend jobs [::putsizer::bias::startJob beta $point $preset $final ::rows]
+        }
+        ::putsizer::runner::run [file join @COPY runs] $jobs
+        foreach row [lsort -index 1 $::rows] {
+            set values [dict create {*}[concat {*}[lmap name $::putsizer::bias::startColumns value $row {list $name $value}]]]
+            puts [list [dict get $values point] [::putsizer::bias::startFault $values]]
+        }
+    }]
+    set faults [exec [info nameofexecutable] << $script]
+    list [string match {*XMstart*} [readFile [file join $copy tcl putsizer bias.tcl]]] \
+        [lmap line [split $faults \n] {
+            lassign $line point fault
+            list $point [expr {$fault eq "" ? "starts" : [lindex [split $fault ,] 0]}]
+        }]
+} -result {0 {{ss_-40C_1.71V_wcs {the CS current does not reach 90 % of its final value within 20 us at ss_-40C_1.71V_wcs}} {ss_85C_1.71V_wcs starts} {tt_27C_1.8V_typ {start-up takes 18.2 us at tt_27C_1.8V_typ}}}}
+
 # ---------------------------------------------------------------------------
 # vcas range
 # ---------------------------------------------------------------------------
-set model [::putsizer::biasmodel::load $tables ff_cold $preset]
+set model [::putsizer::biasmodel::load $tables ff_cold $preset mirror]
 set reference [::putsizer::biasmodel::reference $model]
 
 test bias-8.1 {the range runs upwards} -body {
@@ -345,7 +550,7 @@ test bias-8.4 {the drain swing is the quiescent current times half the load} -bo
 # voltage must be its saturation voltage. 50 mV is well inside a factor
 # of 2 or a swapped bound.
 test bias-8.6 {the range ends agree with a simulation of the main stack} -body {
-    set hot [::putsizer::biasmodel::load $tables ss_hot $preset]
+    set hot [::putsizer::biasmodel::load $tables ss_hot $preset mirror]
     set hotReference [::putsizer::biasmodel::reference $hot]
     set range [::putsizer::biasmodel::vcasRange $hot $hotReference 6 0.45]
     set csGate [::putsizer::biasmodel::Gate [dict get $hot cs] \
@@ -365,7 +570,7 @@ test bias-8.6 {the range ends agree with a simulation of the main stack} -body {
 } -result {1 1}
 
 test bias-8.5 {a source-bulk voltage beyond the tables fails} -body {
-    ::putsizer::biasmodel::Current [dict get $model m2] 0.6 0.6 0.45
+    ::putsizer::biasmodel::Current [dict get [::putsizer::biasmodel::load $tables ff_cold $preset beta] m2] 0.6 0.6 0.45
 } -returnCodes error -result {source-bulk voltage 0.45 V is outside 0 to 0.3 V}
 
 # ---------------------------------------------------------------------------
@@ -383,7 +588,7 @@ test bias-9.1 {the committed report is that of the built study and tables} -body
 test bias-9.2 {a missing study fails and leaves no report} -body {
     set report [file join $folder missing.rst]
     list [catch {::putsizer::biasdoc::write [file join $folder nostudy] $tables \
-        [file join $root presets base.tcl] $report} message] [string match *references.tbl* $message] [file exists $report]
+        [file join $root presets base.tcl] $limits $report} message] [string match *grid.tbl* $message] [file exists $report]
 } -result {1 1 0}
 
 test bias-9.3 {putsizer bias refuses a corner list of another kit} -body {
@@ -392,7 +597,7 @@ test bias-9.3 {putsizer bias refuses a corner list of another kit} -body {
     set output [file join $folder nokit]
     list [catch {exec [info nameofexecutable] [file join $root bin putsizer] bias $path \
         [file join $root presets base.tcl] $output} message] \
-        [string match "*kit 'nokit' is not one of ihp-sg13g2" $message] [file exists [file join $output replica.tbl]]
+        [string match "*kit 'nokit' is not one of ihp-sg13g2" $message] [file exists [file join $output grid.tbl]]
 } -result {1 1 0}
 
 cleanupTests

@@ -949,7 +949,7 @@ test char-9.3 {vdsat is positive and rises from the gm/ID peak at every Vds poin
         }
     }
     list $count $bad
-} -result {99 {}}
+} -result {102 {}}
 
 # A copy of the package that fills vdsat from PSP's vth must fail both
 # the operating-point check and the rise with Vgs.

@@ -118,4 +118,43 @@ test corners-4.2 {a process with no corner fails} -body {
     ::putsizer::corners::forProcess [::putsizer::corners::load [limitsFile onlytt ihp-sg13g2 $typical]] ff
 } -returnCodes error -result "no corner of process 'ff'"
 
+# ---------------------------------------------------------------------------
+# Specification rows
+# ---------------------------------------------------------------------------
+proc specFile {name lines} {
+    global folder
+    set path [file join $folder $name.toml]
+    writeFile $path "kit = \"ihp-sg13g2\"\n\n[join $lines \n]\n"
+    return $path
+}
+
+test corners-5.1 {the bounds of the driver's OP1dB and supply rows} -body {
+    set path [file join $root signoff driver.limits.toml]
+    list [::putsizer::corners::bound $path op1db_dbm min] [::putsizer::corners::bound $path idd_p1db_ma max]
+} -result {6 25}
+
+test corners-5.2 {a row that is not there fails} -body {
+    ::putsizer::corners::bound [file join $root signoff driver.limits.toml] nokit_db min
+} -returnCodes error -match glob -result {*holds 0 specification rows named 'nokit_db'}
+
+test corners-5.3 {a row without the bound asked for fails} -body {
+    ::putsizer::corners::bound [file join $root signoff driver.limits.toml] op1db_dbm max
+} -returnCodes error -match glob -result {*the row 'op1db_dbm' has no max}
+
+test corners-5.4 {a garbled bound fails} -body {
+    ::putsizer::corners::bound [specFile garbledbound {{[[spec]]} {name = "gain_db"} {min = 15x}}] gain_db min
+} -returnCodes error -match glob -result {*the min of 'gain_db' is '15x', no number}
+
+test corners-5.5 {a row given twice fails} -body {
+    ::putsizer::corners::bound [specFile twicebound {{[[spec]]} {name = "gain_db"} {min = 15} {[[spec]]} {name = "gain_db"} {min = 16}}] gain_db min
+} -returnCodes error -match glob -result {*holds 2 specification rows named 'gain_db'}
+
+test corners-5.6 {a line that cannot be read inside a row fails} -body {
+    ::putsizer::corners::bound [specFile brokenbound {{[[spec]]} {name = "gain_db"} {min 15}}] gain_db min
+} -returnCodes error -match glob -result {*line 5: cannot read 'min 15'}
+
+test corners-5.7 {a bound other than min or max is refused} -body {
+    ::putsizer::corners::bound [file join $root signoff driver.limits.toml] op1db_dbm typ
+} -returnCodes error -result {bound 'typ' is neither min nor max}
+
 cleanupTests

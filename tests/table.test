@@ -547,7 +547,7 @@ test table-9.6 {an unknown family fails, naming the known ones} -body {
     list [catch {::putsizer::table::familyFolder tables nmos 0} unknown] $unknown \
         [catch {::putsizer::table::familyFolder tables Cascode 0.6} capital] $capital \
         [catch {::putsizer::table::familyFolder tables {} 0} empty] $empty
-} -result {1 {no body-bias family 'nmos', the known ones are ref, cascode, pmos} 1 {no body-bias family 'Cascode', the known ones are ref, cascode, pmos} 1 {no body-bias family '', the known ones are ref, cascode, pmos}}
+} -result {1 {no body-bias family 'nmos', the known ones are ref, cascode, pmos, feed} 1 {no body-bias family 'Cascode', the known ones are ref, cascode, pmos, feed} 1 {no body-bias family '', the known ones are ref, cascode, pmos, feed}}
 
 test table-9.7 {a cascode vsb just off a listed one fails, naming the cascode values} -body {
     list [catch {::putsizer::table::familyFolder tables cascode 0.9001} above] $above \

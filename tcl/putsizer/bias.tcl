@@ -2,8 +2,10 @@
 # bias.tcl  CS bias references and cascode replica netlists
 # ---------------------------------------------------------------------------
 namespace eval ::putsizer::bias {
-    namespace export sizes label enable reference replicaSizes replica \
-        referenceDeck replicaDeck referenceJob study rows spread startFault choose
+    namespace export sizes label enable reference replicaSizes replica grid checkPoints \
+        gridDeck startDeck replicaDeck gridJob startJob replicaJob study rows spread \
+        startTime startFault choose budget peakCurrent driveSupply saturation saturates \
+        ceiling sensitivity
 
     # Each reference is sized for about 7.3 mA a side at ss_hot, the
     # quiescent current of the 6 dBm point of the headroom estimate.
@@ -26,10 +28,10 @@ namespace eval ::putsizer::bias {
     variable diode {w 2.5 ng 1 l 0.13}
 
     # Enable switch, 5 um fingers
-    variable switchWidth 200
+    variable switchWidth 600
 
     # Thin-oxide device at the foot of the cascode replica
-    variable replicaLv    {w 5 ng 2 l 0.13}
+    variable replicaLv    {w 2 ng 2 l 0.13}
     variable codeBits     3
     variable defaultCode  4
 }
@@ -42,7 +44,7 @@ namespace eval ::putsizer::bias {
 proc ::putsizer::bias::sizes {kind} {
     switch -- $kind {
         mirror {
-            return {r_w 1 r_l 15}
+            return {r_w 1 r_l 17.25}
         }
         vgsr {
             return {
@@ -106,7 +108,8 @@ proc ::putsizer::bias::Rppd {name a b width length} {
 # Enable
 # ---------------------------------------------------------------------------
 # The switch carries every bias current. Thick-oxide pmos is weak, so it
-# is made wide enough to drop less than 30 mV at ss_hot.
+# is made wide enough to drop about 15 mV at ss_hot, because the replica
+# feed above vcas has little headroom to give.
 proc ::putsizer::bias::enable {} {
     variable switchWidth
     return [list \
@@ -169,23 +172,27 @@ proc ::putsizer::bias::reference {kind} {
 # ---------------------------------------------------------------------------
 # Cascode replica
 # ---------------------------------------------------------------------------
-# An eighth of the reference current runs down the diode-connected replica
-# cascode, an rppd ladder and a diode-connected thin-oxide device, so vcas
-# is two gate-source voltages and a ladder drop above vss and does not
-# follow the supply. A cas bit of 1 puts its ladder section in series, so
-# vcas rises with the code. The bypass switches are scaled as 4, 2 and 1
-# so that their on-resistance keeps the steps binary. The copy is kept
-# small so that its pmos leaves saturation only near the top codes at
-# ss_hot.
+# A sink on vbcs draws a scaled copy of the CS current from a wide, long
+# pmos diode, and a pmos copy of a fifth of that feeds the replica: a
+# diode-connected cascode, an rppd ladder and a diode-connected thin-oxide
+# foot. vcas is two gate-source voltages and a ladder drop above vss, so it
+# tracks the main stack and not the supply. A cas bit of 1 puts its ladder
+# section in series, so vcas rises with the code. The bypass switches are
+# scaled as 4, 2 and 1 so that their on-resistance keeps the steps binary.
+# The pmos pair runs deep in weak inversion at L 2 um, so the copy stays
+# saturated to within about 0.15 V of the switched rail. The resistor in
+# the sink's drain keeps its drain near 0.6 V over supply and corners.
 proc ::putsizer::bias::replicaSizes {cascodeRatio} {
     if {![string is integer -strict $cascodeRatio] || $cascodeRatio < 1} {
         error "cascode ratio '$cascodeRatio' is no whole number of replica fingers"
     }
     return [dict create \
-        copy_w   10  copy_ng 2 \
+        sink_w   2    sink_ng  2    sink_l   0.13 drop_l 10 \
+        feed_l   2    diode_w  2000 diode_ng 400 \
+        copy_w   400  copy_ng  80 \
         hv_w     [expr {2.5 * $cascodeRatio}] hv_ng $cascodeRatio \
-        base_l   0.5 unit_w  1 unit_l 4 \
-        switch_w 20  switch_ng 8]
+        base_l   0.5  unit_w 1 unit_l 1 \
+        switch_w 80   switch_ng 32]
 }
 
 proc ::putsizer::bias::replica {cascodeRatio} {
@@ -201,9 +208,15 @@ proc ::putsizer::bias::replica {cascodeRatio} {
             [Fet XNcas$bit [list casb$bit cas$bit vss vss]   sg13_hv_nmos 0.5 0.45]
     }
 
-    # copy of the reference current and the replica stack
+    # feed
     lappend body \
-        [Fet XPrep  {vcas pg vddb vddb} sg13_hv_pmos [dict get $s copy_w] 0.45 [dict get $s copy_ng]] \
+        [Fet  XMsink {sd vbcs vss vss}   sg13_lv_nmos [dict get $s sink_w] [dict get $s sink_l] [dict get $s sink_ng]] \
+        [Rppd XRsink pf sd [dict get $s unit_w] [dict get $s drop_l]] \
+        [Fet  XPfeed {pf pf vddb vddb}   sg13_hv_pmos [dict get $s diode_w] [dict get $s feed_l] [dict get $s diode_ng]] \
+        [Fet  XPrep  {vcas pf vddb vddb} sg13_hv_pmos [dict get $s copy_w] [dict get $s feed_l] [dict get $s copy_ng]]
+
+    # replica stack
+    lappend body \
         [Fet XNrep  {vcas vcas xr vss}  sg13_hv_nmos [dict get $s hv_w] 0.45 [dict get $s hv_ng]] \
         [Fet XMrep  {xl xl vss vss}     sg13_lv_nmos [dict get $replicaLv w] [dict get $replicaLv l] [dict get $replicaLv ng]] \
         [Fet XNvcas {vcas enb vss vss}  sg13_hv_nmos 1 0.45]
@@ -229,18 +242,111 @@ proc ::putsizer::bias::replica {cascodeRatio} {
 }
 
 # ---------------------------------------------------------------------------
+# Grid
+# ---------------------------------------------------------------------------
+namespace eval ::putsizer::bias {
+    # Order of the processes in tables and reports
+    variable processOrder {tt ss ff}
+
+    # The slow low-supply points are those of the slow process at the
+    # least supply, at the least and greatest temperature.
+    variable slowProcess ss
+}
+
+# Every crossing of the values that the corner list gives to process,
+# temperature, supply and passive corner. A point that is one of the
+# corners carries that corner's name.
+proc ::putsizer::bias::grid {cornerList} {
+    variable processOrder
+    set corners [dict get $cornerList corners]
+    foreach key {process temp vdd res} {
+        set values($key) [lsort -unique [lmap corner $corners {dict get $corner $key}]]
+    }
+    set values(process) [lsort -command [list ::putsizer::bias::Rank $processOrder] $values(process)]
+    set values(temp) [lsort -real $values(temp)]
+    set values(vdd) [lsort -real $values(vdd)]
+    set values(res) [lsort -command [list ::putsizer::bias::Rank {wcs typ bcs}] $values(res)]
+
+    set points {}
+    foreach process $values(process) {
+        foreach temp $values(temp) {
+            foreach vdd $values(vdd) {
+                foreach res $values(res) {
+                    set point [dict create name [PointName $process $temp $vdd $res] \
+                        process $process temp $temp vdd $vdd res $res corner -]
+                    foreach corner $corners {
+                        if {[dict get $corner process] eq $process && [dict get $corner res] eq $res
+                                && [::putsizer::same [dict get $corner temp] $temp]
+                                && [::putsizer::same [dict get $corner vdd] $vdd]} {
+                            dict set point corner [dict get $corner name]
+                        }
+                    }
+                    lappend points $point
+                }
+            }
+        }
+    }
+    return $points
+}
+
+proc ::putsizer::bias::Rank {order first second} {
+    set a [lsearch -exact $order $first]
+    set b [lsearch -exact $order $second]
+    if {$a < 0 || $b < 0} {
+        return [string compare $first $second]
+    }
+    return [expr {$a - $b}]
+}
+
+proc ::putsizer::bias::PointName {process temp vdd res} {
+    return [format "%s_%gC_%gV_%s" $process $temp $vdd $res]
+}
+
+proc ::putsizer::bias::Point {points name} {
+    foreach point $points {
+        if {[dict get $point name] eq $name || [dict get $point corner] eq $name} {
+            return $point
+        }
+    }
+    error "no grid point '$name'"
+}
+
+# The corners, then the slow low-supply points with every passive corner
+proc ::putsizer::bias::checkPoints {points} {
+    variable slowProcess
+    set chosen {}
+    foreach point $points {
+        if {[dict get $point corner] ne "-"} {
+            lappend chosen $point
+        }
+    }
+    set temps [lsort -real -unique [lmap point $points {dict get $point temp}]]
+    set least [lindex [lsort -real -unique [lmap point $points {dict get $point vdd}]] 0]
+    foreach point $points {
+        if {[dict get $point process] eq $slowProcess
+                && [::putsizer::same [dict get $point vdd] $least]
+                && ([::putsizer::same [dict get $point temp] [lindex $temps 0]]
+                    || [::putsizer::same [dict get $point temp] [lindex $temps end]])
+                && $point ni $chosen} {
+            lappend chosen $point
+        }
+    }
+    return $chosen
+}
+
+# ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
-proc ::putsizer::bias::Head {title corner} {
+proc ::putsizer::bias::Head {title point} {
     set models [::putsizer::char::Models]
-    set process [dict get $corner process]
-    set res [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}]
+    set process [dict get $point process]
+    set res [expr {[dict exists $point res] ? [dict get $point res] : "typ"}]
     return [list \
         "* $title" \
         ".lib [file join $models cornerMOSlv.lib] mos_$process" \
         ".lib [file join $models cornerMOShv.lib] mos_$process" \
         ".lib [file join $models cornerRES.lib] res_$res" \
-        ".temp [dict get $corner temp]" \
+        ".temp [dict get $point temp]" \
         ""]
 }
 
@@ -255,15 +361,28 @@ proc ::putsizer::bias::CsPair {preset} {
         [Fet XMcsn {xcs vbcs vss vss} sg13_lv_nmos $width $length $fingers]]
 }
 
-# Results go to a plot of their own, whose first vector is its scale, so
-# wrdata writes one row of named values. ngspice numbers its plots across
-# analyses, so the values travel through variables, not plot names.
-proc ::putsizer::bias::Save {file names} {
+proc ::putsizer::bias::CodeSources {code vdd} {
+    variable codeBits
     set lines {}
-    foreach name $names {
-        lappend lines "set keep_$name = \"\$&$name\""
+    for {set bit 0} {$bit < $codeBits} {incr bit} {
+        lappend lines "Vcas$bit cas$bit 0 [expr {($code >> $bit) & 1 ? $vdd : 0}]"
     }
-    lappend lines "setplot new" "let point = 0"
+    return $lines
+}
+
+proc ::putsizer::bias::Supplies {vdd en} {
+    return [list "Vdd  vdd 0 $vdd" "Ven  en  0 $en" "Vss  vss 0 0" "Vcs  xcs 0 0.45"]
+}
+
+# Values of one analysis are kept in variables, because ngspice numbers
+# its plots across analyses. Written then to a plot of their own, whose
+# first vector is its scale, so wrdata writes one row of named values.
+proc ::putsizer::bias::Keep {names} {
+    return [lmap name $names {string cat "set keep_$name = \"\$&$name\""}]
+}
+
+proc ::putsizer::bias::Write {file names} {
+    set lines [list "setplot new" "let point = 0"]
     foreach name $names {
         lappend lines "let $name = \$keep_$name"
     }
@@ -271,132 +390,178 @@ proc ::putsizer::bias::Save {file names} {
     return $lines
 }
 
-variable ::putsizer::bias::ramp {
-    rise     1e-3
-    settle   1e-4
-    off      1e-4
-    window   2e-5
-    edge     1e-8
-    step     1e-6
-}
-
-# One deck per reference and corner: the operating point, the supply with
-# en cleared, the start-up current from the zero-current state, and a
-# transient from a slow supply ramp through an en clear and set.
-proc ::putsizer::bias::referenceDeck {kind corner preset} {
-    variable ramp
-    variable zeroState
-    set vdd [dict get $corner vdd]
-    dict with ramp {}
-    set up     $rise
-    set down   [expr {$rise + $settle}]
-    set again  [expr {$down + $off}]
-    set stop   [expr {$again + $settle}]
-
-    set lines [Head "bias reference $kind at [dict get $corner name]" $corner]
-    lappend lines \
-        "Vdd  vdd 0 dc $vdd pwl(0 0 $up $vdd)" \
-        "Ven  en  0 dc $vdd pwl(0 0 $up $vdd $down $vdd [expr {$down + $edge}] 0 $again 0 [expr {$again + $edge}] $vdd)" \
-        "Vss  vss 0 0" \
-        "Vcs  xcs 0 0.45" \
-        "" {*}[enable] {*}[reference $kind] {*}[CsPair $preset] ""
-
-    # zero-state clamps, open until altered
-    set clamps {}
-    if {[dict exists $zeroState $kind]} {
-        lappend lines "* zero-current state clamps, 1 Tohm until altered"
-        foreach {node level} [dict get $zeroState $kind] {
-            set target [expr {$level eq "vddb" ? "vddb" : "vss"}]
-            lappend lines "Rclamp_$node $node clamp_$node 1e12" "Vclamp_$node clamp_$node $target 0"
-            lappend clamps $node
-        }
-        lappend lines ""
-    }
-
-    lappend lines ".control" "set wr_vecnames" "set wr_singlescale" "" \
-        "* operating point" \
+# The whole bias block at one grid point: the operating point with en set
+# and the supply with en cleared. The replica is in at the default code,
+# so the supply holds every bias current.
+proc ::putsizer::bias::gridDeck {kind point preset} {
+    variable defaultCode
+    variable gridRatio
+    set vdd [dict get $point vdd]
+    set lines [Head "bias reference $kind at [dict get $point name]" $point]
+    lappend lines {*}[Supplies $vdd $vdd] {*}[CodeSources $defaultCode $vdd] "" \
+        {*}[enable] {*}[reference $kind] {*}[replica $gridRatio] {*}[CsPair $preset] "" \
+        ".control" "set wr_vecnames" "set wr_singlescale" "" \
+        "* en set" \
         "op" \
         "let ics = -i(Vcs)/2" \
         "let idd = -i(Vdd)" \
         "let vbcs = v(vbcs)" \
-        {*}[Save op.txt {ics idd vbcs}] \
+        "let vcas = v(vcas)" \
+        {*}[Keep {ics idd vbcs vcas}] \
         "" \
         "* en cleared" \
         "alter Ven dc 0" \
         "op" \
         "let idd_off = -i(Vdd)" \
-        {*}[Save off.txt {idd_off}] \
-        "alter Ven dc $vdd"
-    set plot 3
-    if {[llength $clamps] > 0} {
-        lappend lines "" "* zero-current state"
-        foreach node $clamps {
-            lappend lines "alter Rclamp_$node 1"
-        }
-        lappend lines "op" "let start = -i(Vclamp_pg)" {*}[Save zero.txt {start}]
-        foreach node $clamps {
-            lappend lines "alter Rclamp_$node 1e12"
-        }
-    }
-    lappend lines "" \
-        "* supply ramp, en cleared and set" \
-        "tran $step $stop 0 $step" \
-        "meas tran cs_ramp avg i(Vcs) from=[expr {$down - $window}] to=$down" \
-        "meas tran dd_off avg i(Vdd) from=[expr {$again - $window}] to=$again" \
-        "meas tran cs_again avg i(Vcs) from=[expr {$stop - $window}] to=$stop" \
-        "let ics_ramp = -cs_ramp/2" \
-        "let idd_off_ramp = -dd_off" \
-        "let ics_again = -cs_again/2" \
-        {*}[Save ramp.txt {ics_ramp idd_off_ramp ics_again}] \
+        {*}[Keep {idd_off}] \
+        {*}[Write op.txt {ics idd vbcs vcas idd_off}] \
         ".endc" ".end"
     return "[join $lines \n]\n"
 }
 
-# One deck per corner and cascode ratio: the replica and one side of the
-# main stack at every cas code, with the main cascode's drain at the supply.
-proc ::putsizer::bias::replicaDeck {kind cascodeRatio corner preset} {
+# Start-up from a held zero-current state. A self-biased reference is held
+# there by bench switches with en set, as a solved DC point, and released
+# at the start time. The mirror has no such state, so en is set at that
+# time instead. uic is not used, because its first step kicks the nodes.
+namespace eval ::putsizer::bias {
+    variable start {
+        release  1e-8
+        edge     1e-9
+        stop     2e-5
+        step     1e-8
+        bound    1e-5
+        final    0.9
+        settled  0.02
+    }
+}
+
+proc ::putsizer::bias::startDeck {kind point preset} {
+    variable start
+    variable zeroState
+    variable defaultCode
+    variable gridRatio
+    set vdd [dict get $point vdd]
+    dict with start {}
+    set open [expr {$release + $edge}]
+
+    set lines [Head "start-up of bias reference $kind at [dict get $point name]" $point]
+    if {[dict exists $zeroState $kind]} {
+        lappend lines {*}[Supplies $vdd $vdd] \
+            "Vhold hold 0 pwl(0 1 $release 1 $open 0)" \
+            ".model clamp sw vt=0.5 vh=0.1 ron=1 roff=1e12"
+        foreach {node level} [dict get $zeroState $kind] {
+            set target [expr {$level eq "vddb" ? "vddb" : "vss"}]
+            lappend lines "Sclamp_$node $node $target hold 0 clamp"
+        }
+    } else {
+        lappend lines {*}[Supplies $vdd "pwl(0 0 $release 0 $open $vdd)"]
+    }
+    lappend lines {*}[CodeSources $defaultCode $vdd] "" \
+        {*}[enable] {*}[reference $kind] {*}[replica $gridRatio] {*}[CsPair $preset] "" \
+        ".control" "set wr_vecnames" "set wr_singlescale" \
+        "tran $step $stop 0 $step" \
+        "linearize" \
+        "let ics = -i(Vcs)/2" \
+        "wrdata start.txt ics" \
+        ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+proc ::putsizer::bias::StartRows {} {
+    variable start
+    return [expr {int(round([dict get $start stop] / [dict get $start step])) + 1}]
+}
+
+# One deck per point and cascode ratio: the replica and one side of the
+# main stack at every cas code and supply, with the main cascode's drain
+# at the supply. Each device of the replica that must be saturated has a
+# probe beside it, a copy whose gate, source and bulk follow its own and
+# whose drain sits 0.6 V from its source.
+proc ::putsizer::bias::replicaDeck {kind cascodeRatio point preset {supplies {}}} {
     variable codeBits
-    set vdd [dict get $corner vdd]
+    set vdd [dict get $point vdd]
+    if {$supplies eq {}} {
+        set supplies [list $vdd]
+    }
     set csWidth  [dict get $preset cs_width_um]
     set csFinger [expr {$csWidth / [dict get $preset cs_fingers]}]
     set hvWidth  [expr {$cascodeRatio * $csWidth}]
     set hvFingers [expr {int(round($hvWidth / $csFinger))}]
+    set body [concat [enable] [reference $kind] [replica $cascodeRatio]]
 
-    set lines [Head "cascode replica at ratio $cascodeRatio, [dict get $corner name]" $corner]
-    lappend lines \
-        "Vdd  vdd 0 $vdd" \
-        "Ven  en  0 $vdd" \
-        "Vss  vss 0 0" \
-        "Vout out 0 $vdd"
-    for {set bit 0} {$bit < $codeBits} {incr bit} {
-        lappend lines "Vcas$bit cas$bit 0 0"
-    }
-    lappend lines "" {*}[enable] {*}[reference $kind] {*}[replica $cascodeRatio] \
+    set lines [Head "cascode replica at ratio $cascodeRatio, [dict get $point name]" $point]
+    lappend lines "Vdd  vdd 0 $vdd" "Ven  en  0 $vdd" "Vss  vss 0 0" "Vout out 0 $vdd" \
+        {*}[CodeSources 0 $vdd] "" {*}$body \
         [Fet XMmain {xm vbcs vss vss} sg13_lv_nmos $csWidth [dict get $preset cs_length_um] [dict get $preset cs_fingers]] \
         [Fet XNmain {out vcas xm vss} sg13_hv_nmos $hvWidth 0.45 $hvFingers] \
+        "" "* saturation probes" {*}[Probes $body $::putsizer::bias::saturated] \
         "" ".control" "set wr_vecnames" "set wr_singlescale"
 
-    set names {vcas vxr vxl vxm idd imain}
+    set names [ReplicaNames]
     set codes [expr {1 << $codeBits}]
-    for {set code 0} {$code < $codes} {incr code} {
-        lappend lines "" "* code $code"
-        for {set bit 0} {$bit < $codeBits} {incr bit} {
-            lappend lines "alter Vcas$bit dc [expr {($code >> $bit) & 1 ? $vdd : 0}]"
-        }
-        lappend lines "op" \
-            "let vcas = v(vcas)" "let vxr = v(xr)" "let vxl = v(xl)" "let vxm = v(xm)" \
-            "let idd = -i(Vdd)" "let imain = -i(Vout)"
-        foreach name $names {
-            lappend lines "set keep_${name}_$code = \"\$&$name\""
+    set index 0
+    foreach supply $supplies {
+        lappend lines "" "* supply $supply V" "alter Vdd dc $supply" "alter Ven dc $supply" "alter Vout dc $supply"
+        for {set code 0} {$code < $codes} {incr code} {
+            lappend lines "* code $code"
+            for {set bit 0} {$bit < $codeBits} {incr bit} {
+                lappend lines "alter Vcas$bit dc [expr {($code >> $bit) & 1 ? $supply : 0}]"
+            }
+            lappend lines "op" "let supply = $supply" "let code = $code" \
+                "let vcas = v(vcas)" "let vxr = v(xr)" "let vxl = v(xl)" "let vxm = v(xm)" \
+                "let idd = -i(Vdd)" "let imain = -i(Vout)"
+            foreach device $::putsizer::bias::saturated {
+                set model [ProbeModel $body $device]
+                lappend lines "let sat_$device = @n.[string tolower $device].n$model\[ids\] / @n.[string tolower $device]p.n$model\[ids\]"
+            }
+            foreach name $names {
+                lappend lines "set keep_${name}_$index = \"\$&$name\""
+            }
+            incr index
         }
     }
-    lappend lines "" "setplot new" "compose code values [::putsizer::char::Count $codes]"
+    lappend lines "" "setplot new" "compose row values [::putsizer::char::Count $index]"
     foreach name $names {
-        set values [lmap code [::putsizer::char::Count $codes] {string cat \$keep_ ${name} _ $code}]
+        set values [lmap row [::putsizer::char::Count $index] {string cat \$keep_ ${name} _ $row}]
         lappend lines "compose $name values [join $values]"
     }
     lappend lines "wrdata replica.txt [join $names]" ".endc" ".end"
     return "[join $lines \n]\n"
+}
+
+proc ::putsizer::bias::ReplicaNames {} {
+    variable saturated
+    return [concat {supply code vcas vxr vxl vxm idd imain} [lmap device $saturated {string cat sat_ $device}]]
+}
+
+proc ::putsizer::bias::DeviceLine {body device} {
+    set line [lsearch -inline -regexp $body "^$device\\s"]
+    if {$line eq ""} {
+        error "the bias block has no device $device"
+    }
+    return [regexp -all -inline {\S+} $line]
+}
+
+proc ::putsizer::bias::ProbeModel {body device} {
+    return [lindex [DeviceLine $body $device] 5]
+}
+
+proc ::putsizer::bias::Probes {body devices} {
+    variable probeVolts
+    set lines {}
+    foreach device $devices {
+        set words [DeviceLine $body $device]
+        lassign $words name drain gate source bulk model
+        set sense [expr {$model eq "sg13_hv_pmos" ? "-" : "+"}]
+        set probe ${device}p
+        lappend lines \
+            "B${probe}g ${probe}_g 0 v='v($gate)'" \
+            "B${probe}s ${probe}_s 0 v='v($source)'" \
+            "B${probe}b ${probe}_b 0 v='v($bulk)'" \
+            "B${probe}d ${probe}_d 0 v='v($source) $sense $probeVolts'" \
+            [Line $probe [list ${probe}_d ${probe}_g ${probe}_s ${probe}_b] $model {*}[lrange $words 6 end]]
+    }
+    return $lines
 }
 
 # ---------------------------------------------------------------------------
@@ -404,15 +569,28 @@ proc ::putsizer::bias::replicaDeck {kind cascodeRatio corner preset} {
 # ---------------------------------------------------------------------------
 namespace eval ::putsizer::bias {
     variable cascodeRatios {4 6 8}
-    variable processes     {tt ss ff}
 
-    # start-up: the ramp and restart currents within 2 % of the operating
-    # point, and at least 1 uA drawn from pg in the zero-current state
-    variable startAgreement 0.02
-    variable startCurrent   1e-6
+    # Cascode ratio of the replica in the grid and start-up decks. Its
+    # current does not depend on the ratio.
+    variable gridRatio 6
 
-    variable referenceColumns {kind corner ics idd vbcs idd_off start ics_ramp idd_off_ramp ics_again}
-    variable replicaColumns   {kind ratio corner code vcas vxr vxl vxm idd imain}
+    # Saturation rule: within 5 % of the current at 0.6 V across it
+    variable probeVolts     0.6
+    variable saturationLimit 0.05
+
+    # Replica devices held to the rule. A diode-connected device is
+    # saturated by construction, and the bypass switches are switches.
+    variable saturated {XPrep XMsink}
+
+    # Supply steps of the ss_hot sensitivity, V
+    variable supplyStep 0.05
+
+    variable gridColumns    {kind point corner process temp vdd res ics idd vbcs vcas idd_off}
+    variable startColumns   {kind point corner start_us ics_end ics}
+}
+
+proc ::putsizer::bias::ReplicaColumns {} {
+    return [concat {kind ratio point corner vdd} [ReplicaNames]]
 }
 
 # Rows of named columns under one line of names, as dicts. Comment and
@@ -443,51 +621,130 @@ proc ::putsizer::bias::Records {path text dashes} {
     return $rows
 }
 
-# One row of values written by wrdata
+# Rows of values written by wrdata
 proc ::putsizer::bias::Read {path} {
     return [Records $path {} 0]
 }
 
-# Collects the figures of one reference run into a row of the table.
-proc ::putsizer::bias::ReferenceDone {kind corner rowsVariable folder} {
-    upvar #0 $rowsVariable rows
-    set values [dict create kind $kind corner [dict get $corner name]]
-    foreach file {op off ramp} {
-        set values [dict merge $values [lindex [Read [file join $folder $file.txt]] 0]]
+proc ::putsizer::bias::GridRow {rows kind point} {
+    foreach row $rows {
+        if {[dict get $row kind] eq $kind && [dict get $row point] eq $point} {
+            return $row
+        }
     }
-    if {[file exists [file join $folder zero.txt]]} {
-        set values [dict merge $values [lindex [Read [file join $folder zero.txt]] 0]]
-    } else {
-        dict set values start -
-    }
-    variable referenceColumns
-    lappend rows [lmap column $referenceColumns {
-        expr {[string is double -strict [dict get $values $column]] ? [::putsizer::char::Round [dict get $values $column]] : [dict get $values $column]}
+    error "no grid run of the $kind reference at $point"
+}
+
+proc ::putsizer::bias::rows {path} {
+    return [Records $path {kind point corner process res} 1]
+}
+
+proc ::putsizer::bias::Rounded {values columns} {
+    return [lmap column $columns {
+        set value [dict get $values $column]
+        expr {[::putsizer::isNumber $value] ? [::putsizer::char::Round $value] : $value}
     }]
 }
 
-# One run of a reference at a corner, whose row goes to rowsVariable
-proc ::putsizer::bias::referenceJob {kind corner preset rowsVariable} {
-    variable zeroState
-    set rows {op.txt 1 off.txt 1 ramp.txt 1}
-    if {[dict exists $zeroState $kind]} {
-        lappend rows zero.txt 1
-    }
-    return [dict create name ${kind}_[dict get $corner name] \
-        deck [referenceDeck $kind $corner $preset] rows $rows \
-        done [list ::putsizer::bias::ReferenceDone $kind $corner $rowsVariable]]
+proc ::putsizer::bias::PointValues {point} {
+    return [dict create point [dict get $point name] corner [dict get $point corner] \
+        process [dict get $point process] temp [dict get $point temp] \
+        vdd [dict get $point vdd] res [dict get $point res]]
 }
 
-proc ::putsizer::bias::ReplicaDone {kind ratio corner rowsVariable folder} {
+proc ::putsizer::bias::GridDone {kind point rowsVariable folder} {
+    variable gridColumns
     upvar #0 $rowsVariable rows
-    set codes [Read [file join $folder replica.txt]]
-    if {[llength $codes] != (1 << [set [namespace current]::codeBits])} {
-        error "replica.txt holds [llength $codes] codes"
+    set values [dict merge [lindex [Read [file join $folder op.txt]] 0] \
+        [dict create kind $kind] [PointValues $point]]
+    lappend rows [Rounded $values $gridColumns]
+}
+
+proc ::putsizer::bias::gridJob {kind point preset rowsVariable} {
+    return [dict create name ${kind}_[dict get $point name] \
+        deck [gridDeck $kind $point $preset] rows {op.txt 1} \
+        done [list ::putsizer::bias::GridDone $kind $point $rowsVariable]]
+}
+
+# Time from the release to the last rise of the CS current through the
+# given fraction of its final value, or "-" where it ends below.
+proc ::putsizer::bias::startTime {samples final} {
+    variable start
+    if {[llength $samples] < 2} {
+        error "the start-up run holds [llength $samples] samples"
     }
-    foreach values $codes {
-        lappend rows [list $kind $ratio [dict get $corner name] [expr {int([dict get $values code])}] \
-            {*}[lmap name {vcas vxr vxl vxm idd imain} {::putsizer::char::Round [dict get $values $name]}]]
+    if {$final <= 0} {
+        error "no final CS current to time the start-up against"
     }
+    set level [expr {[dict get $start final] * $final}]
+    set release [dict get $start release]
+    set previous {}
+    set crossing -
+    foreach sample $samples {
+        lassign $sample time current
+        if {![::putsizer::isNumber $time] || ![::putsizer::isNumber $current]} {
+            error "start-up sample '$sample' is no pair of numbers"
+        }
+        if {$previous ne {}} {
+            lassign $previous before was
+            if {$was < $level && $current >= $level} {
+                set crossing [expr {$before + ($level - $was) / ($current - $was) * ($time - $before)}]
+            } elseif {$current < $level} {
+                set crossing -
+            }
+        } elseif {$current >= $level} {
+            set crossing $time
+        }
+        set previous $sample
+    }
+    if {$crossing eq "-"} {
+        return -
+    }
+    return [expr {max(0.0, $crossing - $release)}]
+}
+
+proc ::putsizer::bias::StartDone {kind point final rowsVariable folder} {
+    variable startColumns
+    upvar #0 $rowsVariable rows
+    set samples [lmap row [Read [file join $folder start.txt]] {
+        list [dict get $row time] [dict get $row ics]
+    }]
+    set time [startTime $samples $final]
+    set values [dict merge [dict create kind $kind] [PointValues $point] [dict create \
+        start_us [expr {$time eq "-" ? "-" : $time * 1e6}] \
+        ics_end [lindex $samples end 1] ics $final]]
+    lappend rows [Rounded $values $startColumns]
+}
+
+proc ::putsizer::bias::startJob {kind point preset final rowsVariable} {
+    return [dict create name start_${kind}_[dict get $point name] \
+        deck [startDeck $kind $point $preset] rows [list start.txt [StartRows]] \
+        done [list ::putsizer::bias::StartDone $kind $point $final $rowsVariable]]
+}
+
+proc ::putsizer::bias::ReplicaDone {kind ratio point supplies rowsVariable folder} {
+    variable codeBits
+    upvar #0 $rowsVariable rows
+    set found [Read [file join $folder replica.txt]]
+    set expected [expr {(1 << $codeBits) * max(1, [llength $supplies])}]
+    if {[llength $found] != $expected} {
+        error "replica.txt holds [llength $found] rows, expected $expected"
+    }
+    foreach values $found {
+        dict set values code [expr {int([dict get $values code])}]
+        set values [dict merge [dict create kind $kind ratio $ratio] [PointValues $point] $values]
+        lappend rows [Rounded $values [ReplicaColumns]]
+    }
+}
+
+proc ::putsizer::bias::replicaJob {kind ratio point preset rowsVariable {supplies {}}} {
+    variable codeBits
+    set count [expr {(1 << $codeBits) * max(1, [llength $supplies])}]
+    set tag [expr {[llength $supplies] > 1 ? "_supply" : ""}]
+    return [dict create name replica_${ratio}_[dict get $point name]$tag \
+        deck [replicaDeck $kind $ratio $point $preset $supplies] \
+        rows [list replica.txt $count] \
+        done [list ::putsizer::bias::ReplicaDone $kind $ratio $point $supplies $rowsVariable]]
 }
 
 proc ::putsizer::bias::Table {title columns rows stamp} {
@@ -501,129 +758,330 @@ proc ::putsizer::bias::Table {title columns rows stamp} {
 # ---------------------------------------------------------------------------
 # Judging
 # ---------------------------------------------------------------------------
-# Spread is the ratio of the CS current at ff_cold to the one at ss_hot.
+# Least and greatest CS current of a reference over the grid, with their
+# points, and the ratio of the two
 proc ::putsizer::bias::spread {rows kind} {
-    set currents {}
+    set least {}
+    set greatest {}
     foreach row $rows {
-        if {[dict get $row kind] eq $kind} {
-            dict set currents [dict get $row corner] [dict get $row ics]
+        if {[dict get $row kind] ne $kind} {
+            continue
+        }
+        set current [dict get $row ics]
+        if {$least eq {} || $current < [dict get $least ics]} {
+            set least $row
+        }
+        if {$greatest eq {} || $current > [dict get $greatest ics]} {
+            set greatest $row
         }
     }
-    foreach corner {ss_hot ff_cold} {
-        if {![dict exists $currents $corner]} {
-            error "no $corner run of the $kind reference"
-        }
+    if {$least eq {}} {
+        error "no grid run of the $kind reference"
     }
-    if {[dict get $currents ss_hot] <= 0} {
-        error "the $kind reference gives no CS current at ss_hot"
+    if {[dict get $least ics] <= 0} {
+        error "the $kind reference gives no CS current at [dict get $least point]"
     }
-    return [expr {[dict get $currents ff_cold] / [dict get $currents ss_hot]}]
+    return [dict create least $least greatest $greatest \
+        ratio [expr {[dict get $greatest ics] / [dict get $least ics]}]]
 }
 
-# Empty when the reference starts, else the first reason it does not.
+# Empty when the reference starts in time, else the first reason it does
+# not, from its start-up rows
 proc ::putsizer::bias::startFault {row} {
-    variable startAgreement
-    variable startCurrent
-    set corner [dict get $row corner]
-    set ics [dict get $row ics]
-    if {$ics <= 0} {
-        return "no CS current at $corner"
+    variable start
+    set point [dict get $row point]
+    set bound [expr {[dict get $start bound] * 1e6}]
+    set time [dict get $row start_us]
+    if {$time eq "-"} {
+        return [format "the CS current does not reach %.0f %% of its final value within %.0f us at %s" \
+            [expr {[dict get $start final] * 100}] [expr {[dict get $start stop] * 1e6}] $point]
     }
-    foreach {name what} {ics_ramp "after the supply ramp" ics_again "after en was cleared and set"} {
-        set error [expr {abs([dict get $row $name] / $ics - 1.0)}]
-        if {$error > $startAgreement} {
-            return [format "CS current %s is %.3g mA against %.3g mA at %s" \
-                $what [expr {[dict get $row $name] * 1e3}] [expr {$ics * 1e3}] $corner]
-        }
+    if {$time > $bound} {
+        return [format "start-up takes %.3g us at %s, more than %.0f us" $time $point $bound]
     }
-    set start [dict get $row start]
-    if {$start ne "-" && $start < $startCurrent} {
-        return [format "the start-up device draws %.3g uA from pg in the zero-current state at %s" \
-            [expr {$start * 1e6}] $corner]
+    set error [expr {abs([dict get $row ics_end] / [dict get $row ics] - 1.0)}]
+    if {$error > [dict get $start settled]} {
+        return [format "the CS current ends at %.3g mA against %.3g mA at %s" \
+            [expr {[dict get $row ics_end] * 1e3}] [expr {[dict get $row ics] * 1e3}] $point]
     }
     return ""
 }
 
-# The least spread among the references of the rows that start at every
-# corner
-proc ::putsizer::bias::choose {rows} {
+proc ::putsizer::bias::StartFaults {startRows kind} {
+    set faults {}
+    set count 0
+    foreach row $startRows {
+        if {[dict get $row kind] eq $kind} {
+            incr count
+            set fault [startFault $row]
+            if {$fault ne ""} {
+                lappend faults $fault
+            }
+        }
+    }
+    if {$count == 0} {
+        lappend faults "no start-up run of the $kind reference"
+    }
+    return $faults
+}
+
+# The reference of least ratio over the grid among those that start in
+# time at every start-up point
+proc ::putsizer::bias::choose {gridRows startRows} {
     variable kinds
-    set best {}
-    set present [lsort -unique [lmap row $rows {dict get $row kind}]]
+    set present [lsort -unique [lmap row [concat $gridRows $startRows] {dict get $row kind}]]
     foreach kind $present {
         if {$kind ni $kinds} {
             error "no bias reference '$kind', the references are [Known]"
         }
     }
-    foreach kind [lmap kind $kinds {expr {$kind in $present ? $kind : [continue]}}] {
-        set fault ""
-        foreach row $rows {
-            if {[dict get $row kind] eq $kind && $fault eq ""} {
-                set fault [startFault $row]
-            }
-        }
-        if {$fault ne ""} {
+    set best {}
+    foreach kind $kinds {
+        if {$kind ni $present || [llength [StartFaults $startRows $kind]] > 0} {
             continue
         }
-        set value [spread $rows $kind]
-        if {$best eq {} || $value < [lindex $best 1]} {
-            set best [list $kind $value]
+        set ratio [dict get [spread $gridRows $kind] ratio]
+        if {$best eq {} || $ratio < [lindex $best 1]} {
+            set best [list $kind $ratio]
         }
     }
     if {$best eq {}} {
-        error "no bias reference starts at every corner"
+        error "no bias reference starts in time at every point"
     }
     return [lindex $best 0]
 }
 
-proc ::putsizer::bias::rows {path} {
-    return [Records $path {kind corner} 1]
+# ---------------------------------------------------------------------------
+# Budget
+# ---------------------------------------------------------------------------
+namespace eval ::putsizer::bias {
+    # Least loss of the output balun at the locked Q and coupling
+    variable balunLossDb 0.72
+}
+
+# Peak drain current a side of the class-A swing that delivers a power
+# through the balun into the differential load
+proc ::putsizer::bias::peakCurrent {powerDbm loadOhm} {
+    variable balunLossDb
+    set watts [expr {1e-3 * pow(10.0, ($powerDbm + $balunLossDb) / 10.0)}]
+    return [expr {sqrt(2.0 * $watts / $loadOhm)}]
+}
+
+# Supply at the OP1dB drive of a grid row: the CS pair raised by the
+# class-A rise, and every bias current
+proc ::putsizer::bias::driveSupply {row} {
+    return [expr {2.0 * $::putsizer::biasmodel::classARise * [dict get $row ics] + [dict get $row idd]}]
+}
+
+# The least CS current against the swing of the OP1dB row, and the supply
+# at the OP1dB drive against the supply row at the greatest-current point
+# and at every corner. faults lists what misses.
+proc ::putsizer::bias::budget {gridRows kind preset limitsPath} {
+    set power [::putsizer::corners::bound $limitsPath op1db_dbm min]
+    set limit [expr {[::putsizer::corners::bound $limitsPath idd_p1db_ma max] * 1e-3}]
+    set spread [spread $gridRows $kind]
+    set least [dict get $spread least]
+    set required [peakCurrent $power [dict get $preset load_diff_ohm]]
+    set faults {}
+    if {[dict get $least ics] < $required} {
+        lappend faults [format "the least CS current, %.3g mA at %s, is under the %.3g mA peak of the %g dBm swing" \
+            [expr {[dict get $least ics] * 1e3}] [dict get $least point] [expr {$required * 1e3}] $power]
+    }
+    set checked [list [dict get $spread greatest]]
+    foreach row $gridRows {
+        if {[dict get $row kind] eq $kind && [dict get $row corner] ne "-"} {
+            lappend checked $row
+        }
+    }
+    set supplies {}
+    foreach row $checked {
+        set supply [driveSupply $row]
+        lappend supplies [list [dict get $row point] [dict get $row corner] $supply]
+        if {$supply > $limit} {
+            lappend faults [format "the supply at the OP1dB drive is %.4g mA at %s, over %g mA" \
+                [expr {$supply * 1e3}] [dict get $row point] [expr {$limit * 1e3}]]
+        }
+    }
+    return [dict create required $required limit $limit power $power load [dict get $preset load_diff_ohm] least $least \
+        greatest [dict get $spread greatest] ratio [dict get $spread ratio] \
+        supplies $supplies faults [lsort -unique $faults]]
+}
+
+# Deviation from the current at the probe voltage, and the device that
+# has it, of a replica row
+proc ::putsizer::bias::saturation {row} {
+    set worst {}
+    dict for {name ratio} $row {
+        if {![string match sat_* $name]} {
+            continue
+        }
+        set device [string range $name 4 end]
+        if {$ratio <= 0} {
+            error "the probe of $device reads no current"
+        }
+        set deviation [expr {abs($ratio - 1.0)}]
+        if {$worst eq {} || $deviation > [lindex $worst 1]} {
+            set worst [list $device $deviation]
+        }
+    }
+    if {$worst eq {}} {
+        error "the replica row holds no saturation probe"
+    }
+    return $worst
+}
+
+proc ::putsizer::bias::saturates {row} {
+    variable saturationLimit
+    return [expr {[lindex [saturation $row] 1] <= $saturationLimit}]
+}
+
+# Replica rows at the point's own supply
+proc ::putsizer::bias::Nominal {rows} {
+    return [lmap row $rows {
+        expr {[::putsizer::same [dict get $row supply] [dict get $row vdd]] ? $row : [continue]}
+    }]
+}
+
+# Usable codes of a ratio are those whose probed devices all saturate at
+# every point, so a code that fails at one point is usable at none. The
+# highest usable vcas is the one that the highest usable code gives at
+# ss_hot, where the sizing step holds vcas against its headroom range, and
+# that code's vcas is listed at every point as well.
+proc ::putsizer::bias::ceiling {rows ratio} {
+    set failing {}
+    set codes {}
+    set byPoint [dict create]
+    foreach row [Nominal $rows] {
+        if {[dict get $row ratio] != $ratio} {
+            continue
+        }
+        lappend codes [dict get $row code]
+        dict set byPoint [dict get $row point] [dict get $row code] $row
+        if {![saturates $row]} {
+            lappend failing [dict get $row code]
+        }
+    }
+    if {[llength $codes] == 0} {
+        error "no replica run at ratio $ratio"
+    }
+    set usable [lmap code [lsort -integer -unique $codes] {expr {$code in $failing ? [continue] : $code}}]
+    if {[llength $usable] == 0} {
+        error "no cas code keeps the replica saturated at ratio $ratio"
+    }
+    set top [lindex $usable end]
+    set points [dict create]
+    set hot {}
+    dict for {point byCode} $byPoint {
+        if {![dict exists $byCode $top]} {
+            error "the replica at ratio $ratio has no run of code $top at $point"
+        }
+        set row [dict get $byCode $top]
+        dict set points $point [dict get $row vcas]
+        if {[dict get $row corner] eq "ss_hot"} {
+            set hot [dict get $row vcas]
+        }
+    }
+    if {$hot eq {}} {
+        error "no ss_hot run of the replica at ratio $ratio"
+    }
+    return [dict create code $top usable $usable vcas $hot points $points]
+}
+
+# vcas against supply at each code, V/V, from the rows of several supplies
+proc ::putsizer::bias::sensitivity {rows ratio point} {
+    set result [dict create]
+    set found [dict create]
+    foreach row $rows {
+        if {[dict get $row ratio] == $ratio && [dict get $row point] eq $point} {
+            dict lappend found [dict get $row code] [list [dict get $row supply] [dict get $row vcas]]
+        }
+    }
+    if {[dict size $found] == 0} {
+        error "no supply runs of the replica at ratio $ratio and $point"
+    }
+    dict for {code pairs} $found {
+        set pairs [lsort -real -index 0 $pairs]
+        if {[llength $pairs] < 2} {
+            error "one supply only at code $code"
+        }
+        lassign [lindex $pairs 0] low lowVcas
+        lassign [lindex $pairs end] high highVcas
+        dict set result $code [expr {($highVcas - $lowVcas) / ($high - $low)}]
+    }
+    return $result
 }
 
 # ---------------------------------------------------------------------------
 # Run
 # ---------------------------------------------------------------------------
-# The references run first, at every corner. The replica then runs with
-# the chosen reference at every corner, cascode ratio and code.
+# The references run over the whole grid first, then from the held
+# zero-current state at the check points and at each reference's own
+# least-current point. The replica then runs with the kept reference at
+# the check points, and at ss_hot at its supply and a step either side.
+# The result names the kept reference and counts the runs of each part.
 proc ::putsizer::bias::study {limitsPath presetPath output args} {
     variable kinds
-    variable processes
     variable cascodeRatios
-    variable referenceColumns
-    variable replicaColumns
+    variable gridColumns
+    variable startColumns
+    variable supplyStep
     set cornerList [::putsizer::corners::load $limitsPath]
     set preset [::putsizer::preset::load $presetPath]
     set output [file normalize $output]
     file mkdir $output
     file delete [file join $output replica.tbl]
     set stamp [::putsizer::char::Stamp bias]
+    set points [grid $cornerList]
+    set checks [checkPoints $points]
 
-    set ::putsizer::bias::referenceRows {}
+    # grid
+    set ::putsizer::bias::gridRows {}
     set jobs {}
     foreach kind $kinds {
-        foreach process $processes {
-            set corner [::putsizer::corners::forProcess $cornerList $process]
-            lappend jobs [referenceJob $kind $corner $preset ::putsizer::bias::referenceRows]
+        foreach point $points {
+            lappend jobs [gridJob $kind $point $preset ::putsizer::bias::gridRows]
         }
     }
-    ::putsizer::runner::run [file join $output runs] $jobs -progress bias {*}$args
-    set referenceText [Table "bias reference study" $referenceColumns $::putsizer::bias::referenceRows $stamp]
-    ::putsizer::runner::writeAtomic [file join $output references.tbl] $referenceText
-    set chosen [choose [rows [file join $output references.tbl]]]
+    set counts [dict create grid [llength $jobs]]
+    ::putsizer::runner::run [file join $output runs] $jobs -progress grid {*}$args
+    ::putsizer::runner::writeAtomic [file join $output grid.tbl] \
+        [Table "bias reference grid" $gridColumns $::putsizer::bias::gridRows $stamp]
+    set gridRows [rows [file join $output grid.tbl]]
 
+    # start-up
+    set ::putsizer::bias::startRows {}
+    set jobs {}
+    foreach kind $kinds {
+        set least [dict get [spread $gridRows $kind] least point]
+        set chosen $checks
+        if {[lsearch -exact [lmap point $checks {dict get $point name}] $least] < 0} {
+            lappend chosen [Point $points $least]
+        }
+        foreach point $chosen {
+            set final [dict get [GridRow $gridRows $kind [dict get $point name]] ics]
+            lappend jobs [startJob $kind $point $preset $final ::putsizer::bias::startRows]
+        }
+    }
+    dict set counts start-up [llength $jobs]
+    ::putsizer::runner::run [file join $output runs] $jobs -progress start {*}$args
+    ::putsizer::runner::writeAtomic [file join $output start.tbl] \
+        [Table "bias reference start-up" $startColumns $::putsizer::bias::startRows $stamp]
+    set chosen [choose $gridRows [rows [file join $output start.tbl]]]
+
+    # replica
     set ::putsizer::bias::replicaRows {}
     set jobs {}
+    set vdd [dict get [Point $points ss_hot] vdd]
+    set supplies [list [expr {$vdd - $supplyStep}] $vdd [expr {$vdd + $supplyStep}]]
     foreach ratio $cascodeRatios {
-        foreach process $processes {
-            set corner [::putsizer::corners::forProcess $cornerList $process]
-            lappend jobs [dict create name replica_${ratio}_[dict get $corner name] \
-                deck [replicaDeck $chosen $ratio $corner $preset] \
-                rows {replica.txt 8} \
-                done [list ::putsizer::bias::ReplicaDone $chosen $ratio $corner ::putsizer::bias::replicaRows]]
+        foreach point $checks {
+            set steps [expr {[dict get $point corner] eq "ss_hot" ? $supplies : {}}]
+            lappend jobs [replicaJob $chosen $ratio $point $preset ::putsizer::bias::replicaRows $steps]
         }
     }
+    dict set counts replica [llength $jobs]
     ::putsizer::runner::run [file join $output runs] $jobs -progress replica {*}$args
     ::putsizer::runner::writeAtomic [file join $output replica.tbl] \
-        [Table "cascode replica study" $replicaColumns $::putsizer::bias::replicaRows $stamp]
-    return $chosen
+        [Table "cascode replica study" [ReplicaColumns] $::putsizer::bias::replicaRows $stamp]
+    return [dict create chosen $chosen runs $counts]
 }

@@ -49,29 +49,42 @@ proc ::putsizer::biasmodel::Sized {device width} {
     return [dict replace $device width $width]
 }
 
-# Everything the models read at one corner
-proc ::putsizer::biasmodel::load {folder corner preset} {
+# Everything the models of a reference and the replica read at one
+# corner. Each device is read from the table of its own finger width.
+proc ::putsizer::biasmodel::load {folder corner preset kind} {
     variable ::putsizer::bias::diode
     variable ::putsizer::bias::replicaLv
+    if {$kind ni $::putsizer::bias::kinds} {
+        error "no bias reference '$kind', the references are [::putsizer::bias::Known]"
+    }
     set csFinger [expr {double([dict get $preset cs_width_um]) / [dict get $preset cs_fingers]}]
-    set reference [::putsizer::bias::sizes beta]
+    set feed [::putsizer::bias::replicaSizes 1]
     set lvTable [::putsizer::table::load [::putsizer::table::find $folder sg13_lv_nmos $corner 1 2]]
     set pmos [Family $folder pmos sg13_hv_pmos $corner 5 10]
+    set long [Family $folder feed sg13_hv_pmos $corner 5 10]
     set cascode [Family $folder cascode sg13_hv_nmos $corner 2.5 40]
-    return [dict create \
+    set model [dict create \
+        kind      $kind \
         corner    $corner \
         vdd       [::putsizer::table::header $lvTable vdd_v] \
         sheet     [::putsizer::table::sheet [file join $folder rppd_$corner.tbl]] \
         preset    $preset \
         cs        [Plain $folder sg13_lv_nmos $corner $csFinger 40 [dict get $preset cs_width_um]] \
         diode     [Plain $folder sg13_lv_nmos $corner $csFinger 2 [dict get $diode w]] \
-        foot      [Plain $folder sg13_lv_nmos $corner $csFinger 2 [dict get $replicaLv w]] \
-        m1        [Sized [Family $folder ref sg13_lv_nmos $corner 1 2] [dict get $reference m1_w]] \
-        m2        [Sized [Family $folder ref sg13_lv_nmos $corner 1 10] [dict get $reference m2_w]] \
+        foot      [Plain $folder sg13_lv_nmos $corner 1 2 [dict get $replicaLv w]] \
+        sink      [Plain $folder sg13_lv_nmos $corner 1 2 [dict get $feed sink_w]] \
+        feed      [Sized $long [dict get $feed diode_w]] \
+        copy      [Sized $long [dict get $feed copy_w]] \
         pmos      $pmos \
         switch    [Sized $pmos $::putsizer::bias::switchWidth] \
         cascode   $cascode \
         replicaHv [Family $folder cascode sg13_hv_nmos $corner 2.5 10]]
+    if {$kind in {beta mix}} {
+        set reference [::putsizer::bias::sizes beta]
+        dict set model m1 [Sized [Family $folder ref sg13_lv_nmos $corner 1 2] [dict get $reference m1_w]]
+        dict set model m2 [Sized [Family $folder ref sg13_lv_nmos $corner 1 10] [dict get $reference m2_w]]
+    }
+    return $model
 }
 
 # ---------------------------------------------------------------------------
@@ -242,26 +255,63 @@ proc ::putsizer::biasmodel::Core {model vddb} {
     return [dict create core $current fed $fed vsg $vsg]
 }
 
-# CS current a side, reference current, diode voltage and the reference's
-# own supply current. The switched rail is found in three passes.
+# Reference current into the CS mirror diode and the reference's own
+# supply current, at a switched rail
+proc ::putsizer::biasmodel::Beta {model vddb} {
+    set s [::putsizer::bias::sizes beta]
+    set out [Sized [dict get $model pmos] [dict get $s out_w]]
+    set core [Core $model $vddb]
+    set iref [expr {[dict get $core core] * [dict get $s out_w] / double([dict get $s p_w])}]
+    for {set inner 0} {$inner < 4} {incr inner} {
+        set vbcs [Gate [dict get $model diode] $iref gate 0 "CS mirror diode"]
+        set iref [Current $out [dict get $core vsg] [expr {$vddb - $vbcs}] 0]
+    }
+    return [dict create iref $iref vbcs $vbcs own [expr {[dict get $core core] + [dict get $core fed] + $iref}]]
+}
+
+# The resistor's current is the one that the diode's gate voltage leaves
+# across it.
+proc ::putsizer::biasmodel::Mirror {model vddb} {
+    variable bisections
+    set s [::putsizer::bias::sizes mirror]
+    set resistance [Resistor [dict get $model sheet] [dict get $s r_w] [dict get $s r_l]]
+    set diode [dict get $model diode]
+    set low 1e-6
+    set high [expr {$vddb / $resistance}]
+    for {set step 0} {$step < $bisections} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {$vddb - [Gate $diode $middle gate 0 "CS mirror diode"] > $middle * $resistance} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set iref [expr {($low + $high) / 2.0}]
+    return [dict create iref $iref vbcs [Gate $diode $iref gate 0 "CS mirror diode"] own $iref]
+}
+
+# CS current a side, reference current, diode voltage, the reference's own
+# supply current and the switched rail. The rail is found in three passes,
+# with the replica feed's current through the switch as well.
 proc ::putsizer::biasmodel::reference {model} {
     variable interstage
-    set s [::putsizer::bias::sizes beta]
-    set vddb [dict get $model vdd]
-    set out [Sized [dict get $model pmos] [dict get $s out_w]]
-    for {set pass 0} {$pass < 3} {incr pass} {
-        set core [Core $model $vddb]
-        set iref [expr {[dict get $core core] * [dict get $s out_w] / double([dict get $s p_w])}]
-        for {set inner 0} {$inner < 4} {incr inner} {
-            set vbcs [Gate [dict get $model diode] $iref gate 0 "CS mirror diode"]
-            set iref [Current $out [dict get $core vsg] [expr {$vddb - $vbcs}] 0]
-        }
-        set idd [expr {[dict get $core core] + [dict get $core fed] + $iref}]
-        set vddb [expr {[dict get $model vdd] - [Drain [dict get $model switch] $idd [dict get $model vdd] 0 "enable switch"]}]
+    set kind [dict get $model kind]
+    set procedures {beta Beta mirror Mirror}
+    if {![dict exists $procedures $kind]} {
+        error "the model holds no $kind reference"
     }
-    set ics [Current [dict get $model cs] $vbcs $interstage 0]
-    return [dict create core [dict get $core core] fed [dict get $core fed] vsg [dict get $core vsg] \
-        iref $iref vbcs $vbcs ics $ics idd $idd vddb $vddb]
+    set feed [::putsizer::bias::replicaSizes 1]
+    set share [expr {1.0 + double([dict get $feed copy_w]) / [dict get $feed diode_w]}]
+    set vddb [dict get $model vdd]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set own [[dict get $procedures $kind] $model $vddb]
+        set sink [dict get [Feed $model [dict create vddb $vddb vbcs [dict get $own vbcs]]] sink]
+        set total [expr {[dict get $own own] + $share * $sink}]
+        set vddb [expr {[dict get $model vdd] - [Drain [dict get $model switch] $total [dict get $model vdd] 0 "enable switch"]}]
+    }
+    set ics [Current [dict get $model cs] [dict get $own vbcs] $interstage 0]
+    return [dict create iref [dict get $own iref] vbcs [dict get $own vbcs] ics $ics \
+        idd [dict get $own own] vddb $vddb]
 }
 
 # ---------------------------------------------------------------------------
@@ -270,8 +320,8 @@ proc ::putsizer::biasmodel::reference {model} {
 # Drop across the ladder at a current, from its foot upwards. A section
 # whose bit is 0 is bypassed by its switch, whose gate sits at the
 # switched rail and whose source sits on the section below.
-proc ::putsizer::biasmodel::Ladder {model code current foot vddb} {
-    set s [::putsizer::bias::replicaSizes 1]
+proc ::putsizer::biasmodel::Ladder {model code current foot vddb ratio} {
+    set s [::putsizer::bias::replicaSizes $ratio]
     set sheet [dict get $model sheet]
     set unit [Resistor $sheet [dict get $s unit_w] [dict get $s unit_l]]
     set bits $::putsizer::bias::codeBits
@@ -290,6 +340,22 @@ proc ::putsizer::biasmodel::Ladder {model code current foot vddb} {
     return [expr {$node + $current * $base - $foot}]
 }
 
+# Current of the sink on vbcs and the source-gate voltage of the pmos
+# diode it loads. The sink's drain sits below the diode by the drop across
+# its resistor, so the two are found in a few passes.
+proc ::putsizer::biasmodel::Feed {model reference} {
+    set s [::putsizer::bias::replicaSizes 1]
+    set resistance [Resistor [dict get $model sheet] [dict get $s unit_w] [dict get $s drop_l]]
+    set vddb [dict get $reference vddb]
+    set drain 0.6
+    for {set pass 0} {$pass < 6} {incr pass} {
+        set current [Current [dict get $model sink] [dict get $reference vbcs] $drain 0]
+        set vsg [Gate [dict get $model feed] $current gate 0 "replica feed diode"]
+        set drain [expr {$vddb - $vsg - $current * $resistance}]
+    }
+    return [dict create sink $current vsg $vsg drain $drain]
+}
+
 # vcas of a code and the interstage level it gives the main stack, whose
 # cascode is ratio times the CS width. The pmos copy's current falls as
 # vcas nears the switched rail, so it is solved with vcas.
@@ -300,19 +366,20 @@ proc ::putsizer::biasmodel::replica {model reference ratio code} {
         error "cas code '$code' is not one of 0 to [expr {$codes - 1}]"
     }
     set r [::putsizer::bias::replicaSizes $ratio]
-    set copyDevice [Sized [dict get $model pmos] [dict get $r copy_w]]
+    set copyDevice [dict get $model copy]
     set hv [Sized [dict get $model replicaHv] [dict get $r hv_w]]
     set vddb [dict get $reference vddb]
-    set vsg [dict get $reference vsg]
+    set feed [Feed $model $reference]
+    set vsg [dict get $feed vsg]
 
-    set stack [list apply {{model hv code vddb copy} {
+    set stack [list apply {{model hv code vddb ratio copy} {
         set foot [::putsizer::biasmodel::Gate [dict get $model foot] $copy gate 0 "replica foot"]
-        set source [expr {$foot + [::putsizer::biasmodel::Ladder $model $code $copy $foot $vddb]}]
+        set source [expr {$foot + [::putsizer::biasmodel::Ladder $model $code $copy $foot $vddb $ratio]}]
         set vcas [expr {$source + [::putsizer::biasmodel::Gate $hv $copy gate $source "replica cascode"]}]
         return [list $vcas $source $foot]
-    }} $model $hv $code $vddb]
+    }} $model $hv $code $vddb $ratio]
 
-    set low 1e-7
+    set low 1e-8
     set high [expr {1.5 * [Linear $copyDevice $vsg [expr {$vddb - [lindex [{*}$stack $low] 0]}] 0]}]
     for {set step 0} {$step < $bisections} {incr step} {
         set middle [expr {($low + $high) / 2.0}]
@@ -335,7 +402,7 @@ proc ::putsizer::biasmodel::replica {model reference ratio code} {
         set level [expr {$vcas - [Gate $main $current [expr {[dict get $model vdd] - $level}] $level "main cascode"]}]
     }
     return [dict create copy $copy vcas $vcas source $source foot $foot interstage $level \
-        idd [expr {[dict get $reference idd] + $copy}]]
+        sink [dict get $feed sink] idd [expr {[dict get $reference idd] + [dict get $feed sink] + $copy}]]
 }
 
 # ---------------------------------------------------------------------------

@@ -25,6 +25,7 @@ namespace eval ::putsizer::char {
         ref     {lv   0.5   1    {2 10}   {0 0.15 0.3}}
         cascode {hv   0.45  2.5  {10 40}  {0 0.3 0.6 0.9}}
         pmos    {hvp  0.45  5    {10}     {0}}
+        feed    {hvp  2.0   5    {10}     {0}}
     }
 
     # rppd test resistors, um

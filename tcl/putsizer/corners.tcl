@@ -183,3 +183,51 @@ proc ::putsizer::corners::forProcess {list process} {
         default { error "[llength $matches] corners of process '$process'" }
     }
 }
+
+# ---------------------------------------------------------------------------
+# Specification rows
+# ---------------------------------------------------------------------------
+# The min or max of the one [[spec]] table of a name
+proc ::putsizer::corners::bound {path name key} {
+    if {$key ni {min max}} {
+        error "bound '$key' is neither min nor max"
+    }
+    set found {}
+    set table {}
+    set section top
+    set number 0
+    foreach line [concat [split [::putsizer::readText $path] \n] {{[[end]]}}] {
+        incr number
+        set line [string trim [regsub {#.*$} $line {}]]
+        if {$line eq ""} {
+            continue
+        }
+        if {[regexp {^\[\[?\s*([\w.]+)\s*\]\]?$} $line -> next]} {
+            if {$section eq "spec" && [dict exists $table name] && [dict get $table name] eq "\"$name\""} {
+                lappend found $table
+            }
+            set section $next
+            set table {}
+            continue
+        }
+        if {$section ne "spec"} {
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> word value]} {
+            error "$path line $number: cannot read '$line'"
+        }
+        dict set table $word $value
+    }
+    if {[llength $found] != 1} {
+        error "$path holds [llength $found] specification rows named '$name'"
+    }
+    set table [lindex $found 0]
+    if {![dict exists $table $key]} {
+        error "$path: the row '$name' has no $key"
+    }
+    set value [dict get $table $key]
+    if {![::putsizer::isNumber $value]} {
+        error "$path: the $key of '$name' is '$value', no number"
+    }
+    return $value
+}

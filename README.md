@@ -27,13 +27,15 @@ study).
 again from those tables.
 
 `make bias` runs the bias reference study on the schematic (`putsizer
-bias`): three CS bias references and the cascode replica, each at the
-three locked corners, 18 ngspice runs in the same pool, written to
-`build/bias/` (2 s wall and 8 s CPU time in the same run). `make
-bias-report` writes the committed report
-`doc/bias_study.rst` from the study and the device tables, with the sizing
-tool's model of the kept reference and replica held against the
-simulation.
+bias`), written to `build/bias/`. Three CS bias references run over the
+grid of the specification's ranges (process, temperature, supply and
+passive corner, 81 points) and again from a held zero-current state to time
+their start-up, and the cascode replica runs with the kept reference at
+every code at the corners and the slow low-supply points: 243 grid, 25
+start-up and 24 replica runs in the same pool. `make bias-report` writes
+the committed report `doc/bias_study.rst` from the study and the device
+tables, with the budget of the kept reference and the sizing tool's model
+of it and of the replica held against the simulation.
 
 Sign-off is a third step on what `make` has built:
 
