@@ -10,12 +10,6 @@ set corners [::putsizer::corners::load $limits]
 set study [file join $root build bias]
 set tables [file join $root build char]
 
-# A row of the reference table with some figures replaced
-proc referenceRow {args} {
-    return [dict merge [dict create kind beta corner tt ics 7e-3 idd 4e-4 vbcs 0.75 idd_off 1e-11 \
-        start 5e-6 ics_ramp 7e-3 idd_off_ramp 1e-11 ics_again 7e-3] [dict create {*}$args]]
-}
-
 proc tableFile {name lines} {
     global folder
     set path [file join $folder $name]

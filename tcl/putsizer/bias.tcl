@@ -7,8 +7,10 @@ namespace eval ::putsizer::bias {
         startTime startFault choose budget peakCurrent driveSupply saturation saturates \
         ceiling sensitivity
 
-    # Each reference is sized for about 7.3 mA a side at ss_hot, the
-    # quiescent current of the 6 dBm point of the headroom estimate.
+    # The self-biased references are sized for about 7.3 mA a side at
+    # ss_hot, the quiescent current of the 6 dBm point of the headroom
+    # estimate. The mirror's resistor puts its least and greatest current
+    # over the grid inside the spread budget.
     variable kinds {mirror vgsr beta}
     variable labels {
         mirror "resistor-fed mirror"
@@ -494,7 +496,7 @@ proc ::putsizer::bias::replicaDeck {kind cascodeRatio point preset {supplies {}}
         {*}[CodeSources 0 $vdd] "" {*}$body \
         [Fet XMmain {xm vbcs vss vss} sg13_lv_nmos $csWidth [dict get $preset cs_length_um] [dict get $preset cs_fingers]] \
         [Fet XNmain {out vcas xm vss} sg13_hv_nmos $hvWidth 0.45 $hvFingers] \
-        "" "* saturation probes" {*}[Probes $body $::putsizer::bias::saturated] \
+        "" "* saturation probes" {*}[Probes $body [concat $::putsizer::bias::saturated $::putsizer::bias::diodes]] \
         "" ".control" "set wr_vecnames" "set wr_singlescale"
 
     set names [ReplicaNames]
@@ -510,9 +512,11 @@ proc ::putsizer::bias::replicaDeck {kind cascodeRatio point preset {supplies {}}
             lappend lines "op" "let supply = $supply" "let code = $code" \
                 "let vcas = v(vcas)" "let vxr = v(xr)" "let vxl = v(xl)" "let vxm = v(xm)" \
                 "let idd = -i(Vdd)" "let imain = -i(Vout)"
-            foreach device $::putsizer::bias::saturated {
-                set model [ProbeModel $body $device]
-                lappend lines "let sat_$device = @n.[string tolower $device].n$model\[ids\] / @n.[string tolower $device]p.n$model\[ids\]"
+            foreach {prefix devices} [list sat $::putsizer::bias::saturated diode $::putsizer::bias::diodes] {
+                foreach device $devices {
+                    set model [ProbeModel $body $device]
+                    lappend lines "let ${prefix}_$device = @n.[string tolower $device].n$model\[ids\] / @n.[string tolower $device]p.n$model\[ids\]"
+                }
             }
             foreach name $names {
                 lappend lines "set keep_${name}_$index = \"\$&$name\""
@@ -531,7 +535,9 @@ proc ::putsizer::bias::replicaDeck {kind cascodeRatio point preset {supplies {}}
 
 proc ::putsizer::bias::ReplicaNames {} {
     variable saturated
-    return [concat {supply code vcas vxr vxl vxm idd imain} [lmap device $saturated {string cat sat_ $device}]]
+    variable diodes
+    return [concat {supply code vcas vxr vxl vxm idd imain} [lmap device $saturated {string cat sat_ $device}] \
+        [lmap device $diodes {string cat diode_ $device}]]
 }
 
 proc ::putsizer::bias::DeviceLine {body device} {
@@ -579,8 +585,10 @@ namespace eval ::putsizer::bias {
     variable saturationLimit 0.05
 
     # Replica devices held to the rule. A diode-connected device is
-    # saturated by construction, and the bypass switches are switches.
+    # saturated by construction, and the bypass switches are switches. The
+    # diodes are probed all the same, for the report.
     variable saturated {XPrep XMsink}
+    variable diodes    {XNrep XMrep}
 
     # Supply steps of the ss_hot sensitivity, V
     variable supplyStep 0.05

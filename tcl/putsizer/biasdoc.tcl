@@ -258,10 +258,14 @@ proc ::putsizer::biasdoc::Text {data studyFolder tablesFolder} {
         behavioural sources. The rule is applied to [::putsizer::chardoc::Words [lmap device $::putsizer::bias::saturated {string cat ``$device``}]].\
         It is not applied to the diode-connected devices, which are saturated\
         by construction, nor to the ladder's bypass switches, which work in\
-        the linear region. Note that the replica's thick-oxide diode carries\
-        8 to 20 %% more current at its own drain voltage than at 0.6 V, through\
-        its output conductance, so the rule as a fixed voltage would fail it." \
-        [expr {$::putsizer::bias::saturationLimit * 100}] $::putsizer::bias::probeVolts]] \n
+        the linear region. The diodes are probed all the same. Over the\
+        replica runs the current of the thick-oxide diode ``XNrep`` lies\
+        %+.1f to %+.1f %% from its current at 0.6 V, through its output\
+        conductance at its own drain voltage, so the rule as a fixed voltage\
+        would fail it. That of the thin-oxide foot ``XMrep`` lies %+.1f to\
+        %+.1f %% from it." \
+        [expr {$::putsizer::bias::saturationLimit * 100}] $::putsizer::bias::probeVolts \
+        {*}[Deviations $replicas diode_XNrep] {*}[Deviations $replicas diode_XMrep]]] \n
 
     # references
     append text [Heading "2. References" =] \n
@@ -538,6 +542,16 @@ proc ::putsizer::biasdoc::Text {data studyFolder tablesFolder} {
             tolerance. They are listed on ``signoff/pending`` as misses."] \n
     }
     return [string trimright $text \n]\n
+}
+
+# Least and greatest deviation of a probe column from its current at the
+# probe voltage, in per cent
+proc ::putsizer::biasdoc::Deviations {rows column} {
+    set values [lsort -real [lmap row [::putsizer::bias::Nominal $rows] {dict get $row $column}]]
+    if {[llength $values] == 0} {
+        error "no replica rows of $column"
+    }
+    return [list [expr {([lindex $values 0] - 1.0) * 100}] [expr {([lindex $values end] - 1.0) * 100}]]
 }
 
 proc ::putsizer::biasdoc::Holds {value range} {
