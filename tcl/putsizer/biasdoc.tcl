@@ -355,14 +355,14 @@ proc ::putsizer::biasdoc::Text {data studyFolder tablesFolder} {
     foreach point $points {
         set row [list [PointWords $point]]
         foreach kind $::putsizer::bias::kinds {
-            set found [lsearch -all -inline -regexp [lmap each $start {list [dict get $each kind] [dict get $each point] [dict get $each start_us]}] \
-                "^[list $kind $point] "]
-            if {[llength $found] == 0} {
-                lappend row "-"
-            } else {
-                set time [lindex $found 0 2]
-                lappend row [expr {$time eq "-" ? "none" : [::putsizer::chardoc::Number $time]}]
+            set cell "-"
+            foreach each $start {
+                if {[dict get $each kind] eq $kind && [dict get $each point] eq $point} {
+                    set time [dict get $each start_us]
+                    set cell [expr {$time eq "-" ? "none" : [::putsizer::chardoc::Number $time]}]
+                }
             }
+            lappend row $cell
         }
         lappend rows $row
     }
