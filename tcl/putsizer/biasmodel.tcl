@@ -79,7 +79,7 @@ proc ::putsizer::biasmodel::load {folder corner preset kind} {
         switch    [Sized $pmos $::putsizer::bias::switchWidth] \
         cascode   $cascode \
         replicaHv [Family $folder cascode sg13_hv_nmos $corner 2.5 10]]
-    if {$kind in {beta mix}} {
+    if {$kind eq "beta"} {
         set reference [::putsizer::bias::sizes beta]
         dict set model m1 [Sized [Family $folder ref sg13_lv_nmos $corner 1 2] [dict get $reference m1_w]]
         dict set model m2 [Sized [Family $folder ref sg13_lv_nmos $corner 1 10] [dict get $reference m2_w]]
