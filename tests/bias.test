@@ -563,6 +563,13 @@ test bias-8.6 {the range ends agree with a simulation of the main stack} -body {
         [expr {abs(($bottom - $high) - [dict get $range hv_saturation]) < 0.05}]
 } -result {1 1}
 
+test bias-8.7 {a vcas is held against its range, and an empty range says so} -body {
+    lmap level {1.39 1.45 1.80 1.50} range {{least 1.40 greatest 1.70} {least 1.40 greatest 1.70}
+            {least 1.40 greatest 1.70} {least 1.60 greatest 1.55}} {
+        ::putsizer::biasdoc::Holds $level $range
+    }
+} -result {{no, 10 mV under} yes {no, 100 mV over} {no, the range is empty}}
+
 test bias-8.5 {a source-bulk voltage beyond the tables fails} -body {
     ::putsizer::biasmodel::Current [dict get [::putsizer::biasmodel::load $tables ff_cold $preset beta] m2] 0.6 0.6 0.45
 } -returnCodes error -result {source-bulk voltage 0.45 V is outside 0 to 0.3 V}

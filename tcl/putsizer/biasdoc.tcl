@@ -557,6 +557,9 @@ proc ::putsizer::biasdoc::Deviations {rows column} {
 proc ::putsizer::biasdoc::Holds {value range} {
     set least [dict get $range least]
     set greatest [dict get $range greatest]
+    if {$least > $greatest} {
+        return "no, the range is empty"
+    }
     if {$value < $least} {
         return [format "no, %.0f mV under" [expr {($least - $value) * 1e3}]]
     }
