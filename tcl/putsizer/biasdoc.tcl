@@ -165,11 +165,14 @@ proc ::putsizer::biasdoc::Where {row} {
     return $text
 }
 
-proc ::putsizer::biasdoc::PointWords {name} {
-    if {![regexp {^(\w+)_(-?[\d.]+)C_([\d.]+)V_(\w+)$} $name -> process temp vdd res]} {
-        return $name
+# A point named in a study table, in words, from the grid row of that point
+proc ::putsizer::biasdoc::PointWords {grid name} {
+    foreach row $grid {
+        if {[dict get $row point] eq $name} {
+            return [Where $row]
+        }
     }
-    return "$process, $temp C, $vdd V, $res"
+    error "the grid holds no point '$name'"
 }
 
 proc ::putsizer::biasdoc::Sizes {lines} {
@@ -243,13 +246,14 @@ proc ::putsizer::biasdoc::Text {data studyFolder tablesFolder} {
         block."] \n
     append text [Paragraph [format "Start-up is timed from a held zero-current state. A self-biased\
         reference is held there by bench switches with ``en`` set, as a solved\
-        DC point, and released after 10 ns. The resistor-fed mirror has no such\
+        DC point, and released after %.0f ns. The resistor-fed mirror has no such\
         state, so ``en`` is set at that time instead. The start-up time runs\
         from the release to the last rise of the CS current through %.0f %% of\
         its operating-point value, and must be within %.0f us. It is taken at\
         the corners, at the slow process at the least supply at both ends of\
         the temperature range with every passive corner, and at each\
         reference's own least-current point." \
+        [expr {[dict get $::putsizer::bias::start release] * 1e9}] \
         [expr {[dict get $::putsizer::bias::start final] * 100}] $startBound]] \n
     append text [Paragraph [format "A replica device is saturated when its current lies within %.0f %%\
         of the current it carries with %.1f V across it, at the same gate,\
@@ -318,7 +322,7 @@ proc ::putsizer::biasdoc::Text {data studyFolder tablesFolder} {
         set worst [lindex [lsort -real -decreasing -index 2 [dict get $budget supplies]] 0]
         set faults [dict get $budget faults]
         lappend rows [list [::putsizer::bias::label $kind] [Milli [dict get $budget least ics]] \
-            [Milli [lindex $worst 2]] [PointWords [lindex $worst 0]] \
+            [Milli [lindex $worst 2]] [PointWords $grid [lindex $worst 0]] \
             [expr {[llength $faults] == 0 ? "yes" : "no: [join $faults {; }]"}]]
     }
     append text [Table "18 14 18 22 28" $rows] \n
@@ -353,7 +357,7 @@ proc ::putsizer::biasdoc::Text {data studyFolder tablesFolder} {
     }
     set rows [list $header]
     foreach point $points {
-        set row [list [PointWords $point]]
+        set row [list [PointWords $grid $point]]
         foreach kind $::putsizer::bias::kinds {
             set cell "-"
             foreach each $start {
@@ -421,7 +425,7 @@ proc ::putsizer::biasdoc::Text {data studyFolder tablesFolder} {
                     set worst [list $device $deviation [dict get $row code]]
                 }
             }
-            lappend rows [list $ratio [PointWords $point] \
+            lappend rows [list $ratio [PointWords $grid $point] \
                 [format %+.1f [expr {($::putsizer::bias::saturationLimit - [lindex $worst 1]) * 100}]] \
                 "``[lindex $worst 0]``" [lindex $worst 2]]
         }
@@ -443,7 +447,7 @@ proc ::putsizer::biasdoc::Text {data studyFolder tablesFolder} {
         lappend rows [list $ratio [::putsizer::chardoc::Words [dict get $ceiling usable]] \
             [Volts [dict get $ceiling vcas]] \
             [Volts [dict get $data model ss_hot replica $ratio [dict get $ceiling code] vcas]] \
-            [Volts $least] [PointWords $where]]
+            [Volts $least] [PointWords $grid $where]]
     }
     append text [Table "12 20 18 14 18 18" $rows] \n
     set point [dict get [Find $grid kind $chosen corner ss_hot] point]
