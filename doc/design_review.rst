@@ -269,8 +269,9 @@ figures come from ``putsizer bias`` and ``putsizer bias-report``.
 ==========================================
 
 A rerun of the landed bias study from the tool's own decks, outside the
-project's runner, found D7 to D9, and a second review of the changed plan
-found D11 to D15. Their figures come from short ngspice runs, those of D11
+project's runner, found D7 to D9, probes on copies of the built core's
+layout found D10, and a second review of the changed plan found D11 to
+D15. Their figures come from short ngspice runs, those of D11
 to D15 partly on stand-in circuits, so they show each mechanism and not the
 project's values. The covering figures below come from the bias study named
 in the Bias reference study. No limit was eased.
@@ -322,6 +323,19 @@ in the Bias reference study. No limit was eased.
        patch to a copy. The beta multiplier then takes 18.2 us at tt and
        does not reach 90 % within 20 us at ss, -40 C, 1.71 V, while
        ss_hot alone (6.0 us) would pass.
+   * - D10
+     - The current-density check measured each element on one line. A
+       slot across the ``xp`` plate leaving a 4.0 um bridge (8.0 mA for
+       12.5 mA) passed all three layout checks, as did necks of 0.82 um in
+       the output tab and 0.8 um in the ``vss`` plate away from their lines.
+     - medium
+     - Each region is measured at its least width over its whole box, and
+       metal of a DC net outside every listed region and idle box is held
+       at the net's whole current.
+     - Layout checks, section 2. ``layout-3.6`` to ``layout-3.8`` draw the
+       three faults over copies of the base core, and each fails on its
+       element (8.000, 12.300 and 9.990 mA). The check's own tests draw the
+       slotted plate, the necks and the widths either side of a limit.
    * - D11
      - A list of crossings missed the points where each reference reaches
        its extremes, and ranked the references in another order than the

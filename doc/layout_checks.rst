@@ -125,19 +125,55 @@ width times the LEF figure at every width, which is lower for such lines.
 ----------
 
 The layout script writes an element list (``build/base/rf_core.paths``)
-beside the GDS. Each element names its share of one half's current and
-either a section line across one or more strapped conductors or a box
-that holds the cuts of one via layer. The check measures the widths and
-counts the cuts in the GDS, so the list states only where to look and how
-much current passes.
+beside the GDS. It names each net that carries DC current, with a probe
+point and its current, and three kinds of box on those nets.
 
-Strapped layers share a section's current in proportion to their sheet
-conductance (width over the LEF's ``RESISTANCE RPERSQ``), and the section
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Kind
+     - Meaning
+   * - ``region``
+     - Strapped conductors of one net that carry the element's share along
+       one axis, x or y.
+   * - ``cuts``
+     - The cuts of one via layer of one net.
+   * - ``idle``
+     - Shapes of one net that carry no DC current. These are the guard
+       rings and their straps, the ``vss`` tie to the CS ring, the
+       capacitor bottom plates with their drops, and the cold FET's buses.
+
+The check extracts the nets from the GDS through the LEF's stack of cut
+and routing layers, with contacts joined to Metal1 only, and finds each net
+at its probe point. Two net lines on one net fail. Each box sees only the
+metal of its own net.
+
+A region is measured at its least width over its whole box. The metal of
+each layer inside the box is doubled in scale and joined at its first and
+last extent along the axis to a block as deep as the box is wide. The
+least width is the widest erosion that still leaves one piece holding both
+blocks, found by bisection to one database unit (1 nm). A slot, a notch or
+a neck anywhere in the box sets the width, and a layer whose two ends are
+apart stops the check. A short, wide conductor is measured across its
+narrower side, which errs on the safe side.
+
+Metal of a net that lies outside every region and idle box of that net
+is held at the net's whole current, 25 mA on ``vss`` and 12.5 mA on
+``xp``, ``xn``, ``outp`` and ``outn``. Its least width comes from a width
+check over the whole net, keeping the edge pairs that have a part outside
+every box or uncovered metal between them. A cut outside every cut and idle box is held at that current alone.
+Each layer with such shapes gives one ``unlisted`` row in the table.
+
+Strapped layers share a region's current in proportion to their sheet
+conductance (width over the LEF's ``RESISTANCE RPERSQ``), and the region
 holds the current at which the first layer reaches its own limit. Current
-enters a stripe evenly along the finger, so the stripe's section at the
-edge of its bus carries the part collected beyond that edge. Each inner
-stripe serves two fingers and each end stripe one. The cuts of a stripe
-carry the whole stripe current.
+enters a stripe evenly along the finger, so a stripe carries the most at
+the edge of its bus, the part collected beyond that edge, and that figure
+is held over the whole stripe. Each inner stripe serves two fingers and
+each end stripe one. The cuts of a stripe carry the whole stripe current.
+Each half's ``vss`` bus and the gap from it to the pin on the centre line
+are held at the half's whole current.
 
 The cold FET sits at Vds = 0 and carries no DC current, so its stripes are
 listed at 0 mA. The check covers only average (DC) current, as the LEF
@@ -148,7 +184,8 @@ gives it. RMS heating of the RF current is not checked.
 
 The worst element of each group is listed below, from ``make
 check-current`` on the base preset at the commit that holds this page. All
-618 elements pass, and the least margin is 17.0 %.
+620 elements pass, 22 idle boxes are listed, no metal of a DC net lies
+outside them, and the least margin is 17.0 %.
 
 .. list-table::
    :header-rows: 1
@@ -169,11 +206,11 @@ check-current`` on the base preset at the commit that holds this page. All
      - 0.625
      - 0.800
      - 21.9
-   * - CS source bus to ``vss`` (``vss.left``)
+   * - Gap from the CS source bus to ``vss`` (``vss.left.gap``)
      - Metal3, TopMetal1
      - 12.500
-     - 17.818
-     - 29.8
+     - 17.838
+     - 29.9
    * - CS inner stripe (``Mcsp.source.1``)
      - Metal1, Metal2
      - 0.388
@@ -184,6 +221,11 @@ check-current`` on the base preset at the commit that holds this page. All
      - 12.500
      - 18.200
      - 31.3
+   * - CS source bus (``vss.left.bus``)
+     - Metal3 to TopMetal1
+     - 12.500
+     - 20.938
+     - 40.3
    * - Cascode drain bus inside the TopMetal1 (``Mcasp.out.bus``)
      - Metal3 to Metal5
      - 6.548
@@ -194,6 +236,11 @@ check-current`` on the base preset at the commit that holds this page. All
      - 12.500
      - 24.600
      - 49.2
+   * - Cascode drain bus under the TopMetal1 (``Mcasp.out.strap``)
+     - Metal3 to TopMetal1
+     - 12.500
+     - 33.195
+     - 62.3
    * - CS source Via3 and Via4 (``Mcsp.vss.via3``)
      - Via3, Via4
      - 12.500
@@ -204,6 +251,28 @@ check-current`` on the base preset at the commit that holds this page. All
      - 12.500
      - 51.760
      - 75.9
+
+Three faults were drawn over copies of the base core by Magic scripts
+(``tests/cases/current_probe_*.tcl``) and checked against the core's own
+element list in ``make test``. Each fails on the element listed below, and
+no other element fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 30 20
+
+   * - Fault
+     - Failing element
+     - Capacity (mA)
+   * - Slot across the ``xp`` plate, leaving a 4 um bridge
+     - ``xp.plate``
+     - 8.000
+   * - 0.82 um neck in the ``outp`` tab, below its former section line
+     - ``Mcasp.out.tab``
+     - 12.300
+   * - 0.8 um neck in the ``vss`` plate on the centre line
+     - ``vss.left.gap``, ``vss.right.gap``
+     - 9.990
 
 3. Antennas
 ===========
@@ -316,9 +385,13 @@ signoff/driver.toml``.
 
 The points below are not checked.
 
-* The element list names the sections and boxes. A weak spot of the metal
-  that the list does not name is not found, and the section lines are
-  placed by the layout script, not searched for.
+* The element list states each net's current, each region's share and
+  which shapes carry no DC current. The check measures the metal but
+  takes these figures and claims as written by the layout script.
+* An idle box is not tested for current, so a DC path drawn under one
+  would not be found.
+* Parallel paths inside one region are measured as their widest single
+  path, not as their sum, which errs on the safe side.
 * Current in the stripes is taken as evenly collected along each finger.
 * Only average current is checked. RMS current of the RF swing and
   self-heating are not.

@@ -33,7 +33,7 @@ namespace eval rf_core {
         top_via_inset 0.32  \
         via_endcap    0.05  \
         finger_least  1.35  \
-        section_reach 0.25  \
+        stripe_reach  0.25  \
     ]
 
     # gate edge to S/D contact centre
@@ -43,6 +43,7 @@ namespace eval rf_core {
     variable cells [dict create]
 
     # current paths for the density check, one list a line
+    variable nets {}
     variable elements {}
 }
 
@@ -112,30 +113,51 @@ proc rf_core::Tag {name layer x y} {
 # ---------------------------------------------------------------------------
 # Current paths
 # ---------------------------------------------------------------------------
-# SHARE is the element's part of one half's supply current. A section is a
-# line across strapped conductors, a cut box holds the cuts of one via layer.
-proc rf_core::Section {name share layers x0 y0 x1 y1} {
-    variable elements
-    lappend elements [list section $name $share $layers \
-        [min $x0 $x1] [min $y0 $y1] [max $x0 $x1] [max $y0 $y1]]
+# SHARE is a part of one half's supply current. A net is found by probing
+# LAYER at a point. A region holds strapped conductors that carry their share
+# along AXIS, a cut box holds the cuts of one via layer, and an idle box
+# holds shapes of a net that carry no DC current.
+proc rf_core::Net {name share layer x y} {
+    variable nets
+    lappend nets [list net $name $share $layer $x $y]
 }
 
-proc rf_core::Cuts {name share layer x0 y0 x1 y1} {
+# box corners on the drawing grid, as Box paints them
+proc rf_core::Corners {x0 y0 x1 y1} {
+    return [list [Snap [min $x0 $x1]] [Snap [min $y0 $y1]] [Snap [max $x0 $x1]] [Snap [max $y0 $y1]]]
+}
+
+proc rf_core::Region {name net share layers axis x0 y0 x1 y1} {
     variable elements
-    lappend elements [list cuts $name $share $layer \
-        [min $x0 $x1] [min $y0 $y1] [max $x0 $x1] [max $y0 $y1]]
+    lappend elements [list region $name $net $share $layers $axis {*}[Corners $x0 $y0 $x1 $y1]]
+}
+
+proc rf_core::Cuts {name net share layer x0 y0 x1 y1} {
+    variable elements
+    lappend elements [list cuts $name $net $share $layer - {*}[Corners $x0 $y0 $x1 $y1]]
+}
+
+proc rf_core::Idle {name net layers x0 y0 x1 y1} {
+    variable elements
+    lappend elements [list idle $name $net 0 $layers - {*}[Corners $x0 $y0 $x1 $y1]]
 }
 
 proc rf_core::WritePaths {path} {
+    variable nets
     variable elements
     set channel [open $path w]
     puts $channel "# [file tail $path]  written by layout/rf_core.tcl, do not edit"
-    puts $channel [format "# %-7s %-22s %-9s %-34s %9s %9s %9s %9s" \
-        kind name share layers x0 y0 x1 y1]
+    puts $channel [format "# %-5s %-22s %-9s %-11s %9s %9s" kind name share layer x y]
+    foreach net $nets {
+        lassign $net kind name share layer x y
+        puts $channel [format "%-7s %-22s %-9.6f %-11s %9.3f %9.3f" $kind $name $share $layer $x $y]
+    }
+    puts $channel [format "# %-5s %-22s %-5s %-9s %-34s %-4s %9s %9s %9s %9s" \
+        kind name net share layers axis x0 y0 x1 y1]
     foreach element $elements {
-        lassign $element kind name share layers x0 y0 x1 y1
-        puts $channel [format "%-9s %-22s %-9.6f %-34s %9.3f %9.3f %9.3f %9.3f" \
-            $kind $name $share $layers $x0 $y0 $x1 $y1]
+        lassign $element kind name net share layers axis x0 y0 x1 y1
+        puts $channel [format "%-7s %-22s %-5s %-9.6f %-34s %-4s %9.3f %9.3f %9.3f %9.3f" \
+            $kind $name $net $share $layers $axis $x0 $y0 $x1 $y1]
     }
     close $channel
 }
@@ -211,9 +233,14 @@ proc rf_core::Place {device x0 y0 x1 y1} {
     return [list [min $x0 $x1] [min $y0 $y1] [max $x0 $x1] [max $y0 $y1]]
 }
 
-# metal3 bus over one role's stripes, with the current paths of each stripe
-# as SHARE of one half's current through the device
-proc rf_core::Bus {device length fingers width role low high share} {
+# direction of the fingers in the layout frame
+proc rf_core::Along {device} {
+    return [expr {[dict get $device orient] eq "90" ? "x" : "y"}]
+}
+
+# metal3 bus over one role's stripes on NET, with the current paths of each
+# stripe as SHARE of one half's current through the device
+proc rf_core::Bus {device length fingers width role net low high share} {
     variable rules
     set reach [- [/ [- $width 0.06] 2.0] 0.045]
     set low  [max $low [- $reach]]
@@ -222,16 +249,18 @@ proc rf_core::Bus {device length fingers width role low high share} {
     Paint metal3 {*}[Place $device $first $low [- $first] $high]
 
     # Current enters a stripe evenly along the finger, so the stripe carries
-    # the part collected beyond the bus edge along the finger.
+    # the most at the bus edge, the part collected beyond it. Under the bus
+    # the Via2 row, shorter than the finger and taken as sharing the current
+    # evenly, draws it off faster than the finger adds it, so the figure at
+    # the edge is held over the whole stripe.
     set half [/ $width 2.0]
     if {$high <= 0} {
-        set edge $high
         set beyond [/ [- $half $high] $width]
     } else {
-        set edge $low
         set beyond [/ [+ $half $low] $width]
     }
-    set side [dict get $rules section_reach]
+    set side [dict get $rules stripe_reach]
+    set axis [Along $device]
     set name [dict get $device name]
     set index 0
     foreach {x kind} [Stripes $length $fingers] {
@@ -241,11 +270,11 @@ proc rf_core::Bus {device length fingers width role low high share} {
             set adjacent [expr {$index == 0 || $index == $fingers ? 1 : 2}]
             set stripe [expr {$share * $adjacent / double($fingers)}]
             set label $name.$role.$index
-            Section $label [expr {$stripe * $beyond}] Metal1,Metal2 \
-                {*}[Place $device [- $x $side] $edge [+ $x $side] $edge]
-            Cuts $label.cont $stripe Cont {*}[Place $device [- $x 0.2] [- $half] [+ $x 0.2] $half]
-            Cuts $label.via1 $stripe Via1 {*}[Place $device [- $x 0.2] [- $half] [+ $x 0.2] $half]
-            Cuts $label.via2 $stripe Via2 {*}[Place $device [- $x 0.15] $low [+ $x 0.15] $high]
+            Region $label $net [expr {$stripe * $beyond}] Metal1,Metal2 $axis \
+                {*}[Place $device [- $x $side] [- $half] [+ $x $side] $half]
+            Cuts $label.cont $net $stripe Cont {*}[Place $device [- $x 0.2] [- $half] [+ $x 0.2] $half]
+            Cuts $label.via1 $net $stripe Via1 {*}[Place $device [- $x 0.2] [- $half] [+ $x 0.2] $half]
+            Cuts $label.via2 $net $stripe Via2 {*}[Place $device [- $x 0.15] $low [+ $x 0.15] $high]
         }
         incr index
     }
@@ -256,7 +285,7 @@ proc rf_core::Bus {device length fingers width role low high share} {
 # TopMetal1 strap at least as tall as the kit allows, between TOP0 and TOP1
 # (the whole bus by default). The arrays keep the endcap enclosure of the
 # lower vias and the TopMetal1 enclosure of TopVia1.
-proc rf_core::Strap {name share x0 y0 x1 y1 {top0 {}} {top1 {}}} {
+proc rf_core::Strap {name net share x0 y0 x1 y1 {top0 {}} {top1 {}}} {
     variable rules
     if {$top0 eq {}} {
         set top0 $x0
@@ -272,9 +301,9 @@ proc rf_core::Strap {name share x0 y0 x1 y1 {top0 {}} {top1 {}}} {
     set strap [/ [max [dict get $rules top_least] [- $y1 $y0]] 2.0]
     Paint metal6 $top0 [- $middle $strap] $top1 [+ $middle $strap]
 
-    Cuts $name.via3    $share Via3    $x0 $y0 $x1 $y1
-    Cuts $name.via4    $share Via4    $x0 $y0 $x1 $y1
-    Cuts $name.topvia1 $share TopVia1 $top0 $y0 $top1 $y1
+    Cuts $name.via3    $net $share Via3    $x0 $y0 $x1 $y1
+    Cuts $name.via4    $net $share Via4    $x0 $y0 $x1 $y1
+    Cuts $name.topvia1 $net $share TopVia1 $top0 $y0 $top1 $y1
     return [list $top0 [- $middle $strap] $top1 [+ $middle $strap]]
 }
 
@@ -322,10 +351,16 @@ proc rf_core::ExtBlock {cell} {
 # ---------------------------------------------------------------------------
 # Blocks
 # ---------------------------------------------------------------------------
-# ptap ring on its centre line
-proc rf_core::GuardRing {ring} {
+# ptap ring on its centre line, a substrate tie on vss
+proc rf_core::GuardRing {name ring} {
     Box {*}$ring
     sg13g2::subconn_guard_draw
+    lassign $ring x0 y0 x1 y1
+    set side 0.3
+    Idle $name.south vss Metal1,Cont [- $x0 $side] [- $y0 $side] [+ $x1 $side] [+ $y0 $side]
+    Idle $name.north vss Metal1,Cont [- $x0 $side] [- $y1 $side] [+ $x1 $side] [+ $y1 $side]
+    Idle $name.west  vss Metal1,Cont [- $x0 $side] [- $y0 $side] [+ $x0 $side] [+ $y1 $side]
+    Idle $name.east  vss Metal1,Cont [- $x1 $side] [- $y0 $side] [+ $x1 $side] [+ $y1 $side]
 }
 
 # two devices mirrored about the centre line, as {left right}
@@ -345,24 +380,30 @@ proc rf_core::CsPair {plan} {
     set width   [dict get $plan cs_finger]
     lassign [Mirrored $plan cs sg13_lv_nmos {Mcsp Mcsn}] left right
 
-    # sources to vss, up to a TopMetal1 plate across both halves
+    # Sources to vss, up to a TopMetal1 plate across both halves. Each half
+    # is held at its whole current along its bus and across the gap to the
+    # pin on the centre line.
     set split [dict get $plan bus_split]
-    set leftBus  [Bus $left  $length $fingers $width source -100 [- $split] 1.0]
-    set rightBus [Bus $right $length $fingers $width source -100 [- $split] 1.0]
-    lassign $leftBus  x0 y0
-    lassign $rightBus - - x1 y1
+    set leftBus  [Bus $left  $length $fingers $width source vss -100 [- $split] 1.0]
+    set rightBus [Bus $right $length $fingers $width source vss -100 [- $split] 1.0]
+    lassign $leftBus  x0 y0 inner
+    lassign $rightBus other - x1 y1
     Paint metal3 $x0 $y0 $x1 $y1
-    lassign [Strap Mcsp.vss 1.0 {*}$leftBus] - low - high
-    Strap Mcsn.vss 1.0 {*}$rightBus
+    lassign [Strap Mcsp.vss vss 1.0 {*}$leftBus] - low - high
+    Strap Mcsn.vss vss 1.0 {*}$rightBus
     Paint metal6 $x0 $low $x1 $high
     set pin [/ [+ $low $high] 2.0]
-    foreach {name x} {vss.left -0.5 vss.right 0.5} {
-        Section $name 1.0 Metal3,TopMetal1 $x $low $x $high
-    }
+    set bottom [min $y0 $low]
+    set top    [max $y1 $high]
+    Region vss.left.bus  vss 1.0 Metal3,Metal4,Metal5,TopMetal1 x $x0 $bottom $inner $top
+    Region vss.right.bus vss 1.0 Metal3,Metal4,Metal5,TopMetal1 x $other $bottom $x1 $top
+    Region vss.left.gap  vss 1.0 Metal3,TopMetal1 x $inner $bottom 0 $top
+    Region vss.right.gap vss 1.0 Metal3,TopMetal1 x 0 $bottom $other $top
+    Net vss 2.0 TopMetal1 0 $pin
 
     # drains into the plates
-    Bus $left  $length $fingers $width drain $split 100 1.0
-    Bus $right $length $fingers $width drain $split 100 1.0
+    Bus $left  $length $fingers $width drain xp $split 100 1.0
+    Bus $right $length $fingers $width drain xn $split 100 1.0
 
     # gates out to the feed columns
     set rail [+ [lindex [dict get $left bounds] 1] 0.15]
@@ -373,11 +414,12 @@ proc rf_core::CsPair {plan} {
     Paint metal2 $column [- $rail 0.25] [lindex $inn 0] [+ $rail 0.25]
     set middle [/ [+ [lindex $inn 0] $column] 2.0]
 
-    # vss bus to its ring
+    # vss bus to its ring, a substrate tie
     set ring [lindex [dict get $plan cs_ring] 1]
     Paint metal3 -0.25 $ring 0.25 $y0
     Paint metal1 -0.25 [- $ring 0.25] 0.25 [+ $ring 0.25]
     Stack 0 $ring 1 3
+    Idle vss.tie vss Metal1,Via1,Metal2,Via2,Metal3 -0.3 [- $ring 0.3] 0.3 $y0
     return [list vss [list 0 $pin] \
                  inp [list [- $middle] $rail] inn [list $middle $rail]]
 }
@@ -392,8 +434,8 @@ proc rf_core::CascodePair {plan} {
 
     # sources into the plates
     set split [dict get $plan bus_split]
-    Bus $left  $length $fingers $width source -100 [- $split] 1.0
-    Bus $right $length $fingers $width source -100 [- $split] 1.0
+    Bus $left  $length $fingers $width source xp -100 [- $split] 1.0
+    Bus $right $length $fingers $width source xn -100 [- $split] 1.0
 
     # Drains up to TopMetal1 only near the outer corners, where the outputs
     # leave past the ring. TopMetal1 along the whole bus faces the input
@@ -401,27 +443,31 @@ proc rf_core::CascodePair {plan} {
     # the input of its own side.
     set top [dict get $plan vcas_y]
     set tab [dict get $rules out_tab]
-    set reach [dict get $rules out_top_length]
-    set leftBus  [Bus $left  $length $fingers $width drain $split 100 1.0]
-    set rightBus [Bus $right $length $fingers $width drain $split 100 1.0]
-    lassign $leftBus x0
+    set leftBus  [Bus $left  $length $fingers $width drain outp $split 100 1.0]
+    set rightBus [Bus $right $length $fingers $width drain outn $split 100 1.0]
+    lassign $leftBus x0 - inner
     lassign $rightBus - - x1
-    lassign [Strap Mcasp.out 1.0 {*}$leftBus $x0 [+ $x0 $reach]] - y0 - y1
-    Strap Mcasn.out 1.0 {*}$rightBus [- $x1 $reach] $x1
+    set reach [min [dict get $rules out_top_length] [- $inner $x0]]
+    lassign [Strap Mcasp.out outp 1.0 {*}$leftBus $x0 [+ $x0 $reach]] - y0 - y1
+    Strap Mcasn.out outn 1.0 {*}$rightBus [- $x1 $reach] $x1
     Paint metal6 $x0 $y0 [+ $x0 $tab] $top
     Paint metal6 $x1 $y0 [- $x1 $tab] $top
-    set middle [/ [+ $y1 $top] 2.0]
-    foreach {device x sign} [list Mcasp $x0 1 Mcasn $x1 -1] bus [list $leftBus $rightBus] {
-        set length [- [lindex $bus 2] [lindex $bus 0]]
-        set inner [+ $x [* $sign $tab]]
-        Section $device.out.strap 1.0 Metal3,Metal4,Metal5,TopMetal1 \
-            $inner [lindex $bus 1] $inner [lindex $bus 3]
+    foreach {device net x sign} [list Mcasp outp $x0 1 Mcasn outn $x1 -1] bus [list $leftBus $rightBus] {
+        lassign $bus start bottom end upper
+        set length [- $end $start]
+        set bottom [min $bottom $y0]
+        set upper  [max $upper $y1]
 
         # Metal3 to Metal5 carry what the bus collects inside the TopMetal1
         set edge [+ $x [* $sign $reach]]
-        Section $device.out.bus [/ [- $length $reach] $length] Metal3,Metal4,Metal5 \
-            $edge [lindex $bus 1] $edge [lindex $bus 3]
-        Section $device.out.tab 1.0 TopMetal1 [- $x [* $sign 0.5]] $middle [+ $inner [* $sign 0.5]] $middle
+        set inner [expr {$sign > 0 ? $end : $start}]
+        if {$length > $reach} {
+            Region $device.out.bus $net [/ [- $length $reach] $length] Metal3,Metal4,Metal5 x \
+                $edge $bottom $inner $upper
+        }
+        Region $device.out.strap $net 1.0 Metal3,Metal4,Metal5,TopMetal1 x $x $bottom $edge $upper
+        Region $device.out.tab $net 1.0 TopMetal1 y $x $y1 [+ $x [* $sign $tab]] $top
+        Net $net 1.0 TopMetal1 [+ $x [* $sign [/ $tab 2.0]]] [- $top 0.3]
     }
 
     # gates joined on vcas and taken up past the ring
@@ -446,13 +492,19 @@ proc rf_core::ColdFet {plan} {
     set split   [dict get $plan bus_split]
     set device [Device sg13_lv_nmos Mlin [Mos $length $fingers $width] 0 $y 90]
 
-    foreach {role low high} [list drain -100 [- $split] source $split 100] {
-        lassign [Bus $device $length $fingers $width $role $low $high 0.0] x0 y0 x1 y1
+    # The cold FET carries no DC current, so its buses to the plates are
+    # idle and its stripes are listed at no share.
+    foreach {role net low high} [list drain xp -100 [- $split] source xn $split 100] {
+        lassign [Bus $device $length $fingers $width $role $net $low $high 0.0] x0 y0 x1 y1
         if {$x0 < 0} {
-            Paint metal3 [min $x0 [- $edge]] $y0 [- $split] $y1
+            set x0 [min $x0 [- $edge]]
+            set x1 [- $split]
         } else {
-            Paint metal3 $split $y0 [max $x1 $edge] $y1
+            set x0 $split
+            set x1 [max $x1 $edge]
         }
+        Paint metal3 $x0 $y0 $x1 $y1
+        Idle Mlin.$role.bus $net Metal3 $x0 $y0 $x1 $y1
     }
 
     # gate down the centre line on metal4
@@ -479,12 +531,18 @@ proc rf_core::Plates {plan} {
 
 # Each plate carries one half's current from the cascode source bus down to
 # the CS drain bus.
-proc rf_core::PlateSections {plan} {
+proc rf_core::PlateRegions {plan} {
     set outer [dict get $plan plate_x]
     set inner [/ [dict get $plan pair_gap] 2.0]
-    set middle [/ [+ [dict get $plan cs_y] [dict get $plan cas_y]] 2.0]
-    Section xp.plate 1.0 Metal3 [- $outer] $middle [- $inner] $middle
-    Section xn.plate 1.0 Metal3 $inner $middle $outer $middle
+    set split [dict get $plan bus_split]
+    set low   [+ [dict get $plan cs_y] $split]
+    set high  [- [dict get $plan cas_y] $split]
+    set middle [dict get $plan lin_y]
+    set centre [/ [+ $outer $inner] 2.0]
+    Region xp.plate xp 1.0 Metal3 y [- $outer] $low [- $inner] $high
+    Region xn.plate xn 1.0 Metal3 y $inner $low $outer $high
+    Net xp 1.0 Metal3 [- $centre] $middle
+    Net xn 1.0 Metal3 $centre $middle
 }
 
 # gate feeds
@@ -525,13 +583,17 @@ proc rf_core::NeutralisationCaps {plan} {
     set wire   [/ [dict get $rules top_wire] 2.0]
     set parameters [Cap $side [dict get $plan cn_l]]
 
-    # Cnp above on xn, Cnn below on xp
-    foreach {name sign} {Cnp 1 Cnn -1} {
+    # Cnp above on xn, Cnn below on xp. The bottom plates and their drops
+    # carry no DC current.
+    foreach {name net sign} {Cnp xn 1 Cnn xp -1} {
         set y [+ $middle [* $sign $offset]]
-        Device cap_cmim $name $parameters 0 $y
+        set cap [Device cap_cmim $name $parameters 0 $y]
         set x [* $sign $land]
         Paint metal5 0 [- $y 0.5] $x [+ $y 0.5]
         Stack $x $y 3 5
+        lassign [dict get $cap bounds] x0 y0 x1 y1
+        Idle $name.plate $net Via3,Metal4,Via4,Metal5 \
+            [min $x0 [- $x 0.35]] $y0 [max $x1 [+ $x 0.35]] $y1
 
         # top plate to the far gate
         set far [* -1 $sign $column]
@@ -561,20 +623,25 @@ proc rf_core::BypassCap {plan} {
     set half   [/ [dict get $plan bypass_extent] 2.0]
     set wire   [/ [dict get $rules top_wire] 2.0]
     set parameters [Cap [dict get $plan byp_w] [dict get $plan byp_l]]
-    Device cap_cmim Cbyp $parameters 0 $y
+    set cap [Device cap_cmim Cbyp $parameters 0 $y]
 
     # top plate to vcas
     Paint metal6 [- $wire] $top $wire $y
 
     # A metal5 bar along the lower edge reaches both drops to the ring, also
-    # when the cap is narrower than the pair.
+    # when the cap is narrower than the pair. The bottom plate and the drops
+    # carry no DC current.
     set edge [- $y $half]
     Paint metal5 [- -0.5 $x] $edge [+ $x 0.5] [+ $edge 1.0]
-    foreach column [list [- $x] $x] {
+    foreach column [list [- $x] $x] side {left right} {
         Paint metal5 [- $column 0.5] $ring [+ $column 0.5] [+ $edge 1.0]
         Paint metal1 [- $column 0.25] [- $ring 0.25] [+ $column 0.25] [+ $ring 0.25]
         Stack $column $ring 1 5
+        Idle Cbyp.drop.$side vss Metal1,Via1,Metal2,Via2,Metal3,Via3,Metal4,Via4,Metal5 \
+            [- $column 0.5] [- $ring 0.3] [+ $column 0.5] [+ $edge 1.0]
     }
+    lassign [dict get $cap bounds] x0 y0 x1 y1
+    Idle Cbyp.plate vss Metal5 [min $x0 [- -0.5 $x]] $edge [max $x1 [+ $x 0.5]] $y1
 }
 
 # ring to ring straps
@@ -584,6 +651,8 @@ proc rf_core::RingStraps {plan} {
     set cas  [dict get $plan cas_ring]
     Paint metal1 -0.25 [lindex $cs 3] 0.25 [lindex $lin 1]
     Paint metal1 -0.25 [lindex $lin 3] 0.25 [lindex $cas 1]
+    Idle ring.strap.lower vss Metal1 -0.3 [lindex $cs 3] 0.3 [lindex $lin 1]
+    Idle ring.strap.upper vss Metal1 -0.3 [lindex $lin 3] 0.3 [lindex $cas 1]
 }
 
 # ---------------------------------------------------------------------------
@@ -690,16 +759,16 @@ proc rf_core::RfCore {sizes} {
     set labels [dict merge $labels [CascodePair $plan]]
     set labels [dict merge $labels [ColdFet $plan]]
     set labels [dict merge $labels [Plates $plan]]
-    PlateSections $plan
+    PlateRegions $plan
     set labels [dict merge $labels [Feeds $plan]]
     Risers $plan
     NeutralisationCaps $plan
     BypassCap $plan
 
     # guard rings
-    GuardRing [dict get $plan cs_ring]
-    GuardRing [dict get $plan lin_ring]
-    GuardRing [dict get $plan cas_ring]
+    GuardRing ring.cs  [dict get $plan cs_ring]
+    GuardRing ring.lin [dict get $plan lin_ring]
+    GuardRing ring.cas [dict get $plan cas_ring]
     RingStraps $plan
 
     # ports in the schematic's order, then the inner nets

@@ -41,13 +41,39 @@ proc withoutRing {name group} {
     global drawing
     set folder [runFolder layout-script-$name]
     set text [readFile $drawing]
-    set call "    GuardRing \[dict get \$plan ${group}_ring\]\n"
-    if {[string first $call $text] < 0} {
+    if {![regsub -line "^ *GuardRing ring\\.$group +\\\[dict get \\\$plan ${group}_ring\\\]\n" $text {} text]} {
         error "no ring call for $group in $drawing"
     }
     set script [file join $folder rf_core.tcl]
-    writeFile $script [string map [list $call {}] $text]
+    writeFile $script $text
     return $script
+}
+
+# current check of a layout against the base core's element list
+proc currentCheck {layout} {
+    global env root base
+    set kit [file join $env(PDK_ROOT) ihp-sg13g2]
+    set status [catch {exec $env(PYTHON_EXE) [file join $root layout check_current.py] \
+        --gds $layout --paths [file join [file dirname $base] rf_core.paths] \
+        --lef [file join $kit libs.ref sg13g2_stdcell lef sg13g2_tech.lef] \
+        --layers [file join $kit libs.tech klayout tech sg13g2.lyp] \
+        --limits [file join $root signoff driver.limits.toml] 2>@1} output]
+    regsub {\n?child process exited abnormally$} $output {} output
+    return [list $status $output]
+}
+
+# copy of the base core with one deliberate test bug drawn over it
+proc probeCore {name} {
+    global base cases
+    set folder [runFolder layout-probe-$name]
+    foreach view [glob [file join [file dirname $base] *.mag]] {
+        file copy -force $view $folder
+    }
+    lassign [magicRun [file join $cases current_probe_$name.tcl] PROBE_FOLDER $folder] status output
+    if {$status} {
+        error "probe $name failed: $output"
+    }
+    return [file join $folder rf_core.gds]
 }
 
 set base [drawCore base [file join $cases rf_core_base_sizes.tcl]]
@@ -85,23 +111,26 @@ test layout-1.5 {a missing sizes file fails} -setup {
 # ---------------------------------------------------------------------------
 # Current paths
 # ---------------------------------------------------------------------------
-# element lines of the base core, as {kind name share layers}
+# element lines of the base core, as {kind name share layers}, and net
+# lines as {net name share layer}
 proc elements {} {
     global base
     set lines {}
     foreach line [split [readFile [file join [file dirname $base] rf_core.paths]] \n] {
-        if {[regexp {^(section|cuts)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> kind name share layers]} {
+        if {[regexp {^(region|cuts|idle)\s+(\S+)\s+\S+\s+(\S+)\s+(\S+)} $line -> kind name share layers]} {
             lappend lines [list $kind $name $share $layers]
+        } elseif {[regexp {^(net)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> kind name share layer]} {
+            lappend lines [list $kind $name $share $layer]
         }
     }
     return $lines
 }
 
-test layout-3.1 {the element list holds one section for every stripe of each device} -body {
+test layout-3.1 {the element list holds one region for every stripe of each device} -body {
     set counts [dict create]
     foreach element [elements] {
         lassign $element kind name
-        if {$kind eq "section" && [regexp {^(M\w+)\.(source|drain)\.\d+$} $name -> device]} {
+        if {$kind eq "region" && [regexp {^(M\w+)\.(source|drain)\.\d+$} $name -> device]} {
             dict incr counts $device
         }
     }
@@ -129,15 +158,50 @@ test layout-3.3 {each half's whole current path to vss and to its output is list
     set whole {}
     foreach element [elements] {
         lassign $element kind name share
-        if {$share == 1.0} {
+        if {$kind ne "net" && $share == 1.0} {
             lappend whole $name
         }
     }
     lsort $whole
-} -result [lsort {vss.left vss.right xp.plate xn.plate
+} -result [lsort {vss.left.bus vss.right.bus vss.left.gap vss.right.gap xp.plate xn.plate
     Mcsp.vss.via3 Mcsp.vss.via4 Mcsp.vss.topvia1 Mcsn.vss.via3 Mcsn.vss.via4 Mcsn.vss.topvia1
     Mcasp.out.via3 Mcasp.out.via4 Mcasp.out.topvia1 Mcasp.out.strap Mcasp.out.tab
     Mcasn.out.via3 Mcasn.out.via4 Mcasn.out.topvia1 Mcasn.out.strap Mcasn.out.tab}]
+
+test layout-3.4 {vss carries both halves and each other DC net one} -body {
+    set nets {}
+    foreach element [elements] {
+        lassign $element kind name share layer
+        if {$kind eq "net"} {
+            lappend nets $name $share $layer
+        }
+    }
+    lsort -stride 3 $nets
+} -result {outn 1.000000 TopMetal1 outp 1.000000 TopMetal1 vss 2.000000 TopMetal1 xn 1.000000 Metal3 xp 1.000000 Metal3}
+
+test layout-3.5 {the built core passes the current check with no unlisted metal} -body {
+    lassign [currentCheck $base] status output
+    list $status [regexp -line {^\S+\s+unlisted\s} $output] [regexp -inline -line {^check_current: .*$} $output]
+} -result {0 0 {{check_current: 620 elements and 22 idle boxes, worst Mcasp.source.1, margin 17.0 %}}}
+
+# A 4 um bridge of Metal3 carries 4 * 2 = 8 mA.
+test layout-3.6 {a slot across the xp plate fails on the plate} -body {
+    lassign [currentCheck [probeCore slot]] status output
+    list $status [regexp -all -inline -line {^\S+(?=\s.*OVER$)} $output] \
+        [regexp -inline -line {^xp\.plate\s.*$} $output]
+} -result {1 xp.plate {{xp.plate              region  Metal3                                                      12.500        8.000     -56.2  OVER}}}
+
+# 0.82 um of TopMetal1 carries 0.82 * 15 = 12.3 mA.
+test layout-3.7 {a neck in the output tab below its old section line fails on the tab} -body {
+    lassign [currentCheck [probeCore tab_neck]] status output
+    list $status [regexp -all -inline -line {^\S+(?=\s.*OVER$)} $output] \
+        [regexp -inline -line {^Mcasp\.out\.tab\s+region\s+TopMetal1\s+12\.500\s+12\.300\s} $output]
+} -result {1 Mcasp.out.tab {{Mcasp.out.tab         region  TopMetal1                                                   12.500       12.300 }}}
+
+test layout-3.8 {a neck in the vss plate between the halves fails on both gaps} -body {
+    lassign [currentCheck [probeCore vss_neck]] status output
+    list $status [regexp -all -inline -line {^\S+(?=\s.*OVER$)} $output]
+} -result {1 {vss.left.gap vss.right.gap}}
 
 # ---------------------------------------------------------------------------
 # Guard-ring check
