@@ -263,4 +263,18 @@ test layout-2.8 {a layout without transistors fails} -setup {
     guardCheck [file join $folder caponly.gds]
 } -match glob -result {1 *check_guard: no transistor in *caponly.gds*}
 
+# ---------------------------------------------------------------------------
+# Planted faults
+# ---------------------------------------------------------------------------
+# signoff applies each patch to a copy of the project, so a patch that no
+# longer applies there fails the whole fault check.
+test layout-4.1 {every planted fault patch applies to the tree without fuzz or offset} -body {
+    set results {}
+    foreach path [lsort [glob [file join $root tests faults *.patch]]] {
+        set status [catch {exec patch -p1 --dry-run -F0 -d $root -i $path 2>@1} output]
+        lappend results [file tail $path] [expr {$status == 0 && ![regexp {offset|fuzz} $output]}]
+    }
+    set results
+} -result {cs_width_halved.patch 1 guard_ring_deleted.patch 1 interstage_short_lvs.patch 1 neutralisation_twice_cgd.patch 1}
+
 cleanupTests
