@@ -9,7 +9,15 @@ PACKAGE := $(wildcard tcl/putsizer/*.tcl)
 CHAR    := build/char
 BIAS    := build/bias
 
-.PHONY: all char char-report bias bias-report views test clean
+# Each step depends on the sources it runs, so that a planted fault in the
+# write step rebuilds only what comes after the tool's choices.
+TCL        := tcl/putsizer/pkgIndex.tcl bin/putsizer
+CHAR_TCL   := $(TCL) $(addprefix tcl/putsizer/,preset.tcl corners.tcl char.tcl table.tcl runner.tcl)
+BIAS_TCL   := $(CHAR_TCL) $(addprefix tcl/putsizer/,bias.tcl biasmodel.tcl)
+SIZE_TCL   := $(BIAS_TCL) $(addprefix tcl/putsizer/,size.tcl writer.tcl)
+NEUTRAL_TCL := $(SIZE_TCL) $(addprefix tcl/putsizer/,neutralise.tcl sparam.tcl)
+
+.PHONY: all char char-report bias bias-report size views test clean
 
 all: char bias views
 
@@ -19,7 +27,7 @@ all: char bias views
 # The index is written after every table, so it stands for the whole set.
 char: $(CHAR)/index
 
-$(CHAR)/index: signoff/driver.limits.toml $(PACKAGE) bin/putsizer
+$(CHAR)/index: signoff/driver.limits.toml $(CHAR_TCL)
 	$(TCLSH) bin/putsizer char signoff/driver.limits.toml $(CHAR)
 
 # The report is committed, so it is written only on request.
@@ -32,7 +40,7 @@ char-report: $(CHAR)/index
 # The replica table is written last, so it stands for the whole study.
 bias: $(BIAS)/replica.tbl
 
-$(BIAS)/replica.tbl: signoff/driver.limits.toml presets/base.tcl $(PACKAGE) bin/putsizer
+$(BIAS)/replica.tbl: signoff/driver.limits.toml presets/base.tcl $(BIAS_TCL)
 	$(TCLSH) bin/putsizer bias signoff/driver.limits.toml presets/base.tcl $(BIAS)
 
 # The report is committed, so it is written only on request.
@@ -40,17 +48,25 @@ bias-report: $(BIAS)/replica.tbl $(CHAR)/index
 	$(TCLSH) bin/putsizer bias-report $(BIAS) $(CHAR) presets/base.tcl signoff/driver.limits.toml doc/bias_study.rst
 
 # ---------------------------------------------------------------------------
-# Sizes, schematic and bench include
+# Sizing, neutralisation, schematic and bench include
 # ---------------------------------------------------------------------------
-$(BUILD)/sizes.tcl: presets/$(PRESET).tcl $(PACKAGE) bin/putsizer
+$(BUILD)/sizing.tcl: presets/$(PRESET).tcl signoff/driver.limits.toml $(CHAR)/index $(BIAS)/replica.tbl $(SIZE_TCL)
+	$(TCLSH) bin/putsizer size $(PRESET) $(BUILD)
+
+$(BUILD)/neutral.tcl: $(BUILD)/sizing.tcl benches/sp.sp $(NEUTRAL_TCL)
+	$(TCLSH) bin/putsizer neutralise $(PRESET) $(BUILD)
+
+$(BUILD)/sizes.tcl: $(BUILD)/sizing.tcl $(BUILD)/neutral.tcl $(PACKAGE) bin/putsizer
 	$(TCLSH) bin/putsizer write $(PRESET) $(BUILD)
 
-$(BUILD)/rf_core.spice $(BUILD)/bench.inc: $(BUILD)/sizes.tcl
+$(BUILD)/rf_core.spice $(BUILD)/bench.inc $(BUILD)/predictions: $(BUILD)/sizes.tcl
 
 # ---------------------------------------------------------------------------
 # Layout
 # ---------------------------------------------------------------------------
 include layout/layout.mk
+
+size: $(BUILD)/sizing.tcl
 
 views: $(BUILD)/sizes.tcl $(BUILD)/rf_core.gds
 

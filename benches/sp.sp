@@ -59,12 +59,11 @@ V2     p2   0    dc 0 ac 0 portnum 2 z0 50
 *******************************************************************************
 * Bias
 *******************************************************************************
-* Until the bias block is drawn, a bench mirror feeds the CS gates through the
-* core's feed resistors, and ideal sources hold vcas and vlin.
+* Until the bias block is drawn into the core, the bench runs its schematic:
+* the kept reference feeds the CS gates through the core's feed resistors and
+* the replica at the default code holds vcas. An ideal source holds vlin.
 Vdd    vdd  0    {vdd}
-Iref   vdd  vbcs {iref}
-XMref  vbcs vbcs 0    0    sg13_lv_nmos w={wref} l={lref} ng={ngref}
-Vcas   vcas 0    {vcas_bias}
+Xbias  vdd  0    vbcs vcas bench_bias
 Vlin   vlin 0    {vlin_bias}
 
 *******************************************************************************

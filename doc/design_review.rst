@@ -204,10 +204,10 @@ figures come from ``putsizer bias`` and ``putsizer bias-report``.
      - The cascode width is computed from headroom at ss_hot and ff_cold,
        never taken as a fixed ratio. The thick-oxide cascode needs about 6
        to 8 times the thin-oxide CS width.
-     - ``putsizer size`` headroom tests and ``pcomp.op1db_dbm`` at ss_hot.
-       Not built yet (sizing and power sweep). The bias study gives the
-       interstage level of every cascode code at ratios 4, 6 and 8
-       (Bias reference study, section 5).
+     - ``putsizer size`` picks ratio 6 and code 7 from headroom (Sizing of
+       the driver, section 2), and ``size-2.1`` to ``size-2.3`` keep the
+       least ratio 1 mV inside a bound and widen the cascode 1 mV past it.
+       ``pcomp.op1db_dbm`` at ss_hot comes with the power sweep.
    * - D2
      - The case for a wider cascode used a ``vcas`` of 1.75 V, above the
        1.71 V supply at ss_hot, which no bias block fed through the enable
@@ -217,8 +217,9 @@ figures come from ``putsizer bias`` and ``putsizer bias-report``.
        supply is computed from its own devices, the enable switch
        included, and no step may use more.
      - The bias study simulates and models the highest usable ``vcas`` at
-       ss_hot for ratios 4, 6 and 8 (Bias reference study, section 5). The
-       refusal test of ``putsizer size`` is not built yet.
+       ss_hot for ratios 4, 6 and 8 (Bias reference study, section 5), and
+       ``putsizer size`` takes only the codes usable there. ``size-3.4``
+       stops the sizing of a preset that no width can meet.
    * - D3
      - Above about 1.64 V no cascode width keeps the cascode saturated at
        the drain's lowest point at ss_hot, and at ff_cold a cascode of 4
@@ -229,9 +230,11 @@ figures come from ``putsizer bias`` and ``putsizer bias-report``.
        drain's lowest point above, and the default cascode code must fall
        inside both. Where nothing holds the tool stops and names the
        corner and the bound.
-     - The bias study holds the default code against both ranges at
-       ratios 4, 6 and 8 (Bias reference study, section 6). The sizing
-       tests and ``pcomp`` at ff_cold are not built yet.
+     - ``putsizer size`` holds each code against both ranges at the
+       OP1dB target's swing, and ``size-3.2`` checks the kept code inside
+       both. ``size-2.4`` and ``size-2.5`` name the corner and the bound
+       where nothing holds, and ``size-3.4`` on the built tables and study.
+       ``pcomp`` at ff_cold comes with the power sweep.
    * - D4
      - With the resistor-fed mirror, points that met 6 dBm at ss_hot drew
        16.2 to 17.4 mA there, and its spread of 1.5 took the ff_cold
@@ -253,17 +256,22 @@ figures come from ``putsizer bias`` and ``putsizer bias-report``.
      - medium
      - Each sweep axis has at most three values, each sweep prints its CPU
        time, and the planted faults reuse the sizing result.
-     - The CI timing lines, which print the core-minutes of the
-       characterisation and the bias study. The load sweep is not built
-       yet.
+     - The CI timing lines print the core-minutes of the
+       characterisation, the bias study, the sizing and the 36 runs of the
+       neutralisation sweep. Each make step depends only on its own
+       sources, so the faults that patch the write step rebuild only the
+       write step and the layout. The load sweep is not built yet.
    * - D6
      - A cascode drain capacitance of about 0.40 fF/um left the output
        tuned for the first width, about 0.4 dB against a wider cascode.
      - medium
      - Each candidate's output resonance is tuned to its own drain
        capacitance before it is swept, and again after the choice.
-     - The sizing tests and the ``sp`` rows on the tool's sizes. Not built
-       yet.
+     - ``writer-2.1`` to ``writer-2.3`` tune the gate to its Cgg and cap
+       and the drain to the drawn cascode's ``cdd_ac`` at the operating
+       point, and the ``sp`` rows on the tool's sizes hold (Sizing of the
+       driver, section 4). The retuning inside the load sweep comes with
+       it.
 
 5. Review of the bias study at its landing
 ==========================================
@@ -371,8 +379,8 @@ in the Bias reference study. No limit was eased.
        usable only where it holds at every check point, the slow cold
        points included.
      - Bias reference study, section 5. The highest usable ``vcas`` at
-       ss_hot is 1.519 V at ratio 6 and 1.500 V at ratio 8. The refusal
-       test of ``putsizer size`` comes with the sizing issue.
+       ss_hot is 1.519 V at ratio 6 and 1.500 V at ratio 8. ``size-3.4``
+       is the refusal test of ``putsizer size``.
    * - D15
      - The current rows were held at ff_cold only, with the modelled
        current, while a reference's greatest current can fall elsewhere.
@@ -383,4 +391,6 @@ in the Bias reference study. No limit was eased.
        reference's own netlist.
      - Bias reference study, section 3 (23.7 mA at ff, 27 C, 1.89 V, bcs,
        a margin of 1.30 mA), and ``bias-4.12`` and ``bias-4.13``. The
-       re-simulation of the sizing point comes with the sizing issue.
+       benches now bias the core with the kept reference's own netlist at
+       every corner. The current rows at the OP1dB drive come with the
+       power sweep.

@@ -1,9 +1,9 @@
 # ---------------------------------------------------------------------------
-# base.tcl  first sizes of the 1.85 GHz cascode driver
+# base.tcl  1.85 GHz, 1.8 V cascode driver
 # ---------------------------------------------------------------------------
-# These sizes come from the headroom estimate of the architecture (8 mA per
-# side at tt, 250 ohm differential load). The sizing steps of the tool will
-# replace them with values computed from the device tables.
+# The sizing steps compute the load, the CS and cascode widths, the cascode
+# code and the neutralisation from these keys, the device tables, the bias
+# study and the specification.
 
 # ---------------------------------------------------------------------------
 # Target
@@ -12,39 +12,29 @@ preset kit                 ihp-sg13g2
 preset cell                rf_core
 preset frequency_hz        1.85e9
 preset vdd_v               1.8
-preset load_diff_ohm       250
+preset op1db_margin_db     1.0
+preset class_factor        1.1
+preset interstage_v        0.45
 
 # ---------------------------------------------------------------------------
-# Common-source pair (sg13_lv_nmos)
+# Devices
 # ---------------------------------------------------------------------------
-# Both finger counts keep every source and drain stripe inside the metal
-# current density at 12.5 mA a side (make check-current). Fewer, longer
-# fingers put more current into each stripe's metal1.
-preset cs_width_um         100
-preset cs_fingers          40
+# The CS finger matches the bias mirror's diode. Long cascode fingers keep
+# the wide cascode short along the pair.
 preset cs_length_um        0.13
-
-# ---------------------------------------------------------------------------
-# Cascode pair (sg13_hv_nmos), width as a ratio of the CS width
-# ---------------------------------------------------------------------------
-preset cascode_ratio       1.5
-preset cascode_fingers     30
+preset cs_finger_um        2.5
 preset cascode_length_um   0.45
-
-# ---------------------------------------------------------------------------
-# Neutralisation (cap_cmim), a first ratio of the CS gate-drain capacitance
-# ---------------------------------------------------------------------------
-# Cgd per um is cgd plus cgdol of one 100 um device at 0.77 V and Vds 0.45 V
-# (tt, 27 C), the only operating point known before characterisation.
-preset cgd_per_um_ff       0.44
-preset neut_ratio          1.0
+preset cascode_finger_um   10
+preset cascode_ratio_least 4
 
 # ---------------------------------------------------------------------------
 # Cold-FET linearizer (sg13_lv_nmos at Vds = 0)
 # ---------------------------------------------------------------------------
+# The bench holds its gate at lin_bias_v until the linearizer DAC is drawn.
 preset lin_width_um        20
 preset lin_fingers         4
 preset lin_length_um       0.13
+preset lin_bias_v          0.9
 
 # ---------------------------------------------------------------------------
 # Bias feed (rppd) and vcas bypass (cap_cmim)
@@ -52,17 +42,3 @@ preset lin_length_um       0.13
 preset feed_width_um       0.5
 preset feed_length_um      2.0
 preset bypass_side_um      25
-
-# ---------------------------------------------------------------------------
-# Bench bias and first match
-# ---------------------------------------------------------------------------
-# Until the bias block is drawn, the bench mirrors a reference current into
-# the CS gates and holds vcas and vlin with ideal sources.
-preset cs_current_ma       8.0
-preset mirror_ratio        10
-preset cascode_bias_v      1.75
-preset lin_bias_v          0.9
-
-# Device capacitances per um of width, for the first bench match
-preset cin_per_um_ff       1.6
-preset cout_per_um_ff      0.9

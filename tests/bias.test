@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set folder [runFolder bias]
 set limits [file join $root signoff driver.limits.toml]
-set preset [::putsizer::preset::load [file join $root presets base.tcl]]
+set preset [::putsizer::bias::studyPreset [::putsizer::preset::load [file join $root presets base.tcl]]]
 set corners [::putsizer::corners::load $limits]
 set study [file join $root build bias]
 set tables [file join $root build char]
@@ -484,7 +484,7 @@ test bias-7.8 {the start-up time fails when the start-up device is removed} -bod
         lappend auto_path [file join @COPY tcl]
         package require putsizer
         set points [::putsizer::bias::grid [::putsizer::corners::load @LIMITS]]
-        set preset [::putsizer::preset::load @PRESET]
+        set preset [::putsizer::bias::studyPreset [::putsizer::preset::load @PRESET]]
         set grid [::putsizer::bias::rows @GRID]
         set ::rows {}
         set jobs {}

@@ -157,4 +157,18 @@ test corners-5.7 {a bound other than min or max is refused} -body {
     ::putsizer::corners::bound [file join $root signoff driver.limits.toml] op1db_dbm typ
 } -returnCodes error -result {bound 'typ' is neither min nor max}
 
+# ---------------------------------------------------------------------------
+# Bench parameters
+# ---------------------------------------------------------------------------
+test corners-6.1 {the params of every corner are read} -body {
+    ::putsizer::corners::parameters [file join $root signoff driver.limits.toml]
+} -result {tt {q_ind 15 q_cap 50 k_balun 0.8} ss_hot {q_ind 15 q_cap 50 k_balun 0.8} ff_cold {q_ind 15 q_cap 50 k_balun 0.8}}
+
+test corners-6.2 {a parameter that is no number fails} -setup {
+    set folder [runFolder corners-params]
+    writeFile [file join $folder garbled.toml] "kit = \"ihp-sg13g2\"\n\[\[corner\]\]\nname = \"tt\"\nparams = {q_ind = fifteen}\n"
+} -body {
+    ::putsizer::corners::parameters [file join $folder garbled.toml]
+} -returnCodes error -match glob -result {*cannot read the parameter 'q_ind = fifteen'}
+
 cleanupTests

@@ -48,12 +48,12 @@ test preset-1.6 {a kit named nokit is refused, naming the key} -setup {
 # Keys and ranges
 # ---------------------------------------------------------------------------
 test preset-2.1 {a missing key is named} -body {
-    ::putsizer::preset::check [dict remove $base cs_fingers]
-} -returnCodes error -result {preset: key cs_fingers is missing}
+    ::putsizer::preset::check [dict remove $base cascode_ratio_least]
+} -returnCodes error -result {preset: key cascode_ratio_least is missing}
 
 test preset-2.2 {an unknown key is named} -body {
-    ::putsizer::preset::check [dict replace $base cs_finger 20]
-} -returnCodes error -result {preset: key cs_finger is not a preset key}
+    ::putsizer::preset::check [dict replace $base cs_width_um 20]
+} -returnCodes error -result {preset: key cs_width_um is not a preset key}
 
 test preset-2.3 {a key given twice is named} -setup {
     set folder [runFolder preset-twice]
@@ -63,31 +63,31 @@ test preset-2.3 {a key given twice is named} -setup {
 } -returnCodes error -match glob -result {*key kit is given twice}
 
 test preset-2.4 {a word for a number fails} -body {
-    ::putsizer::preset::check [dict replace $base cs_width_um wide]
-} -returnCodes error -match glob -result {*key cs_width_um has the value 'wide', which is no number}
+    ::putsizer::preset::check [dict replace $base cs_finger_um wide]
+} -returnCodes error -match glob -result {*key cs_finger_um has the value 'wide', which is no number}
 
 test preset-2.5 {a fraction for a finger count fails} -body {
-    ::putsizer::preset::check [dict replace $base cs_fingers 20.5]
-} -returnCodes error -match glob -result {*key cs_fingers*no whole number}
+    ::putsizer::preset::check [dict replace $base lin_fingers 20.5]
+} -returnCodes error -match glob -result {*key lin_fingers*no whole number}
 
 test preset-2.6 {the greatest finger count passes} -body {
-    dict get [::putsizer::preset::check [dict replace $base cs_fingers 200]] cs_fingers
-} -result 200
+    dict get [::putsizer::preset::check [dict replace $base lin_fingers 50]] lin_fingers
+} -result 50
 
 test preset-2.7 {one finger past the greatest count fails} -body {
-    ::putsizer::preset::check [dict replace $base cs_fingers 201]
-} -returnCodes error -result {preset: key cs_fingers = 201 lies outside 1 to 200}
+    ::putsizer::preset::check [dict replace $base lin_fingers 51]
+} -returnCodes error -result {preset: key lin_fingers = 51 lies outside 1 to 50}
 
-test preset-2.8 {a ratio just under the least fails} -body {
-    ::putsizer::preset::check [dict replace $base neut_ratio 0.19]
-} -returnCodes error -result {preset: key neut_ratio = 0.19 lies outside 0.2 to 2.0}
+test preset-2.8 {a class factor just under the least fails} -body {
+    ::putsizer::preset::check [dict replace $base class_factor 0.99]
+} -returnCodes error -result {preset: key class_factor = 0.99 lies outside 1.0 to 2.0}
 
 test preset-2.9 {a cell name with a space fails} -body {
     ::putsizer::preset::check [dict replace $base cell {rf core}]
 } -returnCodes error -match glob -result {*key cell has the value 'rf core', which is no name}
 
 test preset-2.10 {nan for a width fails} -body {
-    ::putsizer::preset::check [dict replace $base cs_width_um nan]
-} -returnCodes error -match glob -result {*key cs_width_um has the value 'nan', which is no number}
+    ::putsizer::preset::check [dict replace $base cs_finger_um nan]
+} -returnCodes error -match glob -result {*key cs_finger_um has the value 'nan', which is no number}
 
 cleanupTests

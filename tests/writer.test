@@ -1,90 +1,153 @@
 # ---------------------------------------------------------------------------
-# writer.test  drawn sizes, schematic and bench include
+# writer.test  drawn sizes, schematic, bench include and predictions
 # ---------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set base [::putsizer::preset::load [file join $root presets base.tcl]]
 
+# A sizing result of round numbers, with the typical corner's capacitances
+set sizing [dict create kind mirror ratio 6 code 5 width 102.5 fingers 41 load 300.0 corners [dict create \
+    tt      {gm 0.05  cgd 4.5e-14 cgg 8.0e-14 cdd 4.0e-13 ics 0.008  interstage 0.50 quiescent 0.0165} \
+    ss_hot  {gm 0.04  cgd 4.3e-14 cgg 7.8e-14 cdd 3.9e-13 ics 0.0067 interstage 0.49 quiescent 0.0137} \
+    ff_cold {gm 0.06  cgd 4.8e-14 cgg 8.2e-14 cdd 4.4e-13 ics 0.010  interstage 0.54 quiescent 0.0206}]]
+
 # ---------------------------------------------------------------------------
 # Sizes
 # ---------------------------------------------------------------------------
-test writer-1.1 {the cascode width is the ratio times the CS width} -body {
-    set sizes [::putsizer::writer::sizes [dict replace $base cs_width_um 80 cascode_ratio 1.5]]
-    dict get $sizes cas_w
-} -result 120.000
+# 6 x 102.5 = 615 um takes 62 fingers of 10 um.
+test writer-1.1 {the cascode is the ratio times the CS width in whole fingers} -body {
+    set sizes [::putsizer::writer::sizes $base $sizing]
+    list [dict get $sizes cs_w] [dict get $sizes cs_ng] [dict get $sizes cas_w] [dict get $sizes cas_ng]
+} -result {102.500 41 620.000 62}
 
-# 0.44 fF/um of 100 um at a ratio of 1.0 is 44 fF. The square side s solves
-# 1.5 s^2 + 0.16 s = 44, so s = 5.3636 um, which snaps to 5.365 um.
+# A ratio of 1.0 of 44 fF: the square side s solves 1.5 s^2 + 0.16 s = 44,
+# so s = 5.3636 um, which snaps to 5.365 um.
 test writer-1.2 {the neutralisation cap matches a hand calculation} -body {
-    set sizes [::putsizer::writer::sizes [dict replace $base cs_width_um 100 cgd_per_um_ff 0.44 neut_ratio 1.0]]
+    set sizes [::putsizer::writer::sizes $base $sizing {ratio 1.0 cgd 44e-15}]
     list [dict get $sizes cn_w] [dict get $sizes cn_l] [format %.2f [expr {[dict get $sizes cn_f] * 1e15}]]
 } -result {5.365 5.365 44.03}
 
 test writer-1.3 {twice the ratio gives twice the capacitance} -body {
-    set one [::putsizer::writer::sizes [dict replace $base neut_ratio 0.5]]
-    set two [::putsizer::writer::sizes [dict replace $base neut_ratio 1.0]]
+    set one [::putsizer::writer::sizes $base $sizing {ratio 0.5 cgd 44e-15}]
+    set two [::putsizer::writer::sizes $base $sizing {ratio 1.0 cgd 44e-15}]
     expr {abs([dict get $two cn_f] / [dict get $one cn_f] - 2.0) < 0.02}
 } -result 1
 
 test writer-1.4 {a neutralisation cap below the least cap_cmim side fails} -body {
-    ::putsizer::writer::sizes [dict replace $base cs_width_um 10 cs_fingers 2 neut_ratio 0.2]
+    ::putsizer::writer::sizes $base $sizing {ratio 0.2 cgd 10e-15}
 } -returnCodes error -match glob -result {cap_cmim of * needs a side of *, outside 2 to 30 um}
 
 test writer-1.5 {a width that does not split into fingers on the grid fails} -body {
-    ::putsizer::writer::sizes [dict replace $base cs_width_um 100 cs_fingers 3]
+    ::putsizer::writer::sizes $base [dict replace $sizing width 100 fingers 3]
 } -returnCodes error -match glob -result {cs width 100.000 um does not split into 3 fingers*}
+
+test writer-1.6 {without a neutralisation the sizes hold no cap} -body {
+    dict exists [::putsizer::writer::sizes $base $sizing] cn_w
+} -result 0
 
 # ---------------------------------------------------------------------------
 # Bench include
 # ---------------------------------------------------------------------------
-# 80 fF a side is 40 fF differential, and the winding resonates 80 fF at
-# 1.85 GHz: L = 1 / ((2 pi 1.85e9)^2 80e-15) = 92.5 nH.
+# 80 fF of Cgg and no cap is 40 fF differential, and the winding resonates
+# 80 fF at 1.85 GHz: L = 1 / ((2 pi 1.85e9)^2 80e-15) = 92.5 nH.
 test writer-2.1 {the input winding matches a hand calculation} -body {
-    set preset [dict replace $base cs_width_um 50 cs_fingers 10 cin_per_um_ff 1.6 frequency_hz 1.85e9]
-    set match [::putsizer::writer::match $preset [::putsizer::writer::sizes $preset]]
+    set match [::putsizer::writer::match $base $sizing [::putsizer::writer::sizes $base $sizing]]
     list [dict get $match c_gate] [format %.1f [expr {[dict get $match l_gate] * 1e9}]]
 } -result {4e-14 92.5}
 
-test writer-2.2 {a mirror ratio that does not divide the fingers fails} -body {
-    set preset [dict replace $base mirror_ratio 3]
-    ::putsizer::writer::match $preset [::putsizer::writer::sizes $preset]
-} -returnCodes error -match glob -result {mirror_ratio 3 does not divide the 40 CS fingers}
+# 400 fF at 615 um scales to 403.3 fF at the drawn 620 um, 201.6 fF
+# differential.
+test writer-2.2 {the drain holds the drawn cascode's capacitance} -body {
+    set match [::putsizer::writer::match $base $sizing [::putsizer::writer::sizes $base $sizing]]
+    list [dict get $match c_drain] [dict get $match r_drain]
+} -result {2.016e-13 300}
+
+test writer-2.3 {the neutralisation cap adds to the gate} -body {
+    set sizes [::putsizer::writer::sizes $base $sizing {ratio 1.0 cgd 44e-15}]
+    set match [::putsizer::writer::match $base $sizing $sizes]
+    expr {abs(2.0 * [dict get $match c_gate] - 8.0e-14 - [dict get $sizes cn_f]) < 1e-16}
+} -result 1
+
+# Code 5 is binary 101.
+test writer-2.4 {the bench bias ties the code bits and holds the chosen ratio} -body {
+    set lines [::putsizer::writer::BenchBias $sizing]
+    list [lindex $lines 0] [lindex $lines end] \
+        [lsearch -all -inline -regexp $lines {^Vcode}] \
+        [llength [lsearch -all -regexp $lines {^XRref\s+vddb vbcs vss\s+rppd}]] \
+        [regexp {w=15u} [lsearch -inline -regexp $lines {^XNrep}]]
+} -result {{.subckt bench_bias vdd vss vbcs vcas} {.ends bench_bias} {{Vcode0    cas0 vdd 0} {Vcode1    cas1 vss 0} {Vcode2    cas2 vdd 0}} 1 1}
+
+# ---------------------------------------------------------------------------
+# Predictions
+# ---------------------------------------------------------------------------
+# 0.05^2 x 300 x 2000 / 4 = 375, 25.74 dB, less two balun losses of 0.72 dB.
+test writer-3.1 {the predicted S21 matches a hand calculation} -body {
+    format %.2f [::putsizer::writer::Gain 0.05 300 2000]
+} -result 24.30
+
+test writer-3.2 {the predictions hold every corner of the sizing} -body {
+    set text [::putsizer::writer::Predictions $sizing {r_gate 2000}]
+    lmap line [lrange [split [string trim $text] \n] 2 end] {lrange $line 0 3}
+} -result {{tt 0.05 4.5e-14 0.008} {ss_hot 0.04 4.3e-14 0.0067} {ff_cold 0.06 4.8e-14 0.01}}
 
 # ---------------------------------------------------------------------------
 # Files
 # ---------------------------------------------------------------------------
-test writer-3.1 {emit writes the schematic, sizes and bench include} -setup {
+test writer-4.1 {emit writes the schematic, sizes, bench include and predictions} -setup {
     set folder [runFolder writer-emit]
+    ::putsizer::writer::writeResult [file join $folder sizing.tcl] sizing sizing.tcl "putsizer size" $sizing
+    ::putsizer::writer::writeResult [file join $folder neutral.tcl] neutral neutral.tcl "putsizer neutralise" \
+        {ratio 1.0 cgd 44e-15}
 } -body {
     ::putsizer::writer::emit $base $folder
     lsort [glob -tails -directory $folder *]
-} -result {bench.inc rf_core.spice sizes.tcl}
+} -result {bench.inc neutral.tcl predictions rf_core.spice sizes.tcl sizing.tcl}
 
-test writer-3.2 {the schematic holds every device with its sizes} -body {
+test writer-4.2 {the schematic holds every device with its sizes} -body {
     set text [readFile [file join $root build tests writer-emit rf_core.spice]]
     list [regexp -all -line {^X} $text] \
-        [regexp {XMcsp\s+xp\s+inp\s+vss\s+vss sg13_lv_nmos w=100.000u l=0.130u ng=40} $text] \
-        [regexp {XMcasn\s+outn\s+vcas\s+xn\s+vss sg13_hv_nmos w=150.000u} $text] \
-        [regexp {XCnp\s+inp\s+xn\s+cap_cmim} $text] \
-        [regexp {XCnn\s+inn\s+xp\s+cap_cmim} $text] \
+        [regexp {XMcsp\s+xp\s+inp\s+vss\s+vss sg13_lv_nmos w=102.500u l=0.130u ng=41} $text] \
+        [regexp {XMcasn\s+outn\s+vcas\s+xn\s+vss sg13_hv_nmos w=620.000u l=0.450u ng=62} $text] \
+        [regexp {XCnp\s+inp\s+xn\s+cap_cmim w=5.365u} $text] \
+        [regexp {XCnn\s+inn\s+xp\s+cap_cmim w=5.365u} $text] \
         [regexp {XMlin\s+xp\s+vlin\s+xn} $text]
 } -result {10 1 1 1 1 1}
 
-test writer-3.3 {the sizes file reads back as the sizes} -body {
+test writer-4.3 {the sizes file reads back as the sizes} -body {
     source [file join $root build tests writer-emit sizes.tcl]
-    set expected [::putsizer::writer::sizes $base]
+    set expected [::putsizer::writer::sizes $base $sizing {ratio 1.0 cgd 44e-15}]
     expr {[lsort -stride 2 [list {*}$sizes]] eq [lsort -stride 2 [list {*}$expected]]}
 } -result 1
 
-test writer-3.4 {every generated file names its generator on its first line} -body {
+test writer-4.4 {every generated file names its generator on its first line} -body {
     set folder [file join $root build tests writer-emit]
-    lmap name {bench.inc rf_core.spice sizes.tcl} {
-        string match "*generated by putsizer write*" [lindex [split [readFile [file join $folder $name]] \n] 0]
+    lmap name {bench.inc rf_core.spice sizes.tcl predictions sizing.tcl neutral.tcl} {
+        string match "*generated by putsizer*" [lindex [split [readFile [file join $folder $name]] \n] 0]
     }
-} -result {1 1 1}
+} -result {1 1 1 1 1 1}
 
-test writer-3.5 {the command line refuses an unknown preset} -body {
+test writer-4.5 {the command line refuses an unknown preset} -body {
     exec [info nameofexecutable] [file join $root bin putsizer] write nosuchpreset [file join $root build tests writer-none]
 } -returnCodes error -match glob -result {*file missing or unreadable*}
+
+test writer-4.6 {emit without a sizing result fails} -setup {
+    set folder [runFolder writer-nosizing]
+} -body {
+    ::putsizer::writer::emit $base $folder
+} -returnCodes error -match glob -result {*sizing.tcl: file missing or unreadable}
+
+test writer-4.7 {a garbled step result fails} -setup {
+    set folder [runFolder writer-garbled]
+    writeFile [file join $folder sizing.tcl] "set sizing \{ratio 6\n"
+} -body {
+    ::putsizer::writer::readResult [file join $folder sizing.tcl] sizing
+} -returnCodes error -match glob -result {*sizing.tcl: *}
+
+test writer-4.8 {a step result that sets another name fails} -setup {
+    set folder [runFolder writer-othername]
+    writeFile [file join $folder sizing.tcl] "set other {ratio 6}\n"
+} -body {
+    ::putsizer::writer::readResult [file join $folder sizing.tcl] sizing
+} -returnCodes error -match glob -result {*sizing.tcl: it sets no sizing}
 
 cleanupTests

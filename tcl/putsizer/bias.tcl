@@ -39,6 +39,21 @@ namespace eval ::putsizer::bias {
 }
 
 # ---------------------------------------------------------------------------
+# Study pair
+# ---------------------------------------------------------------------------
+namespace eval ::putsizer::bias {
+    # The study runs on the first sizes' CS pair and load, because it comes
+    # before the sizing step. Its currents scale with the CS width, and the
+    # sizing step scales them to its own.
+    variable studyPair {cs_width_um 100 cs_fingers 40 load_diff_ohm 250}
+}
+
+proc ::putsizer::bias::studyPreset {preset} {
+    variable studyPair
+    return [dict merge $preset $studyPair]
+}
+
+# ---------------------------------------------------------------------------
 # Sizes
 # ---------------------------------------------------------------------------
 # Widths and lengths in um, each width the whole device of ng fingers.
@@ -1034,7 +1049,7 @@ proc ::putsizer::bias::study {limitsPath presetPath output args} {
     variable startColumns
     variable supplyStep
     set cornerList [::putsizer::corners::load $limitsPath]
-    set preset [::putsizer::preset::load $presetPath]
+    set preset [studyPreset [::putsizer::preset::load $presetPath]]
     set output [file normalize $output]
     file mkdir $output
     file delete [file join $output replica.tbl]

@@ -126,7 +126,7 @@ proc ::putsizer::biasdoc::worst {rows} {
 # Entry
 # ---------------------------------------------------------------------------
 proc ::putsizer::biasdoc::write {studyFolder tablesFolder presetPath limitsPath rstPath} {
-    set preset [::putsizer::preset::load $presetPath]
+    set preset [::putsizer::bias::studyPreset [::putsizer::preset::load $presetPath]]
     set data [evaluate $studyFolder $tablesFolder $preset $limitsPath]
     ::putsizer::runner::writeAtomic $rstPath [Text $data $studyFolder $tablesFolder]
     return $data

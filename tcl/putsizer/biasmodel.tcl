@@ -440,7 +440,11 @@ proc ::putsizer::biasmodel::Saturation {device vgs vds vsb} {
 # about 1.6 times higher for the short-channel CS device. A cascode gate
 # voltage is read in saturation, at the table's least drain voltage where
 # the drain has less.
-proc ::putsizer::biasmodel::vcasRange {model reference ratio level} {
+#
+# Without a swing the drive is the class-A limit of the quiescent current,
+# as the bias study takes it. With a swing (V a side) the current swings by
+# that over half the load, as at the OP1dB target of the sizing step.
+proc ::putsizer::biasmodel::vcasRange {model reference ratio level {swing {}}} {
     variable peakFactor
     set preset [dict get $model preset]
     set vdd [dict get $model vdd]
@@ -449,8 +453,13 @@ proc ::putsizer::biasmodel::vcasRange {model reference ratio level} {
     set least [lindex [Grid $main] 2]
 
     set quiescent [Current $cs [dict get $reference vbcs] $level 0]
-    set peak [expr {$peakFactor * $quiescent}]
-    set swing [expr {$quiescent * [dict get $preset load_diff_ohm] / 2.0}]
+    set half [expr {[dict get $preset load_diff_ohm] / 2.0}]
+    if {$swing eq {}} {
+        set peak [expr {$peakFactor * $quiescent}]
+        set swing [expr {$quiescent * $half}]
+    } else {
+        set peak [expr {$quiescent + $swing / $half}]
+    }
     set bottom [expr {$vdd - $swing}]
 
     # CS at the peak current

@@ -185,6 +185,42 @@ proc ::putsizer::corners::forProcess {list process} {
 }
 
 # ---------------------------------------------------------------------------
+# Bench parameters
+# ---------------------------------------------------------------------------
+# The params inline table of every corner, as {name {key value ...}}
+proc ::putsizer::corners::parameters {path} {
+    set result [dict create]
+    set name {}
+    set values {}
+    foreach line [concat [split [::putsizer::readText $path] \n] {{[[end]]}}] {
+        set line [string trim [regsub {#.*$} $line {}]]
+        if {[regexp {^\[\[?\s*([\w.]+)\s*\]\]?$} $line]} {
+            if {$name ne {}} {
+                dict set result $name $values
+            }
+            set name {}
+            set values {}
+            set inside [expr {$line eq {[[corner]]}}]
+            continue
+        }
+        if {![info exists inside] || !$inside} {
+            continue
+        }
+        if {[regexp {^name\s*=\s*"([^"]*)"$} $line -> found]} {
+            set name $found
+        } elseif {[regexp {^params\s*=\s*\{([^{}]*)\}$} $line -> inline]} {
+            foreach pair [split $inline ,] {
+                if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $pair -> key value] || ![::putsizer::isNumber $value]} {
+                    error "$path: cannot read the parameter '[string trim $pair]'"
+                }
+                dict set values $key $value
+            }
+        }
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------------------
 # Specification rows
 # ---------------------------------------------------------------------------
 # The min or max of the one [[spec]] table of a name

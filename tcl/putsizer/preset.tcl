@@ -6,31 +6,25 @@ namespace eval ::putsizer::preset {
 
     # key  type  least  greatest
     variable keys {
-        kit                word    {}      {}
-        cell               word    {}      {}
-        frequency_hz       number  1e8     1e10
-        vdd_v              number  1.0     2.0
-        load_diff_ohm      number  20      2000
-        cs_width_um        number  1       1000
-        cs_fingers         integer 1       200
-        cs_length_um       number  0.13    1.0
-        cascode_ratio      number  0.5     4.0
-        cascode_fingers    integer 1       200
-        cascode_length_um  number  0.45    2.0
-        cgd_per_um_ff      number  0.05    2.0
-        neut_ratio         number  0.2     2.0
-        lin_width_um       number  0.5     200
-        lin_fingers        integer 1       50
-        lin_length_um      number  0.13    1.0
-        feed_width_um      number  0.5     5.0
-        feed_length_um     number  0.5     100
-        bypass_side_um     number  2.0     30
-        cs_current_ma      number  0.1     50
-        mirror_ratio       integer 1       100
-        cascode_bias_v     number  0.5     3.3
-        lin_bias_v         number  0.0     3.3
-        cin_per_um_ff      number  0.1     10
-        cout_per_um_ff     number  0.1     10
+        kit                 word    {}      {}
+        cell                word    {}      {}
+        frequency_hz        number  1e8     1e10
+        vdd_v               number  1.0     2.0
+        op1db_margin_db     number  0.0     6.0
+        class_factor        number  1.0     2.0
+        interstage_v        number  0.2     1.0
+        cs_length_um        number  0.13    1.0
+        cs_finger_um        number  1.35    10
+        cascode_length_um   number  0.45    2.0
+        cascode_finger_um   number  1.35    20
+        cascode_ratio_least integer 1       10
+        lin_width_um        number  0.5     200
+        lin_fingers         integer 1       50
+        lin_length_um       number  0.13    1.0
+        lin_bias_v          number  0.0     3.3
+        feed_width_um       number  0.5     5.0
+        feed_length_um      number  0.5     100
+        bypass_side_um      number  2.0     30
     }
     variable kits {ihp-sg13g2}
 }

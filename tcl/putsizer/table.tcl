@@ -136,7 +136,18 @@ proc ::putsizer::table::Header {path lines kind} {
 # ---------------------------------------------------------------------------
 # Device tables
 # ---------------------------------------------------------------------------
+# Tables are read once for each path and modification time, because the
+# sizing step reads the same tables at every pass.
 proc ::putsizer::table::load {path} {
+    variable loaded
+    set key [list [file normalize $path] [expr {[file exists $path] ? [file mtime $path] : {}}]]
+    if {![info exists loaded($key)]} {
+        set loaded($key) [Load $path]
+    }
+    return $loaded($key)
+}
+
+proc ::putsizer::table::Load {path} {
     variable deviceKeys
     variable numberKeys
     variable columns

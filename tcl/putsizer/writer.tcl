@@ -49,28 +49,41 @@ proc ::putsizer::writer::CmimFarad {width length} {
 # ---------------------------------------------------------------------------
 # Drawn sizes
 # ---------------------------------------------------------------------------
-proc ::putsizer::writer::sizes {preset} {
+# Widths a whole number of fingers of the given width, the finger on the
+# grid
+proc ::putsizer::writer::Fingers {width finger} {
+    set fingers [expr {max(1, int(ceil($width / $finger - 1e-9)))}]
+    return [list [Snap [expr {$fingers * $finger}]] $fingers]
+}
+
+# Sizes of the drawn core from the preset and the sizing result, with the
+# neutralisation cap where the neutralise step has chosen it
+proc ::putsizer::writer::sizes {preset sizing {neutral {}}} {
     set sizes [dict create cell [dict get $preset cell]]
 
     # common-source pair
-    dict set sizes cs_w  [Snap [dict get $preset cs_width_um]]
+    dict set sizes cs_w  [Snap [dict get $sizing width]]
     dict set sizes cs_l  [Snap [dict get $preset cs_length_um]]
-    dict set sizes cs_ng [dict get $preset cs_fingers]
+    dict set sizes cs_ng [dict get $sizing fingers]
 
     # cascode pair
-    dict set sizes cas_w  [Snap [expr {[dict get $preset cascode_ratio] * [dict get $preset cs_width_um]}]]
+    lassign [Fingers [expr {[dict get $sizing ratio] * [dict get $sizing width]}] \
+        [dict get $preset cascode_finger_um]] width fingers
+    dict set sizes cas_w  $width
     dict set sizes cas_l  [Snap [dict get $preset cascode_length_um]]
-    dict set sizes cas_ng [dict get $preset cascode_fingers]
+    dict set sizes cas_ng $fingers
 
     # neutralisation
-    set cgd [expr {[dict get $preset cgd_per_um_ff] * 1e-15 * [dict get $sizes cs_w]}]
-    set ratio [dict get $preset neut_ratio]
-    set side [CmimSide [expr {$ratio * $cgd}]]
-    dict set sizes cgd_f      [format %.4g $cgd]
-    dict set sizes neut_ratio $ratio
-    dict set sizes cn_w       $side
-    dict set sizes cn_l       $side
-    dict set sizes cn_f       [format %.4g [CmimFarad $side $side]]
+    if {$neutral ne {}} {
+        set cgd [dict get $neutral cgd]
+        set ratio [dict get $neutral ratio]
+        set side [CmimSide [expr {$ratio * $cgd}]]
+        dict set sizes cgd_f      [format %.4g $cgd]
+        dict set sizes neut_ratio $ratio
+        dict set sizes cn_w       $side
+        dict set sizes cn_l       $side
+        dict set sizes cn_f       [format %.4g [CmimFarad $side $side]]
+    }
 
     # cold-FET linearizer
     dict set sizes lin_w  [Snap [dict get $preset lin_width_um]]
@@ -96,13 +109,19 @@ proc ::putsizer::writer::sizes {preset} {
 # Bench match and bias
 # ---------------------------------------------------------------------------
 # The bench builds each balun from these values and the corner's k_balun and
-# Q values. The device-side winding resonates the device capacitance at the
-# carrier, with a tuning capacitor as large again as the device's own.
-proc ::putsizer::writer::match {preset sizes} {
+# Q values. The device-side winding resonates the node's capacitance at the
+# carrier, with a tuning capacitor as large again as the node's own. A gate
+# carries its CS device's Cgg and its neutralisation cap, a drain its
+# cascode's drain capacitance, all at the typical operating point.
+proc ::putsizer::writer::match {preset sizing sizes} {
     variable rppdSheet
     set omega [expr {2.0 * acos(-1) * [dict get $preset frequency_hz]}]
-    set cin  [expr {[dict get $preset cin_per_um_ff] * 1e-15 * [dict get $sizes cs_w]}]
-    set cout [expr {[dict get $preset cout_per_um_ff] * 1e-15 * [dict get $sizes cas_w]}]
+    set typical [dict get $sizing corners tt]
+    set cin  [dict get $typical cgg]
+    if {[dict exists $sizes cn_f]} {
+        set cin [expr {$cin + [dict get $sizes cn_f]}]
+    }
+    set cout [expr {[dict get $typical cdd] * [dict get $sizes cas_w] / ([dict get $sizing ratio] * [dict get $sizing width])}]
 
     # differential values are half of one side's capacitance, twice its resistance
     set cinDiff  [expr {$cin / 2.0}]
@@ -111,27 +130,53 @@ proc ::putsizer::writer::match {preset sizes} {
     set gateWinding  [expr {1.0 / ($omega * $omega * 2.0 * $cinDiff)}]
     set drainWinding [expr {1.0 / ($omega * $omega * 2.0 * $coutDiff)}]
 
-    # reference device of the bench mirror
-    set ratio [dict get $preset mirror_ratio]
-    set fingers [expr {[dict get $sizes cs_ng] / $ratio}]
-    if {$fingers < 1 || $fingers * $ratio != [dict get $sizes cs_ng]} {
-        error "mirror_ratio $ratio does not divide the [dict get $sizes cs_ng] CS fingers"
-    }
-
     return [dict create \
         f0        [dict get $preset frequency_hz] \
-        r_gate   [format %.4g $rinDiff] \
-        r_drain  [dict get $preset load_diff_ohm] \
-        c_gate   [format %.4g $cinDiff] \
-        c_drain  [format %.4g $coutDiff] \
-        l_gate   [format %.4g $gateWinding] \
-        l_drain  [format %.4g $drainWinding] \
-        iref      [format %.4g [expr {[dict get $preset cs_current_ma] * 1e-3 / $ratio}]] \
-        wref      [format %.4gu [expr {[dict get $sizes cs_w] / $ratio}]] \
-        lref      [dict get $sizes cs_l]u \
-        ngref     $fingers \
-        vcas_bias [dict get $preset cascode_bias_v] \
+        r_gate    [format %.4g $rinDiff] \
+        r_drain   [format %.4g [dict get $sizing load]] \
+        c_gate    [format %.4g $cinDiff] \
+        c_drain   [format %.4g $coutDiff] \
+        l_gate    [format %.4g $gateWinding] \
+        l_drain   [format %.4g $drainWinding] \
         vlin_bias [dict get $preset lin_bias_v]]
+}
+
+# The bias block's schematic as a bench part: the kept reference, the
+# cascode replica at the chosen ratio with its code tied off, and the
+# enable switch held on.
+proc ::putsizer::writer::BenchBias {sizing} {
+    set lines [list ".subckt bench_bias vdd vss vbcs vcas" "Ven       en vdd 0"]
+    set code [dict get $sizing code]
+    for {set bit 0} {$bit < $::putsizer::bias::codeBits} {incr bit} {
+        lappend lines "Vcode$bit    cas$bit [expr {($code >> $bit) & 1 ? "vdd" : "vss"}] 0"
+    }
+    lappend lines {*}[::putsizer::bias::enable] \
+        {*}[::putsizer::bias::reference [dict get $sizing kind]] \
+        {*}[::putsizer::bias::replica [dict get $sizing ratio]] \
+        ".ends bench_bias"
+    return $lines
+}
+
+# ---------------------------------------------------------------------------
+# Predictions
+# ---------------------------------------------------------------------------
+# S21 of a matched, lossless input and output: gm^2 RL Rgate / 4, less the
+# least loss of each balun.
+proc ::putsizer::writer::Gain {gm load gate} {
+    set gain [expr {$gm * $gm * $load * $gate / 4.0}]
+    return [expr {10.0 * log10($gain) - 2.0 * $::putsizer::bias::balunLossDb}]
+}
+
+proc ::putsizer::writer::Predictions {sizing match} {
+    set lines [list "# predictions  generated by putsizer write, do not edit" \
+        [format "# %-8s %-11s %-11s %-11s %-13s %-11s %s" corner cs_gm_s cs_cgd_f cs_id_a interstage_v idd_a s21_db]]
+    dict for {corner values} [dict get $sizing corners] {
+        lappend lines [format "%-10s %-11.5g %-11.5g %-11.5g %-13.4f %-11.5g %.2f" $corner \
+            [dict get $values gm] [dict get $values cgd] [dict get $values ics] \
+            [dict get $values interstage] [dict get $values quiescent] \
+            [Gain [dict get $values gm] [dict get $sizing load] [dict get $match r_gate]]]
+    }
+    return "[join $lines \n]\n"
 }
 
 # ---------------------------------------------------------------------------
@@ -157,11 +202,12 @@ proc ::putsizer::writer::Schematic {sizes} {
     return "[join $lines \n]\n"
 }
 
-proc ::putsizer::writer::Params {title values} {
+proc ::putsizer::writer::Params {title values {extra {}}} {
     set lines [list "* $title  generated by putsizer write, do not edit"]
     dict for {key value} $values {
         lappend lines [format ".param %-9s = %s" $key $value]
     }
+    lappend lines {*}$extra
     return "[join $lines \n]\n"
 }
 
@@ -184,13 +230,29 @@ proc ::putsizer::writer::Put {path text} {
     file rename -force $path.part $path
 }
 
-proc ::putsizer::writer::emit {preset folder} {
-    set sizes [sizes $preset]
-    set match [match $preset $sizes]
+# ---------------------------------------------------------------------------
+# Step results
+# ---------------------------------------------------------------------------
+# A step's result is one dict, written as "set NAME {...}" under the title
+# line, and read back in a safe interpreter.
+proc ::putsizer::writer::writeResult {path name title generator value} {
+    Put $path "# $title  generated by $generator, do not edit\nset $name [list $value]\n"
+}
 
-    set cell [dict get $sizes cell]
-    Put [file join $folder bench.inc] [Params bench.inc $match]
-    Put [file join $folder sizes.tcl] [Dict sizes.tcl $sizes]
-    Put [file join $folder $cell.spice] [Schematic $sizes]
-    return $sizes
+proc ::putsizer::writer::readResult {path name} {
+    set text [::putsizer::readText $path]
+    set reader [interp create -safe]
+    set failed [catch {$reader eval $text} message]
+    if {!$failed} {
+        set failed [catch {$reader eval [list set $name]} value]
+        set message "it sets no $name"
+    }
+    interp delete $reader
+    if {$failed} {
+        error "$path: $message"
+    }
+    if {[catch {dict size $value}]} {
+        error "$path: $name is no dict"
+    }
+    return $value
 }

@@ -2,4 +2,4 @@
 # preset_short_line.tcl  preset line without a value
 # ---------------------------------------------------------------------------
 preset kit                 ihp-sg13g2
-preset cs_width_um
+preset cs_finger_um

@@ -1,0 +1,276 @@
+=====================
+Sizing of the driver
+=====================
+
+1. Design
+=========
+
+``putsizer size`` sizes the cascode driver from the preset, the device
+tables, the bias reference study and the specification. It follows the
+cascode method of the Ka-band cascode PA letter (Section II). OP1dB binds at
+ss_hot and the current rows at ff_cold, so both corners are held in one
+pass.
+
+The steps are listed below. They run three times, because the knee depends
+on the cascode width and the cascode width on the CS width.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Step
+     - Rule
+   * - Power at the drains
+     - The OP1dB row (6 dBm), the preset's margin (1.0 dB) and the least
+       loss of the output balun at the locked Q and coupling (0.72 dB).
+   * - Load line
+     - The swing a side is the ss_hot supply less the knee, which is the
+       preset's interstage level plus the cascode's saturation voltage at
+       its quiescent current. The differential load is twice the swing
+       squared over the power, and the current amplitude a side is the
+       power over the swing.
+   * - CS width
+     - The least CS current over the bias grid must be the class factor
+       (1.1) times the current amplitude. The kept reference sets the CS
+       current density, so the width is that current over the reference's
+       least density of the grid, in whole fingers of 2.5 um.
+   * - Cascode ratio and code
+     - At ss_hot and ff_cold ``vcas`` has a range at the target swing, from
+       CS saturation at the peak current below to cascode saturation at the
+       drain's lowest point above. Of the ratios the replica was studied at
+       (4, 6 and 8, from the preset's least ratio up), the least is kept
+       that has a usable code inside both ranges. Of its codes the one
+       farthest from the nearest end is the default code. Where none holds
+       the step stops and names the corner and the bound.
+   * - Supply
+     - The supply at the OP1dB drive (the CS pair raised by 16 %, every
+       bias current included) must stay within 25 mA at every corner and at
+       the reference's greatest-current point of the grid.
+
+``putsizer neutralise`` reads the CS Cgd from the operating point of the
+core at each corner and sweeps the neutralisation cap from 0.4 to 1.4 times
+the typical Cgd in steps of 0.1, at all three corners (36 ``.sp`` runs on
+the ``sp`` bench). It keeps the ratio of least |S12| at 1.85 GHz whose least
+K from 0.1 to 10 GHz, with the linearizer gate at ``vss`` and at the supply,
+stays above 1 at every corner. The bottom plate's capacitance to the
+substrate (Metal5, from the technology LEF) loads each interstage node in
+the sweep. The CS pair is simulated as the layout draws and extraction
+reports it, one device a finger in the kit's post-layout form. Its Cgd is
+about 13 % above that of the schematic's multi-finger device, and a ratio
+taken against the schematic left the extracted core with K of 0.914 at
+ff_cold.
+
+``putsizer write`` writes the drawn sizes, the schematic, the bench include
+and the predictions. The bench include holds the match and baluns, tuned to
+each gate's Cgg and neutralisation cap and to the drawn cascode's drain
+capacitance (``cdd_ac``) at the typical operating point, and the bias
+block's schematic as a bench part: the kept reference, the replica at the
+chosen ratio with its code tied off, and the enable switch held on. The
+benches therefore bias the core with the reference's own netlist at every
+corner.
+
+2. Base preset
+==============
+
+The results below come from ``make`` on the base preset at the commit that
+holds this page (``putsizer size base`` and ``putsizer neutralise base``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Quantity
+     - Value
+   * - Kept reference
+     - resistor-fed mirror
+   * - Differential load
+     - 338 ohm
+   * - Swing a side, knee
+     - 1.000 V, 0.710 V
+   * - Least CS current over the grid (ss, -40 C, 1.71 V, wcs)
+     - 6.508 mA
+   * - CS width
+     - 102.5 um, 41 fingers of 2.5 um
+   * - Cascode
+     - ratio 6, 620 um in 62 fingers of 10 um
+   * - Default cascode code
+     - 7, 9 mV inside the ss_hot range
+   * - Supply at the OP1dB drive, greatest-current point (ff, 27 C, 1.89 V, bcs)
+     - 24.28 mA
+   * - Neutralisation
+     - 1.00 of the drawn pair's typical Cgd (51.80 fF), cap_cmim 5.825 um square
+
+The operating point of each corner is listed below, from the models of the
+reference and the replica. The saturation margins are the drain-source
+voltage less the saturation voltage at the quiescent point. The last two
+columns are the distance of ``vcas`` from the least and the greatest value
+of its range at the target swing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 11 11 13 13 13 12 12 12
+
+   * - Corner
+     - CS current (mA)
+     - ``vcas`` (V)
+     - Interstage (V)
+     - CS margin (mV)
+     - Cascode margin (mV)
+     - To least (mV)
+     - To greatest (mV)
+     - Supply at drive (mA)
+   * - tt
+     - 8.273
+     - 1.479
+     - 0.508
+     - 223
+     - 1054
+     - 70
+     - 117
+     - 19.60
+   * - ss_hot
+     - 6.693
+     - 1.517
+     - 0.489
+     - 215
+     - 959
+     - 9
+     - 55
+     - 15.86
+   * - ff_cold
+     - 10.078
+     - 1.437
+     - 0.539
+     - 241
+     - 1149
+     - 122
+     - 188
+     - 23.89
+
+The neutralisation sweep is listed below. Each |S12| is the greatest of the
+three corners and each K the least over the corners and both linearizer
+gate levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Cn / Cgd
+     - |S12| at 1.85 GHz (dB)
+     - Least K
+   * - 0.4
+     - -38.07
+     - 0.114
+   * - 0.5
+     - -39.44
+     - 0.260
+   * - 0.6
+     - -41.06
+     - 0.462
+   * - 0.7
+     - -42.96
+     - 0.750
+   * - 0.8
+     - -45.32
+     - 1.204
+   * - 0.9
+     - -48.36
+     - 2.000
+   * - 1.0 (kept)
+     - -53.00
+     - 3.889
+   * - 1.1
+     - -48.11
+     - 4.529
+   * - 1.2
+     - -44.99
+     - 3.320
+   * - 1.3
+     - -42.81
+     - 2.694
+   * - 1.4
+     - -41.10
+     - 2.303
+
+3. Predictions
+==============
+
+``build/base/predictions`` holds the CS gm, Cgd and drain current of one
+device, the interstage level, the quiescent supply and S21 at each corner.
+The ``predict`` bench (``benches/predict.tcl``) runs the operating point of
+the netlist that ``signoff`` hands it, sums the CS fingers of each side and
+prints the largest error of each quantity. The figures below come from
+``signoff run signoff/driver.toml --only spec,lvs,drc,pex`` at the desk on
+the tree of this page, on the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Row
+     - Largest error
+     - Corner
+     - Limit
+   * - ``gm_err_pct``
+     - 5.59 %
+     - ff_cold
+     - 20 %
+   * - ``cgd_err_pct``
+     - 13.37 %
+     - ss_hot
+     - 20 %
+   * - ``id_err_pct``
+     - 5.23 %
+     - ff_cold
+     - 20 %
+
+The Cgd error is the post-layout device form again. The tables are of a
+multi-finger device and the extracted core holds a device a finger.
+
+The interstage level of the extracted core in the ``sp`` bench's operating
+point is 0.472 V at ss_hot, 0.479 V at tt and 0.488 V at ff_cold, 17 to
+51 mV under the model's figures above. The default code sits 9 mV inside
+the ss_hot range, so the CS device at ss_hot has less room in the extracted
+core than the model gives. The power sweep decides it.
+
+4. Effect on the RF rows
+========================
+
+The ``sp`` rows after extraction and the area of the first sizes (100 um CS
+pair, cascode 1.5 times, 250 ohm, ideal bench reference) and of the tool's
+sizes are listed below. The first come from the whole ``signoff run
+signoff/driver.toml`` of the fresh-clone ``.ci/run`` at the commit that
+repaired the current check, the second from the desk run named above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - First sizes
+     - Tool's sizes
+     - Row
+   * - S21, worst corner (ss_hot)
+     - 19.36 dB
+     - 21.97 dB
+     - at least 15 dB
+   * - Least Rollett K, worst corner (ff_cold)
+     - 1.599
+     - 1.332
+     - above 1
+   * - Largest delta
+     - 0.932
+     - 0.908
+     - at most 1
+   * - S21, least of 30 mismatch samples at tt
+     - 21.01 dB
+     - 23.24 dB
+     - at least 15 dB
+   * - S11, worst corner (ff_cold)
+     - -11.51 dB
+     - -17.06 dB
+     - at most -10 dB (stretch)
+   * - Area of ``rf_core``
+     - 3340 um2
+     - 6859 um2
+     - at most 10000 um2 (stretch)

@@ -2,8 +2,8 @@
 
 putsizer is a Tcl sizing tool for the differential cascode RF driver of the
 IHP SG13G2 transceiver chips. It characterises the kit's devices in ngspice,
-writes the driver's netlist and bench values from a preset, draws the active
-core in Magic and hands both to `signoff`. The first product is a 1.85 GHz
+sizes the driver from a preset, writes its netlist, bench values and
+predictions, draws the active core in Magic and hands both to `signoff`. The first product is a 1.85 GHz
 driver at 1.8 V (preset `base`).
 
 ## Set-up on a fresh machine
@@ -16,7 +16,7 @@ installed by `.ci/run`.
 
 Two commands, from the root of a fresh clone:
 
-    make          # device tables, bias study, then sizes, schematic, bench values and layout of the base preset
+    make          # device tables, bias study, sizing, neutralisation, then schematic, bench values and layout of the base preset
     make test     # the test suite, ending in one line "N passed, N failed"
 
 `make char` alone writes the device tables to `build/char/` (`putsizer
@@ -37,6 +37,15 @@ the committed report `doc/bias_study.rst` from the study and the device
 tables, with the budget of the kept reference and the sizing tool's model
 of it and of the replica held against the simulation.
 
+`make size` sizes the base preset (`putsizer size base`): the load line,
+the CS width from the kept reference's current density, and the cascode
+ratio and default cascode code from the `vcas` headroom at ss_hot and
+ff_cold, written to `build/base/sizing.tcl` with the interstage level and
+saturation margins printed at each corner. `putsizer neutralise base` then
+sweeps the neutralisation ratio in `.sp` (36 runs) and `putsizer write base`
+writes the sizes, schematic, bench include and predictions
+(`doc/sizing.rst`).
+
 Sign-off is a third step on what `make` has built:
 
     signoff run signoff/driver.toml
@@ -53,13 +62,13 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 
 | Path | Contents |
 |---|---|
-| `bin/putsizer` | command-line entry (`putsizer write PRESET`, `putsizer char`, `putsizer char-report`, `putsizer bias`, `putsizer bias-report`) |
-| `tcl/putsizer/` | the package: preset reader, writers, two-port figures, ngspice runner, corner reader, characterisation, table reader, report writers, bias netlists and study, bias model |
+| `bin/putsizer` | command-line entry (`putsizer size`, `neutralise` and `write PRESET`, `putsizer char`, `putsizer char-report`, `putsizer bias`, `putsizer bias-report`) |
+| `tcl/putsizer/` | the package: preset reader, sizing, neutralisation, writers, two-port figures, ngspice runner, corner reader, characterisation, table reader, report writers, bias netlists and study, bias model |
 | `presets/` | presets, one Tcl file each |
 | `layout/` | Magic Tcl layout script, the guard-ring check, the current-density and antenna checks |
 | `benches/` | ngspice decks and their post scripts |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tcltest suite, `cases/`, `fixtures/` and planted faults in `faults/` |
-| `doc/` | device characterisation, bias reference study, layout checks and the design review |
+| `doc/` | device characterisation, bias reference study, sizing, layout checks and the design review |
 
 Everything that is built goes to `build/`, which is never committed.
