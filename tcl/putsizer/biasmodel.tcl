@@ -30,7 +30,7 @@ proc ::putsizer::biasmodel::Device {width tables} {
 
 proc ::putsizer::biasmodel::Plain {folder device corner finger fingers width} {
     set path [::putsizer::table::find $folder $device $corner $finger $fingers]
-    return [Device $width [dict create 0 [::putsizer::table::load $path]]]
+    return [Device $width [dict create 0 [::putsizer::table::cached $path]]]
 }
 
 # A family's tables of one geometry, one for each tabulated source-bulk
@@ -40,7 +40,7 @@ proc ::putsizer::biasmodel::Family {folder family device corner finger fingers} 
     set tables [dict create]
     foreach vsb [lindex [dict get $::putsizer::char::families $family] end] {
         set sub [::putsizer::table::familyFolder $folder $family $vsb]
-        dict set tables $vsb [::putsizer::table::load [::putsizer::table::find $sub $device $corner $finger $fingers]]
+        dict set tables $vsb [::putsizer::table::cached [::putsizer::table::find $sub $device $corner $finger $fingers]]
     }
     return [Device 1.0 $tables]
 }
@@ -59,7 +59,7 @@ proc ::putsizer::biasmodel::load {folder corner preset kind} {
     }
     set csFinger [expr {double([dict get $preset cs_width_um]) / [dict get $preset cs_fingers]}]
     set feed [::putsizer::bias::replicaSizes 1]
-    set lvTable [::putsizer::table::load [::putsizer::table::find $folder sg13_lv_nmos $corner 1 2]]
+    set lvTable [::putsizer::table::cached [::putsizer::table::find $folder sg13_lv_nmos $corner 1 2]]
     set pmos [Family $folder pmos sg13_hv_pmos $corner 5 10]
     set long [Family $folder feed sg13_hv_pmos $corner 5 10]
     set cascode [Family $folder cascode sg13_hv_nmos $corner 2.5 40]

@@ -136,18 +136,21 @@ proc ::putsizer::table::Header {path lines kind} {
 # ---------------------------------------------------------------------------
 # Device tables
 # ---------------------------------------------------------------------------
-# Tables are read once for each path and modification time, because the
-# sizing step reads the same tables at every pass.
-proc ::putsizer::table::load {path} {
+# The bias models read the same tables at every pass of the sizing step,
+# so they take them from a cache keyed by path, modification time and size.
+proc ::putsizer::table::cached {path} {
     variable loaded
-    set key [list [file normalize $path] [expr {[file exists $path] ? [file mtime $path] : {}}]]
+    set key [list [file normalize $path]]
+    if {[file exists $path]} {
+        lappend key [file mtime $path] [file size $path]
+    }
     if {![info exists loaded($key)]} {
-        set loaded($key) [Load $path]
+        set loaded($key) [load $path]
     }
     return $loaded($key)
 }
 
-proc ::putsizer::table::Load {path} {
+proc ::putsizer::table::load {path} {
     variable deviceKeys
     variable numberKeys
     variable columns
