@@ -17,7 +17,7 @@ BIAS_TCL   := $(CHAR_TCL) $(addprefix tcl/putsizer/,bias.tcl biasmodel.tcl)
 SIZE_TCL   := $(BIAS_TCL) $(addprefix tcl/putsizer/,size.tcl writer.tcl)
 NEUTRAL_TCL := $(SIZE_TCL) $(addprefix tcl/putsizer/,neutralise.tcl sparam.tcl)
 
-.PHONY: all char char-report bias bias-report size views test clean
+.PHONY: all char char-report bias bias-report size schematic-rows views test clean
 
 all: char bias views
 
@@ -67,6 +67,11 @@ $(BUILD)/rf_core.spice $(BUILD)/bench.inc $(BUILD)/predictions: $(BUILD)/sizes.t
 include layout/layout.mk
 
 size: $(BUILD)/sizing.tcl
+
+# Every bench on the schematic; the report is committed, so it is written
+# only on request.
+schematic-rows: views
+	$(TCLSH) bin/putsizer schematic-rows signoff/driver.toml signoff/driver.limits.toml doc/schematic_rows.rst
 
 views: $(BUILD)/sizes.tcl $(BUILD)/rf_core.gds
 
