@@ -17,7 +17,7 @@ BIAS_TCL   := $(CHAR_TCL) $(addprefix tcl/putsizer/,bias.tcl biasmodel.tcl)
 SIZE_TCL   := $(BIAS_TCL) $(addprefix tcl/putsizer/,size.tcl writer.tcl)
 NEUTRAL_TCL := $(SIZE_TCL) $(addprefix tcl/putsizer/,neutralise.tcl sparam.tcl)
 
-.PHONY: all char char-report bias bias-report size schematic-rows views test clean
+.PHONY: all char char-report bias bias-report size linearize-report schematic-rows views test clean
 
 all: char bias views
 
@@ -56,7 +56,14 @@ $(BUILD)/sizing.tcl: presets/$(PRESET).tcl signoff/driver.limits.toml $(CHAR)/in
 $(BUILD)/neutral.tcl: $(BUILD)/sizing.tcl benches/sp.sp $(NEUTRAL_TCL)
 	$(TCLSH) bin/putsizer neutralise $(PRESET) $(BUILD)
 
-$(BUILD)/sizes.tcl: $(BUILD)/sizing.tcl $(BUILD)/neutral.tcl $(PACKAGE) bin/putsizer
+$(BUILD)/linear.tcl: $(BUILD)/neutral.tcl benches/pcomp.sp $(NEUTRAL_TCL) tcl/putsizer/linearize.tcl tcl/putsizer/pcomp.tcl
+	$(TCLSH) bin/putsizer linearize $(PRESET) $(BUILD)
+
+# The report is committed, so it is written only on request.
+linearize-report: $(BUILD)/linear.tcl
+	$(TCLSH) bin/putsizer linearize-report $(BUILD) doc/linearizer.rst
+
+$(BUILD)/sizes.tcl: $(BUILD)/sizing.tcl $(BUILD)/neutral.tcl $(BUILD)/linear.tcl $(PACKAGE) bin/putsizer
 	$(TCLSH) bin/putsizer write $(PRESET) $(BUILD)
 
 $(BUILD)/rf_core.spice $(BUILD)/bench.inc $(BUILD)/predictions: $(BUILD)/sizes.tcl

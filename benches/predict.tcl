@@ -143,7 +143,9 @@ proc ::predict::vector {instance name} {
     return "@n.xdut.$instance.nsg13_lv_nmos\[$name\]"
 }
 
-# The header comes after the bench values, so the corner's values win.
+# The header comes after the bench values, so the corner's values win. The
+# cold FET's gate draws no current and its channel sits at Vds = 0, so its
+# gate is simply held at vss.
 proc ::predict::deck {corner header include netlist sides} {
     variable saved
     set lines [list \
@@ -154,7 +156,7 @@ proc ::predict::deck {corner header include netlist sides} {
         "" \
         "Vdd   vdd  0    {vdd}" \
         "Xbias vdd  0    vbcs vcas bench_bias" \
-        "Vlin  vlin 0    {vlin_bias}" \
+        "Vlin  vlin 0    0" \
         "Vop   outp vdd  0" \
         "Von   outn vdd  0" \
         "Xdut  inp  inn  outp outn vbcs vcas vlin 0 rf_core" \

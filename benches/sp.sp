@@ -9,7 +9,6 @@
 
 .param w0 = {2*3.141592653589793*f0}
 .csparam fc = {f0}
-.csparam vtop = {vdd}
 
 *******************************************************************************
 * Balun
@@ -61,10 +60,13 @@ V2     p2   0    dc 0 ac 0 portnum 2 z0 50
 *******************************************************************************
 * Until the bias block is drawn into the core, the bench runs its schematic:
 * the kept reference feeds the CS gates through the core's feed resistors and
-* the replica at the default code holds vcas. An ideal source holds vlin.
+* the replica at the default code holds vcas. The linearizer DAC is not drawn
+* yet, so vlin is the replica's interstage level plus the code's offset, or
+* vss at code 0, as the DAC will give it.
 Vdd    vdd  0    {vdd}
 Xbias  vdd  0    vbcs vcas bench_bias
-Vlin   vlin 0    {vlin_bias}
+Blin   vlinr 0   v = {lin_gain} * v(xbias.xr)
+Vlin   vlin vlinr {lin_offset}
 
 *******************************************************************************
 * Analyses
@@ -74,6 +76,10 @@ op
 let xp_v = v(xdut.xp)
 let xn_v = v(xdut.xn)
 print xp_v xn_v
+let lin_vss = -v(vlinr)
+let lin_vdd = vdd - v(vlinr)
+set lin_vss = "$&lin_vss"
+set lin_vdd = "$&lin_vdd"
 sp dec 100 0.1G 10G
 wrdata sp_sweep.dat S_1_1 S_2_1 S_1_2 S_2_2
 sp lin 1 $&fc $&fc
@@ -81,11 +87,11 @@ wrdata sp_carrier.dat S_1_1 S_2_1 S_1_2 S_2_2
 ac lin 1 $&fc $&fc
 wrdata ac_carrier.dat v(outp) v(outn)
 
-* stability with the linearizer off and fully on
-alter vlin dc = 0
+* stability with the linearizer gate at vss and at vdd
+alter vlin dc = $lin_vss
 sp dec 100 0.1G 10G
 wrdata sp_sweep_lin_off.dat S_1_1 S_2_1 S_1_2 S_2_2
-alter vlin dc = $&vtop
+alter vlin dc = $lin_vdd
 sp dec 100 0.1G 10G
 wrdata sp_sweep_lin_on.dat S_1_1 S_2_1 S_1_2 S_2_2
 .endc

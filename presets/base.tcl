@@ -30,11 +30,13 @@ preset cascode_ratio_least 4
 # ---------------------------------------------------------------------------
 # Cold-FET linearizer (sg13_lv_nmos at Vds = 0)
 # ---------------------------------------------------------------------------
-# The bench holds its gate at lin_bias_v until the linearizer DAC is drawn.
+# Each code above 0 lifts the gate one step above the replica's interstage
+# level. The linearize step picks the width from the list and the code.
 preset lin_width_um        20
 preset lin_fingers         4
 preset lin_length_um       0.13
-preset lin_bias_v          0.9
+preset lin_widths_um       {10 20 40}
+preset lin_lsb_v           0.04
 
 # ---------------------------------------------------------------------------
 # Bias feed (rppd) and vcas bypass (cap_cmim)

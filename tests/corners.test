@@ -171,4 +171,12 @@ test corners-6.2 {a parameter that is no number fails} -setup {
     ::putsizer::corners::parameters [file join $folder garbled.toml]
 } -returnCodes error -match glob -result {*cannot read the parameter 'q_ind = fifteen'}
 
+test corners-6.3 {named corners come in the limits file's order} -body {
+    lmap corner [::putsizer::corners::named [file join $root signoff driver.limits.toml] {ff_cold tt}] {dict get $corner name}
+} -result {tt ff_cold}
+
+test corners-6.4 {a corner the limits file lacks fails} -body {
+    ::putsizer::corners::named [file join $root signoff driver.limits.toml] {tt nokit_hot}
+} -returnCodes error -match glob -result {*lacks one of the corners tt, nokit_hot}
+
 cleanupTests

@@ -250,7 +250,7 @@ test predict-5.2 {CS devices of twice the width fail gm and id} -body {
 # A bench include without bench_bias, as the generated one was before the
 # bias subcircuit, leaves Xbias without its subcircuit.
 test predict-5.3 {an ngspice error fails} -body {
-    runBench [project noBias {} ".param vlin_bias = 0\n"] $core
+    runBench [project noBias {} "* no bench bias\n"] $core
 } -match glob -result {1 {predict: ngspice error: Error: unknown subckt: xbias *, see */run/predict.log}}
 
 test predict-5.4 {a missing netlist fails} -body {

@@ -185,6 +185,23 @@ proc ::putsizer::corners::forProcess {list process} {
 }
 
 # ---------------------------------------------------------------------------
+# Named corners
+# ---------------------------------------------------------------------------
+# The corners of the given names, in the limits file's order
+proc ::putsizer::corners::named {path names} {
+    set found {}
+    foreach corner [dict get [load $path] corners] {
+        if {[dict get $corner name] in $names} {
+            lappend found $corner
+        }
+    }
+    if {[llength $found] != [llength $names]} {
+        error "$path lacks one of the corners [join $names {, }]"
+    }
+    return $found
+}
+
+# ---------------------------------------------------------------------------
 # Bench parameters
 # ---------------------------------------------------------------------------
 # The params inline table of every corner, as {name {key value ...}}

@@ -1,13 +1,16 @@
 # ---------------------------------------------------------------------------
 # emit.tcl  write step of the chosen design
 # ---------------------------------------------------------------------------
-# The sizing result and the neutralisation are read from the build folder,
-# where the size and neutralise steps left them.
+# The sizing result, the neutralisation and the linearizer are read from
+# the build folder, where their steps left them.
 proc ::putsizer::writer::emit {preset folder} {
     set sizing [readResult [file join $folder sizing.tcl] sizing]
     set neutral [readResult [file join $folder neutral.tcl] neutral]
+    set linear [readResult [file join $folder linear.tcl] linear]
     set sizes [sizes $preset $sizing $neutral]
-    set match [match $preset $sizing $sizes]
+    dict set sizes lin_w  [Snap [dict get $linear width]]
+    dict set sizes lin_ng [dict get $linear fingers]
+    set match [match $preset $sizing $sizes $linear]
 
     set cell [dict get $sizes cell]
     Put [file join $folder bench.inc] [Params bench.inc $match [BenchBias $sizing]]

@@ -234,15 +234,7 @@ proc ::putsizer::neutralise::run {preset build limitsPath lefPath benchPath args
     set sizing [::putsizer::writer::readResult [file join $build sizing.tcl] sizing]
     set bench [::putsizer::readText $benchPath]
     set plate [PlateCapacitance $lefPath]
-    set cornerList {}
-    foreach corner [dict get [::putsizer::corners::load $limitsPath] corners] {
-        if {[dict get $corner name] in $corners} {
-            lappend cornerList $corner
-        }
-    }
-    if {[llength $cornerList] != [llength $corners]} {
-        error "$limitsPath lacks one of the corners $corners"
-    }
+    set cornerList [::putsizer::corners::named $limitsPath $corners]
     set parameters [::putsizer::corners::parameters $limitsPath]
     set folder [file join $build neutralise]
     file delete -force $folder

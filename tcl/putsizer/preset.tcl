@@ -21,7 +21,8 @@ namespace eval ::putsizer::preset {
         lin_width_um        number  0.5     200
         lin_fingers         integer 1       50
         lin_length_um       number  0.13    1.0
-        lin_bias_v          number  0.0     3.3
+        lin_widths_um       numbers 0.5     200
+        lin_lsb_v           number  0.01    0.2
         feed_width_um       number  0.5     5.0
         feed_length_um      number  0.5     100
         bypass_side_um      number  2.0     30
@@ -151,9 +152,26 @@ proc ::putsizer::preset::check {values {where preset}} {
                     error "$where: key $key has the value '$value', which is no number"
                 }
             }
+            numbers {
+                if {[catch {llength $value} count] || $count == 0} {
+                    error "$where: key $key has the value '$value', which is no list of numbers"
+                }
+                foreach item $value {
+                    if {![::putsizer::isNumber $item]} {
+                        error "$where: key $key holds '$item', which is no number"
+                    }
+                }
+            }
         }
-        if {$type ne "word" && ($value < $least || $value > $greatest)} {
+        if {$type in {number integer} && ($value < $least || $value > $greatest)} {
             error "$where: key $key = $value lies outside $least to $greatest"
+        }
+        if {$type eq "numbers"} {
+            foreach item $value {
+                if {$item < $least || $item > $greatest} {
+                    error "$where: key $key holds $item, outside $least to $greatest"
+                }
+            }
         }
     }
     dict for {key value} $values {

@@ -113,7 +113,7 @@ proc ::putsizer::writer::sizes {preset sizing {neutral {}}} {
 # carrier, with a tuning capacitor as large again as the node's own. A gate
 # carries its CS device's Cgg and its neutralisation cap, a drain its
 # cascode's drain capacitance, all at the typical operating point.
-proc ::putsizer::writer::match {preset sizing sizes} {
+proc ::putsizer::writer::match {preset sizing sizes {linear {}}} {
     variable rppdSheet
     set omega [expr {2.0 * acos(-1) * [dict get $preset frequency_hz]}]
     set typical [dict get $sizing corners tt]
@@ -138,7 +138,18 @@ proc ::putsizer::writer::match {preset sizing sizes} {
         c_drain   [format %.4g $coutDiff] \
         l_gate    [format %.4g $gateWinding] \
         l_drain   [format %.4g $drainWinding] \
-        vlin_bias [dict get $preset lin_bias_v]]
+        {*}[Linearizer $preset $linear]]
+}
+
+# Gain and offset of the linearizer gate against the replica's interstage
+# level: code 0 holds the gate at vss, and each code above it adds one step.
+proc ::putsizer::writer::Linearizer {preset linear} {
+    set code [expr {[dict exists $linear code] ? [dict get $linear code] : 0}]
+    if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+        error "linearizer code '$code' is not one of 0 to 15"
+    }
+    return [list lin_gain [expr {$code > 0 ? 1 : 0}] \
+        lin_offset [format %.4g [expr {$code * [dict get $preset lin_lsb_v]}]]]
 }
 
 # The bias block's schematic as a bench part: the kept reference, the

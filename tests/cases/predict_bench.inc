@@ -1,8 +1,6 @@
 *******************************************************************************
 * predict_bench.inc  stand-in bench bias of predict.test
 *******************************************************************************
-.param vlin_bias = 0
-
 * 200 uA into one 2.5 um finger is the current density of the generated
 * mirror (800 uA into four fingers), about 7 mA in each 40-finger CS device.
 .subckt bench_bias vdd vss vbcs vcas
