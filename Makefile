@@ -15,7 +15,8 @@ TCL        := tcl/putsizer/pkgIndex.tcl bin/putsizer
 CHAR_TCL   := $(TCL) $(addprefix tcl/putsizer/,preset.tcl corners.tcl char.tcl table.tcl runner.tcl)
 BIAS_TCL   := $(CHAR_TCL) $(addprefix tcl/putsizer/,bias.tcl biasmodel.tcl)
 SIZE_TCL   := $(BIAS_TCL) $(addprefix tcl/putsizer/,size.tcl writer.tcl)
-NEUTRAL_TCL := $(SIZE_TCL) $(addprefix tcl/putsizer/,neutralise.tcl sparam.tcl)
+SWEEP_TCL  := $(SIZE_TCL) $(addprefix tcl/putsizer/,loadsweep.tcl linearize.tcl pcomp.tcl neutralise.tcl)
+NEUTRAL_TCL := $(SWEEP_TCL) tcl/putsizer/sparam.tcl
 
 .PHONY: all char char-report bias bias-report size linearize-report schematic-rows views test clean
 
@@ -53,17 +54,20 @@ bias-report: $(BIAS)/replica.tbl $(CHAR)/index
 $(BUILD)/sizing.tcl: presets/$(PRESET).tcl signoff/driver.limits.toml $(CHAR)/index $(BIAS)/replica.tbl $(SIZE_TCL)
 	$(TCLSH) bin/putsizer size $(PRESET) $(BUILD)
 
-$(BUILD)/neutral.tcl: $(BUILD)/sizing.tcl benches/sp.sp $(NEUTRAL_TCL)
+$(BUILD)/swept.tcl: $(BUILD)/sizing.tcl benches/pcomp.sp $(SWEEP_TCL)
+	$(TCLSH) bin/putsizer loadsweep $(PRESET) $(BUILD)
+
+$(BUILD)/neutral.tcl: $(BUILD)/swept.tcl benches/sp.sp $(NEUTRAL_TCL)
 	$(TCLSH) bin/putsizer neutralise $(PRESET) $(BUILD)
 
-$(BUILD)/linear.tcl: $(BUILD)/neutral.tcl benches/pcomp.sp $(NEUTRAL_TCL) tcl/putsizer/linearize.tcl tcl/putsizer/pcomp.tcl
+$(BUILD)/linear.tcl: $(BUILD)/neutral.tcl benches/pcomp.sp $(NEUTRAL_TCL)
 	$(TCLSH) bin/putsizer linearize $(PRESET) $(BUILD)
 
 # The report is committed, so it is written only on request.
 linearize-report: $(BUILD)/linear.tcl
 	$(TCLSH) bin/putsizer linearize-report $(BUILD) doc/linearizer.rst
 
-$(BUILD)/sizes.tcl: $(BUILD)/sizing.tcl $(BUILD)/neutral.tcl $(BUILD)/linear.tcl $(PACKAGE) bin/putsizer
+$(BUILD)/sizes.tcl: $(BUILD)/swept.tcl $(BUILD)/neutral.tcl $(BUILD)/linear.tcl $(PACKAGE) bin/putsizer
 	$(TCLSH) bin/putsizer write $(PRESET) $(BUILD)
 
 $(BUILD)/rf_core.spice $(BUILD)/bench.inc $(BUILD)/predictions: $(BUILD)/sizes.tcl

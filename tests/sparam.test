@@ -143,7 +143,7 @@ test sparam-4.1 {K and delta of the sp analysis match the hand calculation} -set
 # agree within 0.3 dB, far inside the 6 dB of a factor of 2.
 proc benchDeck {folder} {
     global root
-    foreach name {sizing.tcl neutral.tcl linear.tcl} {
+    foreach name {swept.tcl neutral.tcl linear.tcl} {
         file copy -force [file join $root build base $name] $folder
     }
     ::putsizer::writer::emit [::putsizer::preset::load [file join $root presets base.tcl]] $folder

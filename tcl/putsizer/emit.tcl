@@ -1,10 +1,10 @@
 # ---------------------------------------------------------------------------
 # emit.tcl  write step of the chosen design
 # ---------------------------------------------------------------------------
-# The sizing result, the neutralisation and the linearizer are read from
-# the build folder, where their steps left them.
+# The sizing result after the load sweep, the neutralisation and the
+# linearizer are read from the build folder, where their steps left them.
 proc ::putsizer::writer::emit {preset folder} {
-    set sizing [readResult [file join $folder sizing.tcl] sizing]
+    set sizing [readResult [file join $folder swept.tcl] swept]
     set neutral [readResult [file join $folder neutral.tcl] neutral]
     set linear [readResult [file join $folder linear.tcl] linear]
     set sizes [sizes $preset $sizing $neutral]

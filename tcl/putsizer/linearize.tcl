@@ -161,7 +161,7 @@ proc ::putsizer::linearize::Done {width code corner rowsVariable folder} {
 proc ::putsizer::linearize::run {preset build limitsPath benchPath args} {
     variable corners
     set build [file normalize $build]
-    set sizing [::putsizer::writer::readResult [file join $build sizing.tcl] sizing]
+    set sizing [::putsizer::writer::readResult [file join $build swept.tcl] swept]
     set neutral [::putsizer::writer::readResult [file join $build neutral.tcl] neutral]
     set bench [::putsizer::readText $benchPath]
     set parameters [::putsizer::corners::parameters $limitsPath]

@@ -231,7 +231,7 @@ proc ::putsizer::neutralise::Jobs {folder bench preset sizing corners parameters
 proc ::putsizer::neutralise::run {preset build limitsPath lefPath benchPath args} {
     variable corners
     set build [file normalize $build]
-    set sizing [::putsizer::writer::readResult [file join $build sizing.tcl] sizing]
+    set sizing [::putsizer::writer::readResult [file join $build swept.tcl] swept]
     set bench [::putsizer::readText $benchPath]
     set plate [PlateCapacitance $lefPath]
     set cornerList [::putsizer::corners::named $limitsPath $corners]

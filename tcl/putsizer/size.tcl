@@ -124,6 +124,60 @@ proc ::putsizer::size::HvSaturation {model reference ratio level} {
     return [::putsizer::biasmodel::Saturation $main $gate $drain $level]
 }
 
+# The code of greatest margin of one ratio, whether or not it holds
+proc ::putsizer::size::BestCode {byCode} {
+    set best {}
+    dict for {code corners} $byCode {
+        set margin Inf
+        dict for {corner values} $corners {
+            lassign $values vcas least greatest
+            set margin [expr {min($margin, $vcas - $least, $greatest - $vcas)}]
+        }
+        if {$best eq {} || $margin > [lindex $best 1]} {
+            set best [list $code $margin]
+        }
+    }
+    return [lindex $best 0]
+}
+
+# Operating point, margins and supply of every corner at one point
+proc ::putsizer::size::Corners {models ratio code level swing width} {
+    set corners [dict create]
+    dict for {corner entry} $models {
+        set model [dict get $entry model]
+        set reference [dict get $entry reference]
+        set replica [::putsizer::biasmodel::replica $model $reference $ratio $code]
+        set supply [::putsizer::biasmodel::supply $reference $replica]
+        set range [::putsizer::biasmodel::vcasRange $model $reference $ratio $level $swing]
+        set interstage [dict get $replica interstage]
+        set cs [dict get $model cs]
+        set vbcs [dict get $reference vbcs]
+        set csSaturation [::putsizer::biasmodel::Saturation $cs $vbcs $interstage 0]
+        set main [::putsizer::biasmodel::Sized [dict get $model cascode] [expr {$ratio * $width}]]
+        set drain [expr {[dict get $model vdd] - $interstage}]
+        set gate [expr {[dict get $replica vcas] - $interstage}]
+        set hvSaturation [::putsizer::biasmodel::Saturation $main $gate $drain $interstage]
+        dict set corners $corner [dict create \
+            ics        [dict get $reference ics] \
+            vbcs       $vbcs \
+            vcas       [dict get $replica vcas] \
+            interstage $interstage \
+            range      $range \
+            cs_margin  [expr {$interstage - $csSaturation}] \
+            hv_margin  [expr {$drain - $hvSaturation}] \
+            hv_swing_margin [expr {[dict get $range greatest] - [dict get $replica vcas]}] \
+            cs_swing_margin [expr {[dict get $replica vcas] - [dict get $range least]}] \
+            gm         [::putsizer::biasmodel::Value $cs gm_w $vbcs $interstage 0] \
+            cgd        [::putsizer::biasmodel::Value $cs cgd_w $vbcs $interstage 0] \
+            cgg        [::putsizer::biasmodel::Value $cs cgg_w $vbcs $interstage 0] \
+            cdd        [::putsizer::biasmodel::Value $main cdd_ac_w $gate $drain $interstage] \
+            quiescent  [dict get $supply quiescent] \
+            drive      [dict get $supply drive] \
+            bias       [dict get $supply bias]]
+    }
+    return $corners
+}
+
 # ---------------------------------------------------------------------------
 # Sizing
 # ---------------------------------------------------------------------------
@@ -198,42 +252,16 @@ proc ::putsizer::size::run {preset limitsPath tables study} {
         set cascode [chooseCascode $candidates]
         set ratio [dict get $cascode ratio]
     }
+
+    # each ratio's code of greatest margin, for the load sweep
+    set codes [dict create]
+    dict for {candidate byCode} $candidates {
+        dict set codes $candidate [BestCode $byCode]
+    }
     set code [dict get $cascode code]
 
     # every corner at the chosen point
-    set corners [dict create]
-    foreach corner $reportCorners {
-        set model [dict get $models $corner model]
-        set reference [dict get $models $corner reference]
-        set replica [::putsizer::biasmodel::replica $model $reference $ratio $code]
-        set supply [::putsizer::biasmodel::supply $reference $replica]
-        set range [::putsizer::biasmodel::vcasRange $model $reference $ratio $level [dict get $line swing]]
-        set interstage [dict get $replica interstage]
-        set cs [dict get $model cs]
-        set vbcs [dict get $reference vbcs]
-        set csSaturation [::putsizer::biasmodel::Saturation $cs $vbcs $interstage 0]
-        set main [::putsizer::biasmodel::Sized [dict get $model cascode] [expr {$ratio * $width}]]
-        set drain [expr {[dict get $model vdd] - $interstage}]
-        set gate [expr {[dict get $replica vcas] - $interstage}]
-        set hvSaturation [::putsizer::biasmodel::Saturation $main $gate $drain $interstage]
-        dict set corners $corner [dict create \
-            ics        [dict get $reference ics] \
-            vbcs       $vbcs \
-            vcas       [dict get $replica vcas] \
-            interstage $interstage \
-            range      $range \
-            cs_margin  [expr {$interstage - $csSaturation}] \
-            hv_margin  [expr {$drain - $hvSaturation}] \
-            hv_swing_margin [expr {[dict get $range greatest] - [dict get $replica vcas]}] \
-            cs_swing_margin [expr {[dict get $replica vcas] - [dict get $range least]}] \
-            gm         [::putsizer::biasmodel::Value $cs gm_w $vbcs $interstage 0] \
-            cgd        [::putsizer::biasmodel::Value $cs cgd_w $vbcs $interstage 0] \
-            cgg        [::putsizer::biasmodel::Value $cs cgg_w $vbcs $interstage 0] \
-            cdd        [::putsizer::biasmodel::Value $main cdd_ac_w $gate $drain $interstage] \
-            quiescent  [dict get $supply quiescent] \
-            drive      [dict get $supply drive] \
-            bias       [dict get $supply bias]]
-    }
+    set corners [Corners $models $ratio $code $level [dict get $line swing] $width]
 
     # supply at the OP1dB drive, every bias current included
     set faults {}
@@ -256,5 +284,5 @@ proc ::putsizer::size::run {preset limitsPath tables study} {
         width $width fingers $fingers load $load swing [dict get $line swing] knee $knee \
         power $drainPower least $least least_point [dict get $spread least point] \
         greatest_point [dict get $greatest point] greatest_drive $greatestDrive \
-        limit $limit corners $corners]
+        limit $limit corners $corners codes $codes level $level]
 }

@@ -42,9 +42,16 @@ the CS width from the kept reference's current density, and the cascode
 ratio and default cascode code from the `vcas` headroom at ss_hot and
 ff_cold, written to `build/base/sizing.tcl` with the interstage level and
 saturation margins printed at each corner. `putsizer neutralise base` then
-sweeps the neutralisation ratio in `.sp` (36 runs) and `putsizer write base`
-writes the sizes, schematic, bench include and predictions
-(`doc/sizing.rst`).
+sweeps the neutralisation ratio in `.sp` (36 runs), `putsizer linearize
+base` sweeps the cold FET's width and code with the power-sweep bench (144
+runs on the schematic) and `putsizer write base` writes the sizes,
+schematic, bench include and predictions (`doc/sizing.rst`). `make
+linearize-report` writes the committed `doc/linearizer.rst` from that
+sweep.
+
+`make schematic-rows` runs every bench of `signoff/driver.toml` on the
+schematic netlist at the three corners and writes the committed
+`doc/schematic_rows.rst`.
 
 Sign-off is a third step on what `make` has built:
 
@@ -62,13 +69,13 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 
 | Path | Contents |
 |---|---|
-| `bin/putsizer` | command-line entry (`putsizer size`, `neutralise` and `write PRESET`, `putsizer char`, `putsizer char-report`, `putsizer bias`, `putsizer bias-report`) |
+| `bin/putsizer` | command-line entry (`putsizer size`, `neutralise`, `linearize` and `write PRESET`, `putsizer linearize-report`, `putsizer schematic-rows`, `putsizer char`, `putsizer char-report`, `putsizer bias`, `putsizer bias-report`) |
 | `tcl/putsizer/` | the package: preset reader, sizing, neutralisation, writers, two-port figures, ngspice runner, corner reader, characterisation, table reader, report writers, bias netlists and study, bias model |
 | `presets/` | presets, one Tcl file each |
 | `layout/` | Magic Tcl layout script, the guard-ring check, the current-density and antenna checks |
-| `benches/` | ngspice decks and their post scripts |
+| `benches/` | ngspice decks (`sp`, `pcomp` power sweep, `imd3` two tones) with their post scripts, and the `predict` command bench |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tcltest suite, `cases/`, `fixtures/` and planted faults in `faults/` |
-| `doc/` | device characterisation, bias reference study, sizing, layout checks and the design review |
+| `doc/` | device characterisation, bias reference study, sizing, linearizer sweep, large-signal benches, rows on the schematic, layout checks and the design review |
 
 Everything that is built goes to `build/`, which is never committed.
