@@ -39,18 +39,23 @@ The findings of the first review are listed below.
      - The load and current sweep holds the current rows at ff_cold and
        OP1dB at ss_hot in one pass, and two other references are compared
        on the spread before the bias block is drawn.
-     - ``idd`` and ``pcomp`` rows at every corner, not built yet (bias
-       block and power sweep). The bias study compares three references
-       over the 81-point grid of the specification's ranges and keeps the
-       resistor-fed mirror, with a ratio of 1.555 (Bias reference study,
-       section 2). See D7.
+     - ``putsizer loadsweep`` keeps the point of highest OP1dB at ss_hot
+       that meets OP1dB and 25 mA at ff_cold (Sizing of the driver,
+       section 1). ``pcomp`` rows at every corner after extraction: OP1dB
+       7.52 dBm at ss_hot and 22.69 mA at the OP1dB drive at ff_cold
+       (Large-signal benches, section 4). The ``idd`` row comes with the bias
+       block. The bias study keeps the resistor-fed mirror, with a ratio of
+       1.555 over the 81-point grid (Bias reference study, section 2). See
+       D7.
    * - R2
      - 11.1 mA a side at 180 ohm rose 16 % at compression, and with the
        reference and ladders the supply drew about 27 mA.
      - high
      - The current is budgeted at the OP1dB drive with every bias current
        included.
-     - ``pcomp.idd_p1db_ma`` at every corner. Not built yet.
+     - ``pcomp.idd_p1db_ma`` at every corner, every bias current of the
+       bench's bias block included: 22.69 mA at ff_cold after extraction
+       (Large-signal benches, section 4).
    * - R3
      - With ``en = 0`` the CS reference resistor kept 0.46 to 1.7 mA.
      - high
@@ -95,7 +100,11 @@ The findings of the first review are listed below.
      - medium
      - The linearizer sweep runs at every corner, and ``vlin`` is referenced
        to the interstage level.
-     - ``pcomp.ampm_peak_deg`` at every corner. Not built yet.
+     - ``putsizer linearize`` runs 3 widths and 16 codes at all three
+       corners and keeps 10 um at code 15 (Linearizer sweep). In the benches
+       ``vlin`` is the replica's interstage level plus the code's offset.
+       ``pcomp.ampm_peak_deg`` after extraction: 2.74 deg at ff_cold, the
+       worst corner (Large-signal benches, section 4).
    * - R8
      - About 26 of 30 CI minutes ran in core-sized pools, about 108 minutes
        on 2 cores.
@@ -147,7 +156,10 @@ run on each.
      - The power sweep will reference gain and phase to the source EMF
        behind its 50 ohm resistor, and its cross-check will include a
        network whose input capacitance changes with drive.
-     - ``pcomp`` bench. Not built yet, so the case was not simulated.
+     - ``pcomp`` refers gain and phase to the EMF. ``pcomp-7.5`` drives an
+       input capacitance that grows with drive and reads -5.12 deg against
+       -5.10 deg, and -0.006 deg if the phase were taken at the input node
+       (Large-signal benches, section 3).
    * - S2
      - Thin-oxide devices of a beta-multiplier reference can hold full VDD
        in power-down, and the Vds rows only saw labelled nets in the
@@ -155,7 +167,9 @@ run on each.
      - high
      - Every drain and source node of the bias block will be labelled, and
        the Vds figures will also be taken over the ``pd`` transient.
-     - ``pcomp`` and ``pd`` benches. Not built yet.
+     - ``pcomp`` takes the Vds rows over every device of the core. The
+       bias block's nodes and the ``pd`` transient come with the drawn bias
+       block and are listed on ``signoff/pending``.
    * - S3
      - No bench enabled the driver a second time, so a start-up node that
        stays charged in power-down was not seen.
@@ -207,7 +221,8 @@ figures come from ``putsizer bias`` and ``putsizer bias-report``.
      - ``putsizer size`` picks ratio 6 and code 7 from headroom (Sizing of
        the driver, section 2), and ``size-2.1`` to ``size-2.3`` keep the
        least ratio 1 mV inside a bound and widen the cascode 1 mV past it.
-       ``pcomp.op1db_dbm`` at ss_hot comes with the power sweep.
+       ``pcomp.op1db_dbm`` after extraction is 7.52 dBm at ss_hot
+       (Large-signal benches, section 4).
    * - D2
      - The case for a wider cascode used a ``vcas`` of 1.75 V, above the
        1.71 V supply at ss_hot, which no bias block fed through the enable
@@ -234,7 +249,8 @@ figures come from ``putsizer bias`` and ``putsizer bias-report``.
        OP1dB target's swing, and ``size-3.2`` checks the kept code inside
        both. ``size-2.4`` and ``size-2.5`` name the corner and the bound
        where nothing holds, and ``size-3.4`` on the built tables and study.
-       ``pcomp`` at ff_cold comes with the power sweep.
+       The load sweep holds OP1dB at ff_cold, and ``pcomp.op1db_dbm`` after
+       extraction is 9.22 dBm there.
    * - D4
      - With the resistor-fed mirror, points that met 6 dBm at ss_hot drew
        16.2 to 17.4 mA there, and its spread of 1.5 took the ff_cold
@@ -247,8 +263,9 @@ figures come from ``putsizer bias`` and ``putsizer bias-report``.
      - The bias study keeps the reference of least spread over the whole
        grid and holds its supply at the OP1dB drive at its greatest-current
        point and at every corner (Bias reference study, sections 2 and 3).
-       ``pcomp.idd_p1db_ma`` at ff_cold comes with the power sweep and the
-       drawn bias block.
+       The benches run the bias block's schematic, and
+       ``pcomp.idd_p1db_ma`` after extraction is 22.69 mA at ff_cold. The
+       drawn bias block comes with its own issue.
    * - D5
      - A third sweep axis of three values took the load sweep to about 14
        core-minutes for both presets, repeated by every planted fault's
@@ -260,7 +277,8 @@ figures come from ``putsizer bias`` and ``putsizer bias-report``.
        characterisation, the bias study, the sizing and the 36 runs of the
        neutralisation sweep. Each make step depends only on its own
        sources, so the faults that patch the write step rebuild only the
-       write step and the layout. The load sweep is not built yet.
+       write step and the layout. The load sweep has three values an axis
+       at two corners (54 runs and 3 checks, 4.2 core-minutes in CI).
    * - D6
      - A cascode drain capacitance of about 0.40 fF/um left the output
        tuned for the first width, about 0.4 dB against a wider cascode.
@@ -270,8 +288,8 @@ figures come from ``putsizer bias`` and ``putsizer bias-report``.
      - ``writer-2.1`` to ``writer-2.3`` tune the gate to its Cgg and cap
        and the drain to the drawn cascode's ``cdd_ac`` at the operating
        point, and the ``sp`` rows on the tool's sizes hold (Sizing of the
-       driver, section 4). The retuning inside the load sweep comes with
-       it.
+       driver, section 4). Each point of the load sweep gets its own match
+       and baluns from its own operating point.
 
 5. Review of the bias study at its landing
 ==========================================
@@ -392,5 +410,6 @@ in the Bias reference study. No limit was eased.
      - Bias reference study, section 3 (23.7 mA at ff, 27 C, 1.89 V, bcs,
        a margin of 1.30 mA), and ``bias-4.12`` and ``bias-4.13``. The
        benches now bias the core with the kept reference's own netlist at
-       every corner. The current rows at the OP1dB drive come with the
-       power sweep.
+       every corner. The load sweep re-simulates its kept point at tt and at
+       the greatest- and least-current points of the grid: 19.54 mA, 23.19
+       mA and OP1dB 9.00 dBm (Sizing of the driver, section 2).

@@ -47,6 +47,20 @@ on the cascode width and the cascode width on the CS width.
        bias current included) must stay within 25 mA at every corner and at
        the reference's greatest-current point of the grid.
 
+``putsizer loadsweep`` then runs the power-sweep bench on the schematic at
+ss_hot and ff_cold over a grid of three values an axis about that point:
+the load at 0.9, 1.0 and 1.1 times, the CS pair at 4 fingers fewer, the
+same and 4 more, and the cascode at the ratios the replica was studied at
+(4, 6 and 8), each with that ratio's code of greatest margin. Each point
+gets its own match and baluns from its own operating point, with the
+linearizer off and the neutralisation cap at the tables' Cgd. The point of
+highest OP1dB at ss_hot whose OP1dB meets its row at ff_cold and whose
+supply at the OP1dB drive stays within 25 mA there is re-simulated at tt
+and at the reference's greatest- and least-current points of the bias
+grid, with the reference's own netlist. The supply must hold at each and
+OP1dB at the least-current point, or the next point is taken. These steps
+use 2 dB power steps, and 57 runs in all for the base preset.
+
 ``putsizer neutralise`` reads the CS Cgd from the operating point of the
 core at each corner and sweeps the neutralisation cap from 0.4 to 1.4 times
 the typical Cgd in steps of 0.1, at all three corners (36 ``.sp`` runs on
@@ -59,6 +73,9 @@ reports it, one device a finger in the kit's post-layout form. Its Cgd is
 about 13 % above that of the schematic's multi-finger device, and a ratio
 taken against the schematic left the extracted core with K of 0.914 at
 ff_cold.
+
+``putsizer linearize`` then sweeps the cold FET's width and code with the
+power-sweep bench at all three corners (Linearizer sweep).
 
 ``putsizer write`` writes the drawn sizes, the schematic, the bench include
 and the predictions. The bench include holds the match and baluns, tuned to
@@ -73,42 +90,68 @@ corner.
 ==============
 
 The results below come from ``make`` on the base preset at the commit that
-holds this page (``putsizer size base`` and ``putsizer neutralise base``).
+holds this page (``putsizer size base``, ``putsizer loadsweep base`` and
+``putsizer neutralise base``). The first column is the sizing step's point,
+the second the point the load sweep kept.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 50
+   :widths: 40 30 30
 
    * - Quantity
-     - Value
+     - Sizing step
+     - Load sweep
    * - Kept reference
+     - resistor-fed mirror
      - resistor-fed mirror
    * - Differential load
      - 338 ohm
+     - 338 ohm
    * - Swing a side, knee
      - 1.000 V, 0.710 V
+     - 1.000 V
    * - Least CS current over the grid (ss, -40 C, 1.71 V, wcs)
-     - 6.508 mA
+     - 6.508 mA needed
+     - 7.23 mA given
    * - CS width
      - 102.5 um, 41 fingers of 2.5 um
+     - 112.5 um, 45 fingers
    * - Cascode
      - ratio 6, 620 um in 62 fingers of 10 um
+     - ratio 6, 680 um in 68 fingers
    * - Default cascode code
      - 7, 9 mV inside the ss_hot range
-   * - Supply at the OP1dB drive, greatest-current point (ff, 27 C, 1.89 V, bcs)
-     - 24.28 mA
+     - 7, 28 mV inside the ss_hot range
+   * - OP1dB at ss_hot, schematic, linearizer off
+     - 6.92 dBm
+     - 7.16 dBm
+   * - Supply at the OP1dB drive, ff_cold, schematic, linearizer off
+     - 21.85 mA
+     - 23.72 mA
    * - Neutralisation
-     - 1.00 of the drawn pair's typical Cgd (51.80 fF), cap_cmim 5.825 um square
+     -
+     - 1.00 of the drawn pair's typical Cgd (56.86 fF), cap_cmim 6.105 um square
+   * - Linearizer
+     -
+     - 10 um in 2 fingers at code 15 (Linearizer sweep)
 
-The operating point of each corner is listed below, from the models of the
-reference and the replica. The saturation margins are the drain-source
-voltage less the saturation voltage at the quiescent point. The last two
-columns are the distance of ``vcas`` from the least and the greatest value
-of its range at the target swing.
+The sizing step's budget takes the class-A rise of the supply as 16 %,
+which reads high against the power sweep: at the kept point the model
+gives 26.17 mA at ff_cold and the sweep 23.72 mA. The load sweep holds the
+simulated figure against the row. Its re-simulation of the kept point gave
+19.54 mA at tt, 23.19 mA at the greatest-current point (ff, 27 C, 1.89 V,
+bcs) and OP1dB 9.00 dBm at the least-current point (ss, -40 C, 1.71 V,
+wcs).
+
+The operating point of each corner at the kept point is listed below,
+from the models of the reference and the replica. The saturation margins
+are the drain-source voltage less the saturation voltage at the quiescent
+point. The last two columns are the distance of ``vcas`` from the least
+and the greatest value of its range at the target swing.
 
 .. list-table::
    :header-rows: 1
-   :widths: 13 11 11 13 13 13 12 12 12
+   :widths: 13 11 11 13 13 13 12 12
 
    * - Corner
      - CS current (mA)
@@ -118,34 +161,30 @@ of its range at the target swing.
      - Cascode margin (mV)
      - To least (mV)
      - To greatest (mV)
-     - Supply at drive (mA)
    * - tt
-     - 8.273
+     - 9.080
      - 1.479
      - 0.508
      - 223
      - 1054
-     - 70
-     - 117
-     - 19.60
+     - 84
+     - 113
    * - ss_hot
-     - 6.693
+     - 7.346
      - 1.517
      - 0.489
      - 215
      - 959
-     - 9
-     - 55
-     - 15.86
+     - 28
+     - 49
    * - ff_cold
-     - 10.078
+     - 11.062
      - 1.437
      - 0.539
      - 241
      - 1149
-     - 122
-     - 188
-     - 23.89
+     - 134
+     - 186
 
 The neutralisation sweep is listed below. Each |S12| is the greatest of the
 three corners and each K the least over the corners and both linearizer
@@ -159,38 +198,38 @@ gate levels.
      - |S12| at 1.85 GHz (dB)
      - Least K
    * - 0.4
-     - -38.07
-     - 0.114
+     - -36.37
+     - -0.003
    * - 0.5
-     - -39.44
-     - 0.260
+     - -37.80
+     - 0.128
    * - 0.6
-     - -41.06
-     - 0.462
+     - -39.44
+     - 0.306
    * - 0.7
-     - -42.96
-     - 0.750
+     - -41.41
+     - 0.566
    * - 0.8
-     - -45.32
-     - 1.204
+     - -43.81
+     - 0.968
    * - 0.9
-     - -48.36
-     - 2.000
+     - -46.96
+     - 1.695
    * - 1.0 (kept)
-     - -53.00
-     - 3.889
+     - -51.59
+     - 3.361
    * - 1.1
-     - -48.11
-     - 4.529
+     - -46.91
+     - 4.129
    * - 1.2
-     - -44.99
-     - 3.320
+     - -43.86
+     - 3.060
    * - 1.3
-     - -42.81
-     - 2.694
+     - -41.70
+     - 2.495
    * - 1.4
-     - -41.10
-     - 2.303
+     - -40.06
+     - 2.148
 
 3. Predictions
 ==============
@@ -199,9 +238,9 @@ gate levels.
 device, the interstage level, the quiescent supply and S21 at each corner.
 The ``predict`` bench (``benches/predict.tcl``) runs the operating point of
 the netlist that ``signoff`` hands it, sums the CS fingers of each side and
-prints the largest error of each quantity. The figures below come from
-``signoff run signoff/driver.toml --only spec,lvs,drc,pex`` at the desk on
-the tree of this page, on the extracted netlist.
+prints the largest error of each quantity. The figures below come from the
+whole ``signoff run signoff/driver.toml`` of the fresh-clone ``.ci/run`` at
+the commit that added the load sweep, on the extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -212,15 +251,15 @@ the tree of this page, on the extracted netlist.
      - Corner
      - Limit
    * - ``gm_err_pct``
-     - 5.59 %
+     - 5.88 %
      - ff_cold
      - 20 %
    * - ``cgd_err_pct``
-     - 13.37 %
+     - 13.36 %
      - ss_hot
      - 20 %
    * - ``id_err_pct``
-     - 5.23 %
+     - 5.78 %
      - ff_cold
      - 20 %
 
@@ -228,19 +267,22 @@ The Cgd error is the post-layout device form again. The tables are of a
 multi-finger device and the extracted core holds a device a finger.
 
 The interstage level of the extracted core in the ``sp`` bench's operating
-point is 0.472 V at ss_hot, 0.479 V at tt and 0.488 V at ff_cold, 17 to
-51 mV under the model's figures above. The default code sits 9 mV inside
-the ss_hot range, so the CS device at ss_hot has less room in the extracted
-core than the model gives. The power sweep decides it.
+point is 0.472 V at ss_hot, 0.480 V at tt and 0.489 V at ff_cold, 17 to
+50 mV under the model's figures above. The default code sits 28 mV inside
+the ss_hot range in the model, so the CS device at ss_hot has less room in
+the extracted core than the model gives. The power sweep measures the
+outcome: OP1dB is 7.52 dBm at ss_hot after extraction (Large-signal
+benches).
 
 4. Effect on the RF rows
 ========================
 
 The ``sp`` rows after extraction and the area of the first sizes (100 um CS
 pair, cascode 1.5 times, 250 ohm, ideal bench reference) and of the tool's
-sizes are listed below. The first come from the whole ``signoff run
-signoff/driver.toml`` of the fresh-clone ``.ci/run`` at the commit that
-repaired the current check, the second from the desk run named above.
+sizes are listed below, each from the whole ``signoff run
+signoff/driver.toml`` of a fresh-clone ``.ci/run``: the first at the commit
+that repaired the current check, the second at the commit that added the
+load sweep, with the linearizer at its kept code.
 
 .. list-table::
    :header-rows: 1
@@ -252,11 +294,11 @@ repaired the current check, the second from the desk run named above.
      - Row
    * - S21, worst corner (ss_hot)
      - 19.36 dB
-     - 21.97 dB
+     - 21.13 dB
      - at least 15 dB
    * - Least Rollett K, worst corner (ff_cold)
      - 1.599
-     - 1.332
+     - 1.145
      - above 1
    * - Largest delta
      - 0.932
@@ -264,13 +306,17 @@ repaired the current check, the second from the desk run named above.
      - at most 1
    * - S21, least of 30 mismatch samples at tt
      - 21.01 dB
-     - 23.24 dB
+     - 22.21 dB
      - at least 15 dB
+   * - S21 spread over 30 samples
+     - 0.055 dB
+     - 0.199 dB
+     - at most 0.2 dB (stretch)
    * - S11, worst corner (ff_cold)
      - -11.51 dB
-     - -17.06 dB
+     - -16.75 dB
      - at most -10 dB (stretch)
    * - Area of ``rf_core``
      - 3340 um2
-     - 6859 um2
+     - 7550 um2
      - at most 10000 um2 (stretch)
