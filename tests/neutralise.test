@@ -77,8 +77,12 @@ test neutralise-3.1 {the deck sets the corner after the bench defaults and reads
 } -result {{.param vdd = 1.71  q_ind = 15} 1 1 1}
 
 test neutralise-3.2 {a bench without an op fails} -body {
-    ::putsizer::neutralise::Deck "* title\n.control\nsp dec 10 1G 2G\n.endc\n.end\n" $corner {} a b 1
+    ::putsizer::neutralise::Deck "* title\n.param vdd = 1.8\n.control\nsp dec 10 1G 2G\n.endc\n.end\n" $corner {} a b 1
 } -returnCodes error -result {the sp bench runs no op}
+
+test neutralise-3.4 {a bench without its defaults line fails, so the corner cannot go unset} -body {
+    ::putsizer::neutralise::Deck "* title\n.control\nop\n.endc\n.end\n" $corner {} a b 1
+} -returnCodes error -result {the bench has no '.param vdd = ...' defaults line for the corner's values to follow}
 
 # 2.5 um fingers with 0.19 um of diffusion: 0.475 pF um of area and
 # 2.88 um of perimeter, as extraction reports them.

@@ -113,20 +113,8 @@ proc ::putsizer::linearize::Deck {bench corner parameters include core} {
             error "the power-sweep bench has no line '$from'"
         }
     }
-    set text [string map [list {$ROOT/build/base/bench.inc} $include {*}$edits] $bench]
-    set lines [split $text \n]
-    set settings [list "vdd = [dict get $corner vdd]"]
-    dict for {key value} $parameters {
-        lappend settings "$key = $value"
-    }
-    set result [list [lindex $lines 0] {*}[::putsizer::neutralise::Head $corner] ".include $core"]
-    foreach line [lrange $lines 1 end] {
-        lappend result $line
-        if {[string match ".param vdd = *" $line]} {
-            lappend result ".param [join $settings {  }]"
-        }
-    }
-    return "[join $result \n]\n"
+    set lines [::putsizer::neutralise::Bench [string map $edits $bench] $corner $parameters $include $core]
+    return "[join $lines \n]\n"
 }
 
 # Core and bench include of one width and code

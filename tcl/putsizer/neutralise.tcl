@@ -100,23 +100,35 @@ proc ::putsizer::neutralise::Head {corner} {
         ".temp [dict get $corner temp]"]
 }
 
-# The sp bench with its include pointed at the candidate's own files and
-# the corner's supply and passive values set after the bench's defaults.
-# The operating point also reports the CS device's Cgd.
-proc ::putsizer::neutralise::Deck {bench corner parameters include core fingers} {
-    set text [string map [list {$ROOT/build/base/bench.inc} $include] $bench]
-    set lines [split $text \n]
+# A bench deck for the tool's own runs: the include pointed at the
+# candidate's files, the corner's models and core before the body, and the
+# corner's supply and passive values set after the bench's defaults line.
+proc ::putsizer::neutralise::Bench {bench corner parameters include core} {
+    set lines [split [string map [list {$ROOT/build/base/bench.inc} $include] $bench] \n]
     set settings [list "vdd = [dict get $corner vdd]"]
     dict for {key value} $parameters {
         lappend settings "$key = $value"
     }
     set result [list [lindex $lines 0] {*}[Head $corner] ".include $core"]
-    set seen 0
+    set found 0
     foreach line [lrange $lines 1 end] {
         lappend result $line
-        if {[string match ".param vdd = *" $line]} {
+        if {!$found && [string match ".param vdd = *" $line]} {
+            set found 1
             lappend result ".param [join $settings {  }]"
         }
+    }
+    if {!$found} {
+        error "the bench has no '.param vdd = ...' defaults line for the corner's values to follow"
+    }
+    return $result
+}
+
+proc ::putsizer::neutralise::Deck {bench corner parameters include core fingers} {
+    set result {}
+    set seen 0
+    foreach line [Bench $bench $corner $parameters $include $core] {
+        lappend result $line
         if {$line eq "op" && !$seen} {
             set seen 1
             lappend result "let cgd_total = [CgdExpression $fingers]" \

@@ -223,7 +223,7 @@ proc ::putsizer::size::run {preset limitsPath tables study} {
     set width $studyWidth
     set fingers [expr {int(round($width / $finger))}]
     set ratio [lindex $ratios 0]
-    set load 250.0
+    set load [dict get $::putsizer::bias::studyPair load_diff_ohm]
     for {set pass 0} {$pass < $passes} {incr pass} {
         set models [Models $tables $kind [Pair $preset $width $fingers $load]]
         set hot [dict get $models $powerCorner]
