@@ -18,7 +18,7 @@ SIZE_TCL   := $(BIAS_TCL) $(addprefix tcl/putsizer/,size.tcl writer.tcl)
 SWEEP_TCL  := $(SIZE_TCL) $(addprefix tcl/putsizer/,loadsweep.tcl linearize.tcl pcomp.tcl neutralise.tcl)
 NEUTRAL_TCL := $(SWEEP_TCL) tcl/putsizer/sparam.tcl
 
-.PHONY: all char char-report bias bias-report size linearize-report schematic-rows views test clean
+.PHONY: all char char-report bias bias-report size linearize-report dac-report schematic-rows views test clean
 
 all: char bias views
 
@@ -70,7 +70,15 @@ linearize-report: $(BUILD)/linear.tcl
 $(BUILD)/sizes.tcl: $(BUILD)/swept.tcl $(BUILD)/neutral.tcl $(BUILD)/linear.tcl $(PACKAGE) bin/putsizer
 	$(TCLSH) bin/putsizer write $(PRESET) $(BUILD)
 
-$(BUILD)/rf_core.spice $(BUILD)/bench.inc $(BUILD)/predictions: $(BUILD)/sizes.tcl
+$(BUILD)/rf_core.spice $(BUILD)/bench.inc $(BUILD)/predictions $(BUILD)/driver_core.spice $(BUILD)/bias_block.tcl: $(BUILD)/sizes.tcl
+
+# The report is committed, so it is written only on request.
+dac-report: $(BUILD)/dac.tbl
+	$(TCLSH) bin/putsizer dac-report $(BUILD) doc/linearizer_dac.rst
+
+# Linearizer DAC at every code and corner against the tool's model
+$(BUILD)/dac.tbl: $(BUILD)/sizes.tcl tcl/putsizer/dac.tcl
+	$(TCLSH) bin/putsizer dac $(PRESET) $(BUILD)
 
 # ---------------------------------------------------------------------------
 # Layout
@@ -84,7 +92,7 @@ size: $(BUILD)/sizing.tcl
 schematic-rows: views
 	$(TCLSH) bin/putsizer schematic-rows signoff/driver.toml signoff/driver.limits.toml doc/schematic_rows.rst
 
-views: $(BUILD)/sizes.tcl $(BUILD)/rf_core.gds
+views: $(BUILD)/sizes.tcl $(BUILD)/dac.tbl $(BUILD)/driver_core.gds
 
 # ---------------------------------------------------------------------------
 # Tests

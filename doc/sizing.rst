@@ -65,8 +65,8 @@ use 2 dB power steps, and 57 runs in all for the base preset.
 core at each corner and sweeps the neutralisation cap from 0.4 to 1.4 times
 the typical Cgd in steps of 0.1, at all three corners (36 ``.sp`` runs on
 the ``sp`` bench). It keeps the ratio of least |S12| at 1.85 GHz whose least
-K from 0.1 to 10 GHz, with the linearizer gate at ``vss`` and at the supply,
-stays above 1 at every corner. The bottom plate's capacitance to the
+K from 0.1 to 10 GHz, at the chosen codes and at the end codes of both
+DACs, stays above 1 at every corner. The bottom plate's capacitance to the
 substrate (Metal5, from the technology LEF) loads each interstage node in
 the sweep. The CS pair is simulated as the layout draws and extraction
 reports it, one device a finger in the kit's post-layout form. Its Cgd is
@@ -77,14 +77,15 @@ ff_cold.
 ``putsizer linearize`` then sweeps the cold FET's width and code with the
 power-sweep bench at all three corners (Linearizer sweep).
 
-``putsizer write`` writes the drawn sizes, the schematic, the bench include
-and the predictions. The bench include holds the match and baluns, tuned to
-each gate's Cgg and neutralisation cap and to the drawn cascode's drain
-capacitance (``cdd_ac``) at the typical operating point, and the bias
-block's schematic as a bench part: the kept reference, the replica at the
-chosen ratio with its code tied off, and the enable switch held on. The
-benches therefore bias the core with the reference's own netlist at every
-corner.
+``putsizer write`` writes the drawn sizes, the schematic of the top cell,
+the bias block's device list, the bench include and the predictions. The
+top cell ``driver_core`` holds the RF core and the bias block in one flat
+subcircuit (Driver core). The bench include holds the match and baluns,
+tuned to each gate's Cgg and neutralisation cap and to the drawn cascode's
+drain capacitance (``cdd_ac``) at the typical operating point, and the
+chosen cas and lin codes bit by bit, which the benches drive on the control
+pins. Every bench and every sweep of the tool therefore biases the core with
+the bias block's own netlist at every corner.
 
 2. Base preset
 ==============
@@ -120,26 +121,26 @@ the second the point the load sweep kept.
      - ratio 6, 620 um in 62 fingers of 10 um
      - ratio 6, 680 um in 68 fingers
    * - Default cascode code
-     - 7, 9 mV inside the ss_hot range
-     - 7, 28 mV inside the ss_hot range
+     - 3, 16 mV inside the ss_hot range
+     - 3, 34 mV inside the ss_hot range
    * - OP1dB at ss_hot, schematic, linearizer off
-     - 6.92 dBm
-     - 7.16 dBm
+     - 6.94 dBm
+     - 7.17 dBm
    * - Supply at the OP1dB drive, ff_cold, schematic, linearizer off
-     - 21.85 mA
-     - 23.72 mA
+     - 21.69 mA
+     - 23.55 mA
    * - Neutralisation
      -
-     - 1.00 of the drawn pair's typical Cgd (56.86 fF), cap_cmim 6.105 um square
+     - 1.00 of the drawn pair's typical Cgd (56.93 fF), cap_cmim 6.105 um square
    * - Linearizer
      -
      - 10 um in 2 fingers at code 15 (Linearizer sweep)
 
 The sizing step's budget takes the class-A rise of the supply as 16 %,
 which reads high against the power sweep: at the kept point the model
-gives 26.17 mA at ff_cold and the sweep 23.72 mA. The load sweep holds the
+gives 26.17 mA at ff_cold and the sweep 23.55 mA. The load sweep holds the
 simulated figure against the row. Its re-simulation of the kept point gave
-19.54 mA at tt, 23.19 mA at the greatest-current point (ff, 27 C, 1.89 V,
+19.46 mA at tt, 23.00 mA at the greatest-current point (ff, 27 C, 1.89 V,
 bcs) and OP1dB 9.00 dBm at the least-current point (ss, -40 C, 1.71 V,
 wcs).
 
@@ -162,33 +163,33 @@ and the greatest value of its range at the target swing.
      - To least (mV)
      - To greatest (mV)
    * - tt
-     - 9.080
-     - 1.479
-     - 0.508
-     - 223
-     - 1054
-     - 84
-     - 113
+     - 9.079
+     - 1.472
+     - 0.502
+     - 218
+     - 1060
+     - 76
+     - 120
    * - ss_hot
-     - 7.346
-     - 1.517
-     - 0.489
-     - 215
-     - 959
-     - 28
-     - 49
+     - 7.345
+     - 1.523
+     - 0.494
+     - 220
+     - 954
+     - 34
+     - 43
    * - ff_cold
-     - 11.062
-     - 1.437
-     - 0.539
-     - 241
-     - 1149
-     - 134
-     - 186
+     - 11.061
+     - 1.420
+     - 0.525
+     - 227
+     - 1163
+     - 117
+     - 203
 
 The neutralisation sweep is listed below. Each |S12| is the greatest of the
-three corners and each K the least over the corners and both linearizer
-gate levels.
+three corners and each K the least over the corners, the chosen codes and
+the end codes of both DACs.
 
 .. list-table::
    :header-rows: 1
@@ -198,38 +199,38 @@ gate levels.
      - |S12| at 1.85 GHz (dB)
      - Least K
    * - 0.4
-     - -36.37
-     - -0.003
+     - -36.40
+     - -0.024
    * - 0.5
-     - -37.80
-     - 0.128
+     - -37.82
+     - 0.106
    * - 0.6
-     - -39.44
-     - 0.306
+     - -39.46
+     - 0.283
    * - 0.7
-     - -41.41
-     - 0.566
+     - -41.39
+     - 0.539
    * - 0.8
-     - -43.81
-     - 0.968
+     - -43.76
+     - 0.941
    * - 0.9
-     - -46.96
-     - 1.695
+     - -46.88
+     - 1.676
    * - 1.0 (kept)
-     - -51.59
-     - 3.361
+     - -51.43
+     - 3.313
    * - 1.1
-     - -46.91
-     - 4.129
+     - -46.85
+     - 3.977
    * - 1.2
-     - -43.86
-     - 3.060
+     - -43.82
+     - 2.971
    * - 1.3
-     - -41.70
-     - 2.495
+     - -41.67
+     - 2.433
    * - 1.4
-     - -40.06
-     - 2.148
+     - -40.03
+     - 2.100
 
 3. Predictions
 ==============

@@ -31,12 +31,15 @@ preset cascode_ratio_least 4
 # Cold-FET linearizer (sg13_lv_nmos at Vds = 0)
 # ---------------------------------------------------------------------------
 # Each code above 0 lifts the gate one step above the replica's interstage
-# level. The linearize step picks the width from the list and the code.
+# level. The linearize step picks the width from the list and the code,
+# and its point must keep OP1dB this far above its row on the schematic,
+# because extraction takes some of it.
 preset lin_width_um        20
 preset lin_fingers         4
 preset lin_length_um       0.13
 preset lin_widths_um       {10 20 40}
 preset lin_lsb_v           0.04
+preset lin_margin_db       0.5
 
 # ---------------------------------------------------------------------------
 # Bias feed (rppd) and vcas bypass (cap_cmim)

@@ -48,20 +48,24 @@ test bias-1.3 {a cascode ratio that is no whole number is refused} -body {
 
 # Every thick-oxide pmos has the 5 um fingers of its tables, apart from
 # the logic and the start-up pull-up, which the model does not read.
-test bias-1.4 {thick-oxide pmos fingers are 5 um} -body {
+proc pmosFingers {lines} {
     set found {}
-    foreach line [concat [::putsizer::bias::enable] [::putsizer::bias::reference beta] [::putsizer::bias::replica 6]] {
-        if {[regexp {sg13_hv_pmos w=([\d.]+)u l=\S+(?: ng=(\d+))?} $line -> width fingers]} {
+    foreach line $lines {
+        if {[regexp {sg13_hv_pmos w=([\d.]+)u l=\S+(?: ng=(\d+))?} $line -> width fingers]
+                && ![regexp {^XP(en|arm|cas\d|linv\d|nor\d|linz|lout|lbyp\d) } $line]} {
             if {$fingers eq ""} {
                 set fingers 1
             }
-            if {abs($width / $fingers - 5.0) > 1e-9 && ![regexp {^XP(en|arm|cas\d) } $line]} {
-                lappend found [lindex $line 0]
-            }
+            lappend found [format %g [expr {$width / $fingers}]]
         }
     }
-    set found
-} -result {}
+    return [lsort -unique $found]
+}
+
+test bias-1.4 {thick-oxide pmos fingers: 5 um in the references, 10 um in the switch, 20 um in the feed} -body {
+    list [pmosFingers [::putsizer::bias::reference beta]] [pmosFingers [::putsizer::bias::reference vgsr]] \
+        [pmosFingers [::putsizer::bias::enable]] [pmosFingers [::putsizer::bias::replica 6]]
+} -result {5 5 10 20}
 
 # ---------------------------------------------------------------------------
 # Ladder against a hand calculation

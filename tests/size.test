@@ -142,6 +142,13 @@ test size-3.4 {a preset that no cascode width can meet stops with the corner and
     ::putsizer::size::run [dict replace $base interstage_v 0.30] $limits $tables $study
 } -returnCodes error -match glob -result {no cascode ratio and code hold the vcas range at every corner: at ss_hot the nearest, * under its least value of *}
 
+# The linearizer DAC's current lifts the replica's interstage node, so at an
+# interstage level of 0.30 V the least vcas of every ratio, at code 0, lies
+# over the range's greatest value at ss_hot.
+test size-3.6 {a preset below the replica's least vcas stops with the corner and the upper bound} -body {
+    ::putsizer::size::run [dict replace $base interstage_v 0.30] $limits $tables $study
+} -returnCodes error -match glob -result {no cascode ratio and code hold the vcas range at every corner: at ss_hot the nearest, code 0 at ratio *, gives * V, over its greatest value of * V by * mV}
+
 test size-3.5 {the command line prints the margins at every corner} -setup {
     set folder [runFolder size-command]
 } -body {

@@ -7,9 +7,9 @@ set base [::putsizer::preset::load [file join $root presets base.tcl]]
 
 # A sizing result of round numbers, with the typical corner's capacitances
 set sizing [dict create kind mirror ratio 6 code 5 width 102.5 fingers 41 load 300.0 corners [dict create \
-    tt      {gm 0.05  cgd 4.5e-14 cgg 8.0e-14 cdd 4.0e-13 ics 0.008  interstage 0.50 quiescent 0.0165} \
-    ss_hot  {gm 0.04  cgd 4.3e-14 cgg 7.8e-14 cdd 3.9e-13 ics 0.0067 interstage 0.49 quiescent 0.0137} \
-    ff_cold {gm 0.06  cgd 4.8e-14 cgg 8.2e-14 cdd 4.4e-13 ics 0.010  interstage 0.54 quiescent 0.0206}]]
+    tt      {gm 0.05  cgd 4.5e-14 cgg 8.0e-14 cdd 4.0e-13 ics 0.008  interstage 0.50 quiescent 0.0165 vbcs 0.7764 vcas 1.4719} \
+    ss_hot  {gm 0.04  cgd 4.3e-14 cgg 7.8e-14 cdd 3.9e-13 ics 0.0067 interstage 0.49 quiescent 0.0137 vbcs 0.7846 vcas 1.5228} \
+    ff_cold {gm 0.06  cgd 4.8e-14 cgg 8.2e-14 cdd 4.4e-13 ics 0.010  interstage 0.54 quiescent 0.0206 vbcs 0.7740 vcas 1.4202}]]
 
 # ---------------------------------------------------------------------------
 # Sizes
@@ -69,23 +69,48 @@ test writer-2.3 {the neutralisation cap adds to the gate} -body {
 } -result 1
 
 # Code 5 is binary 101.
-test writer-2.4 {the bench bias ties the code bits and holds the chosen ratio} -body {
-    set lines [::putsizer::writer::BenchBias $sizing]
-    list [lindex $lines 0] [lindex $lines end] \
-        [lsearch -all -inline -regexp $lines {^Vcode}] \
-        [llength [lsearch -all -regexp $lines {^XRref\s+vddb vbcs vss\s+rppd}]] \
-        [regexp {w=15u} [lsearch -inline -regexp $lines {^XNrep}]]
-} -result {{.subckt bench_bias vdd vss vbcs vcas} {.ends bench_bias} {{Vcode0    cas0 vdd 0} {Vcode1    cas1 vss 0} {Vcode2    cas2 vdd 0}} 1 1}
+test writer-2.4 {the bias block holds the chosen ratio and both DACs} -body {
+    set devices [::putsizer::writer::BiasDevices $sizing]
+    list [dict get $devices XRref nodes] [dict get $devices XNrep w] [dict get $devices XNrep ng] \
+        [dict get $devices XPlin nodes] [llength [dict keys $devices XRlin*]] \
+        [dict get [::putsizer::writer::match $base $sizing [::putsizer::writer::sizes $base $sizing]] cas_b1]
+} -result {{vddb vbcs vss} 15 6 {ltop pf vddb vddb} 15 0}
 
-# Code 0 holds the gate at vss, code 5 at five 40 mV steps above the
-# replica's interstage level.
-test writer-2.5 {the linearizer code sets the gate's gain and offset} -body {
+test writer-2.5 {the linearizer code is written bit by bit} -body {
     list [::putsizer::writer::Linearizer $base {}] [::putsizer::writer::Linearizer $base {code 5}]
-} -result {{lin_gain 0 lin_offset 0} {lin_gain 1 lin_offset 0.2}}
+} -result {{lin_b0 0 lin_b1 0 lin_b2 0 lin_b3 0} {lin_b0 1 lin_b1 0 lin_b2 1 lin_b3 0}}
 
 test writer-2.6 {a code past 15 fails} -body {
     ::putsizer::writer::Linearizer $base {code 16}
-} -returnCodes error -result {linearizer code '16' is not one of 0 to 15}
+} -returnCodes error -result {lin code '16' is not one of 0 to 15}
+
+test writer-2.11 {the bench starts from the typical corner's modelled levels} -body {
+    set match [::putsizer::writer::match $base $sizing [::putsizer::writer::sizes $base $sizing]]
+    list [dict get $match op_vbcs] [dict get $match op_vcas] [dict get $match op_xp]
+} -result {0.776 1.472 0.500}
+
+test writer-2.7 {a negative or garbled code fails} -body {
+    list [catch {::putsizer::writer::Linearizer $base {code -1}} first] $first \
+        [catch {::putsizer::writer::CodeBits cas x 3} second] $second
+} -result {1 {lin code '-1' is not one of 0 to 15} 1 {cas code 'x' is not one of 0 to 7}}
+
+# The top cell is flat: RF core and bias block in one subcircuit.
+test writer-2.8 {the top cell holds both blocks under its own ports} -body {
+    set sizes [::putsizer::writer::sizes $base $sizing {ratio 1.0 cgd 44e-15}]
+    set lines [split [string trim [::putsizer::writer::Core $sizes [::putsizer::writer::BiasDevices $sizing]]] \n]
+    list [lindex $lines 1] [lindex $lines end] [llength [lsearch -all -regexp $lines {^XMcs[pn]\s}]] \
+        [llength [lsearch -all -regexp $lines {^XMdiode\s+vbcs vbcs vss vss\s+sg13_lv_nmos w=2.5u l=0.13u$}]] \
+        [llength [lsearch -all -regexp $lines {^\.subckt}]]
+} -result {{.subckt driver_core inp inn outp outn vdd vss en lin3 lin2 lin1 lin0 cas2 cas1 cas0} {.ends driver_core} 2 1 1}
+
+test writer-2.9 {a bias line of no known model fails} -body {
+    ::putsizer::writer::DeviceLine "XQ1 c b e npn13G2 le=1u"
+} -returnCodes error -result {bias block line 'XQ1 c b e npn13G2 le=1u' names no device model}
+
+test writer-2.10 {a garbled size or a missing length fails} -body {
+    list [catch {::putsizer::writer::DeviceLine "XM1 d g s b sg13_lv_nmos w=2x l=0.13u"} first] $first \
+        [catch {::putsizer::writer::DeviceLine "XR1 a b vss rppd w=1u"} second] $second
+} -result {1 {bias block line 'XM1 d g s b sg13_lv_nmos w=2x l=0.13u': cannot read 'w=2x'} 1 {bias block line 'XR1 a b vss rppd w=1u' gives no l}}
 
 # ---------------------------------------------------------------------------
 # Predictions
@@ -113,7 +138,7 @@ test writer-4.1 {emit writes the schematic, sizes, bench include and predictions
 } -body {
     ::putsizer::writer::emit $base $folder
     lsort [glob -tails -directory $folder *]
-} -result {bench.inc linear.tcl neutral.tcl predictions rf_core.spice sizes.tcl swept.tcl}
+} -result {bench.inc bias_block.tcl driver_core.spice linear.tcl neutral.tcl predictions rf_core.spice sizes.tcl swept.tcl}
 
 test writer-4.2 {the schematic holds every device with its sizes} -body {
     set text [readFile [file join $root build tests writer-emit rf_core.spice]]

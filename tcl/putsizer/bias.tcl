@@ -29,13 +29,23 @@ namespace eval ::putsizer::bias {
     # because narrower fingers carry visibly less current per um
     variable diode {w 2.5 ng 1 l 0.13}
 
-    # Enable switch, 5 um fingers
-    variable switchWidth 600
+    # Enable switch. The wide pmos of the kept block have wide fingers (10
+    # um in the switch, 20 um in the replica feed and the DAC's copy),
+    # because the extracted block's finger count sets the benches' run
+    # time. The model scales its 5 um tables per um of width, and the
+    # replica's saturation at ratio 4 read the same at 5, 10 and 20 um.
+    variable switchWidth  600
+    variable switchFinger 10
 
     # Thin-oxide device at the foot of the cascode replica
     variable replicaLv    {w 2 ng 2 l 0.13}
     variable codeBits     3
     variable defaultCode  4
+
+    # Linearizer DAC: four bits, and the code of the study's decks, whose
+    # DAC current flows into the replica at every code
+    variable linBits      4
+    variable linStudyCode 15
 }
 
 # ---------------------------------------------------------------------------
@@ -57,7 +67,8 @@ proc ::putsizer::bias::studyPreset {preset} {
 # Sizes
 # ---------------------------------------------------------------------------
 # Widths and lengths in um, each width the whole device of ng fingers.
-# Every thick-oxide pmos has 5 um fingers, the width of its tables.
+# Every thick-oxide pmos of the self-biased references has 5 um fingers,
+# the width of its tables.
 proc ::putsizer::bias::sizes {kind} {
     switch -- $kind {
         mirror {
@@ -129,10 +140,11 @@ proc ::putsizer::bias::Rppd {name a b width length} {
 # feed above vcas has little headroom to give.
 proc ::putsizer::bias::enable {} {
     variable switchWidth
+    variable switchFinger
     return [list \
         [Fet XPen   {enb en vdd vdd}      sg13_hv_pmos 1   0.45] \
         [Fet XNen   {enb en vss vss}      sg13_hv_nmos 0.5 0.45] \
-        [Fet XPsw   {vddb enb vdd vdd}    sg13_hv_pmos $switchWidth 0.45 [expr {$switchWidth / 5}]] \
+        [Fet XPsw   {vddb enb vdd vdd}    sg13_hv_pmos $switchWidth 0.45 [expr {$switchWidth / $switchFinger}]] \
         [Fet XNsw   {vddb enb vss vss}    sg13_hv_nmos 1   0.45]]
 }
 
@@ -205,11 +217,79 @@ proc ::putsizer::bias::replicaSizes {cascodeRatio} {
     }
     return [dict create \
         sink_w   2    sink_ng  2    sink_l   0.13 drop_l 10 \
-        feed_l   2    diode_w  2000 diode_ng 400 \
-        copy_w   400  copy_ng  80 \
+        feed_l   2    diode_w  2000 diode_ng 100 \
+        copy_w   400  copy_ng  20 \
         hv_w     [expr {2.5 * $cascodeRatio}] hv_ng $cascodeRatio \
         base_l   0.5  unit_w 1 unit_l 1 \
         switch_w 80   switch_ng 32]
+}
+
+# Linearizer DAC on the replica's interstage level xr. A pmos copy on pf
+# drives a constant current down an rppd ladder into xr, so vlin sits a
+# code's worth of unit drops above the interstage level. Each bit's
+# section has a transmission-gate bypass, because its ends range from
+# about 0.45 to 1.2 V. The current reaches xr at every code, code 0
+# included, so the code never moves vcas. At code 0 the output gate opens
+# and a pull-down holds vlin at vss.
+proc ::putsizer::bias::linSizes {} {
+    return [dict create \
+        copy_w 80 copy_ng 4 copy_l 2 \
+        unit_w 0.5 unit_l 12.6 \
+        bypass_nw 40 bypass_nng 4 bypass_pw 80 bypass_png 4 \
+        gate_w 2 stack_w 2]
+}
+
+proc ::putsizer::bias::lindac {} {
+    variable linBits
+    set s [linSizes]
+    set body {}
+
+    # bit inverters and the code-0 detector, a NOR of the four bits
+    for {set bit 0} {$bit < $linBits} {incr bit} {
+        lappend body \
+            [Fet XPlinv$bit [list linb$bit lin$bit vddb vddb] sg13_hv_pmos 1   0.45] \
+            [Fet XNlinv$bit [list linb$bit lin$bit vss vss]   sg13_hv_nmos 0.5 0.45]
+    }
+    set from vddb
+    for {set bit [expr {$linBits - 1}]} {$bit >= 0} {incr bit -1} {
+        set to [expr {$bit == 0 ? "linz" : "lz$bit"}]
+        lappend body [Fet XPnor$bit [list $to lin$bit $from vddb] sg13_hv_pmos [dict get $s stack_w] 0.45]
+        set from $to
+    }
+    for {set bit 0} {$bit < $linBits} {incr bit} {
+        lappend body [Fet XNnor$bit [list linz lin$bit vss vss] sg13_hv_nmos 0.5 0.45]
+    }
+    lappend body \
+        [Fet XPlinz {linnz linz vddb vddb} sg13_hv_pmos 1   0.45] \
+        [Fet XNlinz {linnz linz vss vss}   sg13_hv_nmos 0.5 0.45]
+
+    # current into the ladder's top
+    lappend body [Fet XPlin {ltop pf vddb vddb} sg13_hv_pmos [dict get $s copy_w] [dict get $s copy_l] [dict get $s copy_ng]]
+
+    # ladder from xr upwards, bit 0 lowest
+    set bottom xr
+    for {set bit 0} {$bit < $linBits} {incr bit} {
+        set top [expr {$bit == $linBits - 1 ? "ltop" : "ld[expr {$bit + 1}]"}]
+        set units [expr {1 << $bit}]
+        set from $bottom
+        for {set unit 1} {$unit <= $units} {incr unit} {
+            set to [expr {$unit == $units ? $top : "ld${bit}u$unit"}]
+            lappend body [Rppd XRlin${bit}u$unit $to $from [dict get $s unit_w] [dict get $s unit_l]]
+            set from $to
+        }
+        lappend body \
+            [Fet XNlbyp$bit [list $top linb$bit $bottom vss] sg13_hv_nmos [dict get $s bypass_nw] 0.45 [dict get $s bypass_nng]] \
+            [Fet XPlbyp$bit [list $top lin$bit $bottom vddb] sg13_hv_pmos [dict get $s bypass_pw] 0.45 [dict get $s bypass_png]]
+        set bottom $top
+    }
+
+    # output gate, code-0 and enable pull-downs
+    lappend body \
+        [Fet XNlout {vlin linnz ltop vss} sg13_hv_nmos [dict get $s gate_w] 0.45] \
+        [Fet XPlout {vlin linz ltop vddb} sg13_hv_pmos [dict get $s gate_w] 0.45] \
+        [Fet XNlzero {vlin linz vss vss}  sg13_hv_nmos 1 0.45] \
+        [Fet XNvlin  {vlin enb vss vss}   sg13_hv_nmos 1 0.45]
+    return $body
 }
 
 proc ::putsizer::bias::replica {cascodeRatio} {
@@ -255,7 +335,7 @@ proc ::putsizer::bias::replica {cascodeRatio} {
         lappend body [Fet XNbyp$bit [list $top casb$bit $bottom vss] sg13_hv_nmos $width 0.45 $fingers]
         set top $bottom
     }
-    return $body
+    return [concat $body [lindac]]
 }
 
 # ---------------------------------------------------------------------------
@@ -380,9 +460,14 @@ proc ::putsizer::bias::CsPair {preset} {
 
 proc ::putsizer::bias::CodeSources {code vdd} {
     variable codeBits
+    variable linBits
+    variable linStudyCode
     set lines {}
     for {set bit 0} {$bit < $codeBits} {incr bit} {
         lappend lines "Vcas$bit cas$bit 0 [expr {($code >> $bit) & 1 ? $vdd : 0}]"
+    }
+    for {set bit 0} {$bit < $linBits} {incr bit} {
+        lappend lines "Vlin$bit lin$bit 0 [expr {($linStudyCode >> $bit) & 1 ? $vdd : 0}]"
     }
     return $lines
 }

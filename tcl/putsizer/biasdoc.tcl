@@ -338,8 +338,8 @@ proc ::putsizer::biasdoc::Text {data studyFolder tablesFolder} {
     append text [Table "30 16 16 22 16" $rows] \n
     if {[llength [dict get $kept faults]] == 0} {
         append text [Paragraph [format "The kept reference meets the budget. Its least current is %s mA\
-            against the %s mA peak, and the linearizer DAC, which is not drawn\
-            yet, must fit in the supply margin above." \
+            against the %s mA peak. The bias currents include the linearizer\
+            DAC's." \
             [Milli [dict get $kept least ics]] [Milli [dict get $kept required]]]] \n
     } else {
         append text [Paragraph "The kept reference misses the budget:\
@@ -387,7 +387,9 @@ proc ::putsizer::biasdoc::Text {data studyFolder tablesFolder} {
         diode-connected sg13_lv_nmos. The pmos pair runs in weak inversion, so\
         the copy stays saturated close to the switched rail. The three ``cas``\
         bits put binary-weighted ladder sections in series, so ``vcas`` rises\
-        with the code. The main stack in the testbench is one CS device of the\
+        with the code. The linearizer DAC's ladder feeds its own copy of the\
+        current into the replica's interstage node at every lin code, so the\
+        replica runs with the DAC in place. The main stack in the testbench is one CS device of the\
         base preset under a cascode of the given ratio, drain at the supply.\
         The simulated ``vcas`` and interstage level of every code are listed\
         below for the ratio $shownRatio."] \n

@@ -2,7 +2,7 @@
 # biasmodel.tcl  table model of the bias reference and cascode replica
 # ---------------------------------------------------------------------------
 namespace eval ::putsizer::biasmodel {
-    namespace export load reference replica supply vcasRange compare
+    namespace export load reference replica supply vcasRange compare vlin
 
     # Steps of the solvers, by count
     variable bisections 40
@@ -75,6 +75,7 @@ proc ::putsizer::biasmodel::load {folder corner preset kind} {
         sink      [Plain $folder sg13_lv_nmos $corner 1 2 [dict get $feed sink_w]] \
         feed      [Sized $long [dict get $feed diode_w]] \
         copy      [Sized $long [dict get $feed copy_w]] \
+        dac       [Sized $long [dict get [::putsizer::bias::linSizes] copy_w]] \
         pmos      $pmos \
         switch    [Sized $pmos $::putsizer::bias::switchWidth] \
         cascode   $cascode \
@@ -301,7 +302,8 @@ proc ::putsizer::biasmodel::reference {model} {
         error "the model holds no $kind reference"
     }
     set feed [::putsizer::bias::replicaSizes 1]
-    set share [expr {1.0 + double([dict get $feed copy_w]) / [dict get $feed diode_w]}]
+    set copies [expr {[dict get $feed copy_w] + [dict get [::putsizer::bias::linSizes] copy_w]}]
+    set share [expr {1.0 + double($copies) / [dict get $feed diode_w]}]
     set vddb [dict get $model vdd]
     for {set pass 0} {$pass < 3} {incr pass} {
         set own [[dict get $procedures $kind] $model $vddb]
@@ -372,12 +374,15 @@ proc ::putsizer::biasmodel::replica {model reference ratio code} {
     set feed [Feed $model $reference]
     set vsg [dict get $feed vsg]
 
-    set stack [list apply {{model hv code vddb ratio copy} {
-        set foot [::putsizer::biasmodel::Gate [dict get $model foot] $copy gate 0 "replica foot"]
-        set source [expr {$foot + [::putsizer::biasmodel::Ladder $model $code $copy $foot $vddb $ratio]}]
+    # The linearizer DAC's current joins the copy's below xr at every code.
+    set dac [Dac $model $vsg $vddb]
+    set stack [list apply {{model hv code vddb ratio dac copy} {
+        set below [expr {$copy + $dac}]
+        set foot [::putsizer::biasmodel::Gate [dict get $model foot] $below gate 0 "replica foot"]
+        set source [expr {$foot + [::putsizer::biasmodel::Ladder $model $code $below $foot $vddb $ratio]}]
         set vcas [expr {$source + [::putsizer::biasmodel::Gate $hv $copy gate $source "replica cascode"]}]
         return [list $vcas $source $foot]
-    }} $model $hv $code $vddb $ratio]
+    }} $model $hv $code $vddb $ratio $dac]
 
     set low 1e-8
     set high [expr {1.5 * [Linear $copyDevice $vsg [expr {$vddb - [lindex [{*}$stack $low] 0]}] 0]}]
@@ -402,7 +407,40 @@ proc ::putsizer::biasmodel::replica {model reference ratio code} {
         set level [expr {$vcas - [Gate $main $current [expr {[dict get $model vdd] - $level}] $level "main cascode"]}]
     }
     return [dict create copy $copy vcas $vcas source $source foot $foot interstage $level \
-        sink [dict get $feed sink] idd [expr {[dict get $reference idd] + [dict get $feed sink] + $copy}]]
+        sink [dict get $feed sink] dac $dac \
+        idd [expr {[dict get $reference idd] + [dict get $feed sink] + $copy + $dac}]]
+}
+
+# ---------------------------------------------------------------------------
+# Linearizer DAC
+# ---------------------------------------------------------------------------
+# Current of the DAC's pmos copy, taken with the ladder's top at mid-scale
+# above a 0.5 V interstage level. The copy runs in weak inversion at L 2 um,
+# so its current hardly moves over the codes.
+proc ::putsizer::biasmodel::Dac {model vsg vddb} {
+    set s [::putsizer::bias::linSizes]
+    set unit [Resistor [dict get $model sheet] [dict get $s unit_w] [dict get $s unit_l]]
+    set current [Current [dict get $model dac] $vsg 0.6 0]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set top [expr {0.5 + $current * $unit * ((1 << $::putsizer::bias::linBits) - 1) / 2.0}]
+        set current [Current [dict get $model dac] $vsg [expr {$vddb - $top}] 0]
+    }
+    return $current
+}
+
+# vlin of a code above the replica's interstage level. The bypass gates'
+# drops, about 2 mV each in simulation, are left out.
+proc ::putsizer::biasmodel::vlin {model replica code} {
+    set codes [expr {1 << $::putsizer::bias::linBits}]
+    if {![string is integer -strict $code] || $code < 0 || $code >= $codes} {
+        error "lin code '$code' is not one of 0 to [expr {$codes - 1}]"
+    }
+    if {$code == 0} {
+        return 0.0
+    }
+    set s [::putsizer::bias::linSizes]
+    set unit [Resistor [dict get $model sheet] [dict get $s unit_w] [dict get $s unit_l]]
+    return [expr {[dict get $replica source] + $code * [dict get $replica dac] * $unit}]
 }
 
 # ---------------------------------------------------------------------------

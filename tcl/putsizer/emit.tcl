@@ -11,11 +11,14 @@ proc ::putsizer::writer::emit {preset folder} {
     dict set sizes lin_w  [Snap [dict get $linear width]]
     dict set sizes lin_ng [dict get $linear fingers]
     set match [match $preset $sizing $sizes $linear]
+    set bias [BiasDevices $sizing]
 
     set cell [dict get $sizes cell]
-    Put [file join $folder bench.inc] [Params bench.inc $match [BenchBias $sizing]]
+    Put [file join $folder bench.inc] [Params bench.inc $match]
     Put [file join $folder sizes.tcl] [Dict sizes.tcl $sizes]
+    Put [file join $folder bias_block.tcl] [Devices bias_block.tcl $bias]
     Put [file join $folder $cell.spice] [Schematic $sizes]
+    Put [file join $folder driver_core.spice] [Core $sizes $bias]
     Put [file join $folder predictions] [Predictions $sizing $match]
     return $sizes
 }

@@ -129,8 +129,8 @@ proc ::putsizer::linearize::Candidate {folder preset sizing neutral width code} 
     file mkdir $folder
     set core [file join $folder core.spice]
     set include [file join $folder bench.inc]
-    ::putsizer::writer::Put $core [::putsizer::writer::Schematic $sizes]
-    ::putsizer::writer::Put $include [::putsizer::writer::Params bench.inc $match [::putsizer::writer::BenchBias $sizing]]
+    ::putsizer::writer::Put $core [::putsizer::writer::Core $sizes [::putsizer::writer::BiasDevices $sizing]]
+    ::putsizer::writer::Put $include [::putsizer::writer::Params bench.inc $match]
     return [list $include $core]
 }
 
@@ -173,8 +173,8 @@ proc ::putsizer::linearize::run {preset build limitsPath benchPath args} {
     }
     ::putsizer::runner::run [file join $folder runs] $jobs {*}$args
     set table [table $::putsizer::linearize::rows]
-    set best [pick $table [::putsizer::corners::bound $limitsPath op1db_dbm min] \
-        [::putsizer::corners::bound $limitsPath s21_db min]]
+    set op1db [expr {[::putsizer::corners::bound $limitsPath op1db_dbm min] + [dict get $preset lin_margin_db]}]
+    set best [pick $table $op1db [::putsizer::corners::bound $limitsPath s21_db min]]
     set finger [expr {double([dict get $preset lin_width_um]) / [dict get $preset lin_fingers]}]
     lassign [::putsizer::writer::Fingers [dict get $best width] $finger] drawn fingers
     set points {}
@@ -187,6 +187,7 @@ proc ::putsizer::linearize::run {preset build limitsPath benchPath args} {
     }
     return [dict create width $drawn fingers $fingers code [dict get $best code] \
         ampm [dict get $best ampm] op1db [dict get $best op1db] s21 [dict get $best s21] \
+        margin [dict get $preset lin_margin_db] \
         points $points runs [llength $jobs] stamp [::putsizer::char::Stamp linearize]]
 }
 
@@ -209,8 +210,9 @@ proc ::putsizer::linearize::text {linear} {
         "a transient power sweep on the schematic in steps of 2 dB. Code 0 holds" \
         "its gate at ``vss``, and each code above it lifts the gate one step" \
         "above the replica's interstage level. The point of least worst-corner" \
-        "AM-PM that meets the OP1dB and S21 rows at every corner is kept and" \
-        "becomes the default linearizer code." "" \
+        "AM-PM that meets the S21 row at every corner, and the OP1dB row with" \
+        "the preset's margin of [dict get $linear margin] dB, is kept and becomes the default" \
+        "linearizer code." "" \
         "The run that made this page: [dict get $linear stamp], [dict get $linear runs] power sweeps." "" \
         [format "The kept point is %s um in %d fingers at code %d, with %.2f deg of AM-PM at its worst corner." \
             [dict get $linear width] [dict get $linear fingers] [dict get $linear code] [dict get $linear ampm]] "" \

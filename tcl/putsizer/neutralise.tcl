@@ -179,7 +179,7 @@ proc ::putsizer::neutralise::Candidate {folder preset sizing ratio cgd plate} {
     set sizes [::putsizer::writer::sizes $preset $sizing [dict create ratio $ratio cgd $cgd]]
     set farad [PlateFarad $plate [dict get $sizes cn_w]]
     set core {}
-    foreach line [split [::putsizer::writer::Schematic $sizes] \n] {
+    foreach line [split [::putsizer::writer::Core $sizes [::putsizer::writer::BiasDevices $sizing]] \n] {
         if {[regexp {^XMcs[pn]\s} $line]} {
             continue
         }
@@ -195,7 +195,7 @@ proc ::putsizer::neutralise::Candidate {folder preset sizing ratio cgd plate} {
     set corePath [file join $folder core.spice]
     set includePath [file join $folder bench.inc]
     ::putsizer::writer::Put $corePath $core
-    ::putsizer::writer::Put $includePath [::putsizer::writer::Params bench.inc $match [::putsizer::writer::BenchBias $sizing]]
+    ::putsizer::writer::Put $includePath [::putsizer::writer::Params bench.inc $match]
     return [list $includePath $corePath $farad]
 }
 
@@ -206,7 +206,7 @@ proc ::putsizer::neutralise::Done {ratio corner rowsVariable folder} {
         error "the run printed no Cgd of the CS device"
     }
     set kmin {}
-    foreach name {sp_sweep sp_sweep_lin_off sp_sweep_lin_on} {
+    foreach name $::putsizer::sparam::sweeps {
         foreach row [::putsizer::sparam::read [file join $folder $name.dat] 4] {
             set k [::putsizer::sparam::rollett {*}[lindex $row 1]]
             if {$kmin eq {} || $k < $kmin} {

@@ -23,6 +23,7 @@ namespace eval ::putsizer::preset {
         lin_length_um       number  0.13    1.0
         lin_widths_um       numbers 0.5     200
         lin_lsb_v           number  0.01    0.2
+        lin_margin_db       number  0.0     3.0
         feed_width_um       number  0.5     5.0
         feed_length_um      number  0.5     100
         bypass_side_um      number  2.0     30

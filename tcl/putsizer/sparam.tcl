@@ -3,6 +3,10 @@
 # ---------------------------------------------------------------------------
 namespace eval ::putsizer::sparam {
     namespace export read rollett delta figures
+
+    # sweeps of the sp bench that stability is taken over: the chosen
+    # codes, then both DACs' end codes, cas bus first
+    variable sweeps {sp_sweep sp_sweep_end00 sp_sweep_end01 sp_sweep_end10 sp_sweep_end11}
 }
 
 # ---------------------------------------------------------------------------

@@ -15,6 +15,9 @@ namespace eval ::putsizer::writer {
 
     # rppd sheet resistance at tt, ohm per square
     variable rppdSheet 260.0
+
+    # ports of the top cell; the lin and cas buses bit by bit, MSB first
+    variable corePorts {inp inn outp outn vdd vss en lin3 lin2 lin1 lin0 cas2 cas1 cas0}
 }
 
 # ---------------------------------------------------------------------------
@@ -138,33 +141,89 @@ proc ::putsizer::writer::match {preset sizing sizes {linear {}}} {
         c_drain   [format %.4g $coutDiff] \
         l_gate    [format %.4g $gateWinding] \
         l_drain   [format %.4g $drainWinding] \
-        {*}[Linearizer $preset $linear]]
+        {*}[CodeBits cas [dict get $sizing code] $::putsizer::bias::codeBits] \
+        {*}[Linearizer $preset $linear] \
+        {*}[Levels $typical]]
 }
 
-# Gain and offset of the linearizer gate against the replica's interstage
-# level: code 0 holds the gate at vss, and each code above it adds one step.
+# Modelled levels of the bias nets at the typical operating point. The
+# benches start Newton from them, because the extracted core with its
+# switched rail and logic otherwise falls back on source stepping at every
+# operating point, about six times slower.
+proc ::putsizer::writer::Levels {typical} {
+    return [list op_vbcs [format %.3f [dict get $typical vbcs]] \
+        op_vcas [format %.3f [dict get $typical vcas]] \
+        op_xp   [format %.3f [dict get $typical interstage]]]
+}
+
+# Code bits that the bench drives on the cas and lin pins, 1 for VDD
 proc ::putsizer::writer::Linearizer {preset linear} {
     set code [expr {[dict exists $linear code] ? [dict get $linear code] : 0}]
-    if {![string is integer -strict $code] || $code < 0 || $code > 15} {
-        error "linearizer code '$code' is not one of 0 to 15"
-    }
-    return [list lin_gain [expr {$code > 0 ? 1 : 0}] \
-        lin_offset [format %.4g [expr {$code * [dict get $preset lin_lsb_v]}]]]
+    return [CodeBits lin $code $::putsizer::bias::linBits]
 }
 
-# The bias block's schematic as a bench part: the kept reference, the
-# cascode replica at the chosen ratio with its code tied off, and the
-# enable switch held on.
-proc ::putsizer::writer::BenchBias {sizing} {
-    set lines [list ".subckt bench_bias vdd vss vbcs vcas" "Ven       en vdd 0"]
-    set code [dict get $sizing code]
-    for {set bit 0} {$bit < $::putsizer::bias::codeBits} {incr bit} {
-        lappend lines "Vcode$bit    cas$bit [expr {($code >> $bit) & 1 ? "vdd" : "vss"}] 0"
+proc ::putsizer::writer::CodeBits {name code bits} {
+    set codes [expr {1 << $bits}]
+    if {![string is integer -strict $code] || $code < 0 || $code >= $codes} {
+        error "$name code '$code' is not one of 0 to [expr {$codes - 1}]"
     }
-    lappend lines {*}[::putsizer::bias::enable] \
-        {*}[::putsizer::bias::reference [dict get $sizing kind]] \
-        {*}[::putsizer::bias::replica [dict get $sizing ratio]] \
-        ".ends bench_bias"
+    set result {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend result ${name}_b$bit [expr {($code >> $bit) & 1}]
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------------------
+# Bias block
+# ---------------------------------------------------------------------------
+# The kept reference, the cascode replica at the chosen ratio, its DAC and
+# the linearizer DAC behind the enable switch, as an ordered dict of
+# devices, each with its nodes, model, width, length and fingers in um.
+proc ::putsizer::writer::BiasDevices {sizing} {
+    set lines [concat [::putsizer::bias::enable] \
+        [::putsizer::bias::reference [dict get $sizing kind]] \
+        [::putsizer::bias::replica [dict get $sizing ratio]]]
+    set devices [dict create]
+    foreach line $lines {
+        dict set devices {*}[DeviceLine $line]
+    }
+    return $devices
+}
+
+# Name and dict of one netlist line of a kit transistor or rppd
+proc ::putsizer::writer::DeviceLine {line} {
+    set words [regexp -all -inline {\S+} $line]
+    set model [lsearch -inline -regexp $words {^(sg13_(lv|hv)_(n|p)mos|rppd)$}]
+    if {$model eq ""} {
+        error "bias block line '$line' names no device model"
+    }
+    set at [lsearch -exact $words $model]
+    set device [dict create nodes [lrange $words 1 [expr {$at - 1}]] model $model ng 1]
+    foreach word [lrange $words [expr {$at + 1}] end] {
+        if {![regexp {^(w|l|ng)=([0-9.]+(e[+-]?[0-9]+)?)u?$} $word -> key value]} {
+            error "bias block line '$line': cannot read '$word'"
+        }
+        dict set device $key $value
+    }
+    foreach key {w l} {
+        if {![dict exists $device $key]} {
+            error "bias block line '$line' gives no $key"
+        }
+    }
+    return [list [lindex $words 0] $device]
+}
+
+proc ::putsizer::writer::BiasLines {devices} {
+    set lines {}
+    dict for {name device} $devices {
+        set parameters [list w=[dict get $device w]u l=[dict get $device l]u]
+        if {[dict get $device model] ne "rppd" && [dict get $device ng] > 1} {
+            lappend parameters ng=[dict get $device ng]
+        }
+        lappend lines [format "%-10s %-28s %s %s" $name [join [dict get $device nodes]] \
+            [dict get $device model] [join $parameters]]
+    }
     return $lines
 }
 
@@ -213,6 +272,20 @@ proc ::putsizer::writer::Schematic {sizes} {
     return "[join $lines \n]\n"
 }
 
+# The top cell as one flat subcircuit, so that the inner nets have the
+# same names in the schematic and in the extracted netlist
+proc ::putsizer::writer::Core {sizes devices} {
+    variable corePorts
+    set core {}
+    foreach line [lrange [split [string trimright [Schematic $sizes] \n] \n] 2 end-1] {
+        lappend core $line
+    }
+    set lines [list "* driver_core.spice  generated by putsizer write, do not edit" \
+        ".subckt driver_core [join $corePorts]" "* RF core" {*}$core "* bias block" \
+        {*}[BiasLines $devices] ".ends driver_core"]
+    return "[join $lines \n]\n"
+}
+
 proc ::putsizer::writer::Params {title values {extra {}}} {
     set lines [list "* $title  generated by putsizer write, do not edit"]
     dict for {key value} $values {
@@ -226,6 +299,15 @@ proc ::putsizer::writer::Dict {title values} {
     set lines [list "# $title  generated by putsizer write, do not edit" "set sizes \{"]
     dict for {key value} $values {
         lappend lines [format "    %-10s %s" $key $value]
+    }
+    lappend lines "\}"
+    return "[join $lines \n]\n"
+}
+
+proc ::putsizer::writer::Devices {title devices} {
+    set lines [list "# $title  generated by putsizer write, do not edit" "set bias \{"]
+    dict for {name device} $devices {
+        lappend lines [format "    %-10s %s" $name [list $device]]
     }
     lappend lines "\}"
     return "[join $lines \n]\n"

@@ -45,9 +45,14 @@ saturation margins printed at each corner. `putsizer neutralise base` then
 sweeps the neutralisation ratio in `.sp` (36 runs), `putsizer linearize
 base` sweeps the cold FET's width and code with the power-sweep bench (144
 runs on the schematic) and `putsizer write base` writes the sizes,
-schematic, bench include and predictions (`doc/sizing.rst`). `make
+the schematic of the top cell `driver_core` (RF core and bias block in one
+flat subcircuit), the bias block's device list for the layout, the bench
+include and the predictions (`doc/sizing.rst`). `make
 linearize-report` writes the committed `doc/linearizer.rst` from that
-sweep.
+sweep. `putsizer dac base` then runs the written top cell at every
+linearizer code and corner and holds the tool's model of `vlin` against
+it (`build/base/dac.tbl`), and `make dac-report` writes the committed
+`doc/linearizer_dac.rst`.
 
 `make schematic-rows` runs every bench of `signoff/driver.toml` on the
 schematic netlist at the three corners and writes the committed
@@ -69,13 +74,13 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 
 | Path | Contents |
 |---|---|
-| `bin/putsizer` | command-line entry (`putsizer size`, `neutralise`, `linearize` and `write PRESET`, `putsizer linearize-report`, `putsizer schematic-rows`, `putsizer char`, `putsizer char-report`, `putsizer bias`, `putsizer bias-report`) |
+| `bin/putsizer` | command-line entry (`putsizer size`, `neutralise`, `linearize`, `write` and `dac PRESET`, `putsizer linearize-report`, `putsizer dac-report`, `putsizer schematic-rows`, `putsizer char`, `putsizer char-report`, `putsizer bias`, `putsizer bias-report`) |
 | `tcl/putsizer/` | the package: preset reader, sizing, neutralisation, writers, two-port figures, ngspice runner, corner reader, characterisation, table reader, report writers, bias netlists and study, bias model |
 | `presets/` | presets, one Tcl file each |
 | `layout/` | Magic Tcl layout script, the guard-ring check, the current-density and antenna checks |
-| `benches/` | ngspice decks (`sp`, `pcomp` power sweep, `imd3` two tones) with their post scripts, and the `predict` command bench |
+| `benches/` | ngspice decks (`sp`, `pcomp` power sweep, `imd3` two tones, `idd` quiescent current) with their post scripts, and the `predict` command bench |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tcltest suite, `cases/`, `fixtures/` and planted faults in `faults/` |
-| `doc/` | device characterisation, bias reference study, sizing, linearizer sweep, large-signal benches, rows on the schematic, layout checks and the design review |
+| `doc/` | device characterisation, bias reference study, sizing, linearizer sweep and DAC, large-signal benches, rows on the schematic, layout checks and the design review |
 
 Everything that is built goes to `build/`, which is never committed.
