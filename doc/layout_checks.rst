@@ -1,9 +1,19 @@
-=========================
-RF core layout checks
-=========================
+==============================
+Driver core layout and checks
+==============================
 
 1. Design
 =========
+
+The signed-off cell ``driver_core`` holds two blocks, the RF core
+``rf_core`` (``layout/rf_core.tcl``) and the bias block ``bias_block``
+(``layout/bias_block.tcl``). The top cell (``layout/driver_core.tcl``)
+places both and joins them. ``make views`` builds the three cells in that
+order into the build folder, as ``rf_core.gds``, ``bias_block.gds`` and
+``driver_core.gds`` with their Magic views.
+
+1.1 RF core
+-----------
 
 The RF core ``rf_core`` carries the whole supply current of the driver
 through its two halves. The specification allows at most 25 mA of supply
@@ -76,6 +86,174 @@ extracted netlist, with the coupling read from the extracted netlist.
      - 6 um
      - 0.005 fF
      - 1.603
+
+1.2 Bias block
+--------------
+
+The bias block is drawn from the device list that the tool writes
+(``build/PRESET/bias_block.tcl``). Every width, length and finger count
+comes from that list. The script holds the topology, one line per device
+with its group and the nodes it routes, and stops with a message when a
+device of the list is unknown, is missing, has other nodes or has a model
+that it does not draw. A device is added by adding its line to the
+topology. Transistors (``sg13_lv_nmos``, ``sg13_hv_nmos``,
+``sg13_hv_pmos``), ``rppd`` resistors and ``cap_cmim`` capacitors are
+drawn.
+
+Each group sits in its own closed ptap ring, and every ring joins ``vss``
+where the ``vss`` trunk crosses its north side. The groups are listed below
+from the top of the block (next to the RF core) down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 50 35
+
+   * - Group
+     - Devices
+     - Well and ties
+   * - ``nmos``
+     - every nmos, the thin-oxide devices (``XMdiode``, ``XMsink``,
+       ``XMrep``) on a row of their own
+     - substrate, a ptap strip over each row
+   * - ``resistors``
+     - every rppd, laid along the rows with ``bar 0`` and EXTBlock
+     - substrate
+   * - ``mirror``
+     - ``XPfeed``, ``XPrep`` and ``XPlin``, interleaved in one orientation
+     - NWell on ``vddb``, an ntap strip over each row
+   * - ``pmos``
+     - the other pmos on ``vddb`` (code inverters, NOR gate, DAC switches,
+       ``XPlout``)
+     - NWell on ``vddb``, an ntap strip over each row
+   * - ``switch``
+     - ``XPsw`` and ``XPen``
+     - NWell on ``vdd``, an ntap strip over each row
+
+Transistors are drawn by the kit generator with ``conn_gates 1``,
+``gate_ring 1``, ``viagate 0`` and ``guard 0``, as in the RF core. A device
+wider than one row (110 um) is split into instances in parallel of equal
+finger width, which LVS merges. ``XPfeed`` is drawn as 9 instances of 44 or
+45 fingers, ``XPrep`` as 2 of 40 and ``XPsw`` as one of 120. The mirror's
+instances are spread evenly among each other.
+
+The routing is the same in every row. Each source and drain stripe rises on
+Metal2 into a channel above its row, and each gate leaves its ring on a
+Metal1 tab at the west side and rises on Metal2 beside the device. In the
+channel every net of the row has a Metal3 track, packed by the left-edge
+rule. The tie strip of the row lies under the channel's tracks. A net that reaches more than one channel, or is a port, has a Metal4
+trunk that runs over the rows and drops to each of its tracks with Via3.
+The tie strips join their well or ``vss`` through a pin at the west end of
+the row. Metal4 trunks never run through the stacks of a capacitor.
+
+Wire widths follow the DC current of each net, given in the script per
+device and listed in section 2.2. Tracks and trunks of ``vdd``, ``vddb``
+and ``vss`` are 1 um wide with four cuts per Via3, and narrow tracks of a
+net with 0.2 mA or more take two cuts per Via3.
+
+The ports of the bias block leave on their trunks at the block's edge, as
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Port
+     - Edge
+     - Reaches
+   * - ``vbcs``, ``vcas``, ``vlin``, ``vss``
+     - north
+     - the RF core
+   * - ``vdd``, ``en``, ``lin3`` to ``lin0``, ``cas2`` to ``cas0``
+     - south
+     - the ports of the top cell
+
+1.3 Top cell
+------------
+
+The bias block is placed centred 10 um below the RF core. The top cell
+joins the two blocks with the wires listed below, and the script stops if
+wires of two nets on one layer come within 0.5 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Net
+     - Route
+   * - ``vlin``
+     - Metal4 from the bias block, Metal3 across the gap, Metal4 up the
+       centre line onto the cold FET's gate wire
+   * - ``vbcs``
+     - Metal4 and Metal3 across the gap, dropping to the feed resistors'
+       Metal2 wire 3 um beside the centre line
+   * - ``vcas``
+     - Metal3 across the gap to 3 um east of the core, Metal4 up its east
+       side and across its top to the cascode gate stack
+   * - ``vss``
+     - Metal4 to a Via4 and TopVia1 stack in the gap, TopMetal1 across and
+       up the centre line onto the CS source plate
+
+Every port is labelled on a small pad of its own metal in the top cell,
+over the metal of the block that carries it. The Magic ports follow the
+schematic's order, as listed below, and ``xp``, ``xn``, ``vcas``, ``vlin``
+and ``vbcs`` carry labels that are not ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 20 40
+
+   * - Index
+     - Port
+     - Layer
+     - Place
+   * - 1, 2
+     - ``inp``, ``inn``
+     - Metal2
+     - CS gate wires of the RF core
+   * - 3, 4
+     - ``outp``, ``outn``
+     - TopMetal1
+     - output tabs of the RF core
+   * - 5
+     - ``vdd``
+     - Metal4
+     - south edge of the bias block
+   * - 6
+     - ``vss``
+     - TopMetal1
+     - CS source plate of the RF core
+   * - 7 to 14
+     - ``en``, ``lin3`` to ``lin0``, ``cas2`` to ``cas0``
+     - Metal4
+     - south edge of the bias block
+
+The sizes on the base preset are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Cell
+     - Width (um)
+     - Height (um)
+     - Area (um2)
+   * - ``rf_core``
+     - 119.2
+     - 63.3
+     - 7550
+   * - ``bias_block``
+     - 115.9
+     - 217.1
+     - 25168
+   * - ``driver_core``
+     - 122.4
+     - 290.4
+     - 35553
+
+The mirror takes 112 um of the bias block's height. Its gate area alone
+(``XPfeed``, ``XPrep`` and ``XPlin``, 2480 um of width at 2 um) is
+4960 um2, so the cell cannot meet the 10000 um2 stretch row with these
+sizes.
 
 2. Current density
 ==================
@@ -179,13 +357,53 @@ The cold FET sits at Vds = 0 and carries no DC current, so its stripes are
 listed at 0 mA. The check covers only average (DC) current, as the LEF
 gives it. RMS heating of the RF current is not checked.
 
+``make check-current`` runs on ``driver_core``. The top cell's list
+(``build/base/driver_core.paths``) joins the RF core's list, the bias
+block's list (``bias_block.paths``) moved to the block's place, and the
+top cell's own wires. The bias currents are stated per device in the bias
+block script, at ff_cold, and each net is held at the largest current of a
+device on it. The nets listed are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Net
+     - Current (mA)
+     - Carried by
+   * - ``vdd``, ``vddb``, bias return on ``vss``
+     - 0.70
+     - ``XPsw`` and every bias leg
+   * - ``pf``, ``sd``
+     - 0.35
+     - ``XPfeed``, ``XRsink``, ``XMsink``
+   * - ``vbcs``
+     - 0.20
+     - ``XRref``, ``XMdiode``
+   * - ``vcas``, ``xr``, ``xl``, ladder taps ``t0`` to ``t2u3``
+     - 0.09
+     - replica ``XPrep``, ``XNrep``, ladder, ``XMrep``
+   * - ``ltop``, ``ld1`` to ``ld3u7``
+     - 0.02
+     - DAC leg ``XPlin`` and its ladder
+
+In the bias block each stripe of a transistor is held at its device's
+current times the fingers it serves over all fingers, and each resistor
+head, riser, track, trunk and via at the whole current of its net. Gate
+rings, gate tabs and risers, tie strips, guard rings, ring joins and
+capacitor plates are idle. The wires that join ``vbcs`` and ``vcas`` to
+the RF core reach only gates and the bypass cap, so they and the core's
+own metal on these nets are idle. The bias return on ``vss`` reaches the
+CS source plate on its own TopMetal1 wire and is held at 0.7 mA there, while
+the plate itself keeps the 25 mA of both halves.
+
 2.3 Results
 -----------
 
 The worst element of each group is listed below, from ``make
-check-current`` on the base preset at the commit that holds this page. All
-620 elements pass, 22 idle boxes are listed, no metal of a DC net lies
-outside them, and the least margin is 17.0 %.
+check-current`` on ``driver_core`` of the base preset. All 5725 elements
+pass, 280 idle boxes are listed, no metal of a DC net lies outside them,
+and the least margin is 29.9 %.
 
 .. list-table::
    :header-rows: 1
@@ -196,61 +414,76 @@ outside them, and the least margin is 17.0 %.
      - Current (mA)
      - Capacity (mA)
      - Margin (%)
-   * - Cascode inner stripe (``Mcasp.source.1``)
-     - Metal1, Metal2
-     - 0.467
-     - 0.562
-     - 17.0
-   * - CS stripe Via2 (``Mcsp.source.1.via2``)
-     - Via2
-     - 0.625
-     - 0.800
-     - 21.9
    * - Gap from the CS source bus to ``vss`` (``vss.left.gap``)
      - Metal3, TopMetal1
      - 12.500
      - 17.838
      - 29.9
-   * - CS inner stripe (``Mcsp.source.1``)
-     - Metal1, Metal2
-     - 0.388
-     - 0.562
-     - 31.1
-   * - Output TopVia1 row (``Mcasp.out.topvia1``)
+   * - CS drain stripe Via2 (``Mcsn.drain.10.via2``)
+     - Via2
+     - 0.556
+     - 0.800
+     - 30.6
+   * - Output TopVia1 row (``Mcasn.out.topvia1``)
      - TopVia1
      - 12.500
      - 18.200
      - 31.3
+   * - Sink source stripe (``XMsink.source.1``)
+     - Metal1, Metal2
+     - 0.350
+     - 0.562
+     - 37.7
+   * - CS inner stripe (``Mcsn.drain.10``)
+     - Metal1, Metal2
+     - 0.344
+     - 0.562
+     - 38.7
    * - CS source bus (``vss.left.bus``)
      - Metal3 to TopMetal1
      - 12.500
      - 20.938
      - 40.3
-   * - Cascode drain bus inside the TopMetal1 (``Mcasp.out.bus``)
-     - Metal3 to Metal5
-     - 6.548
-     - 12.350
-     - 47.0
-   * - Output tab (``Mcasp.out.tab``)
+   * - Sink source riser (``XMsink.source.1.riser``)
+     - Metal2
+     - 0.350
+     - 0.600
+     - 41.7
+   * - Output tab (``Mcasn.out.tab``)
      - TopMetal1
      - 12.500
      - 24.600
      - 49.2
-   * - Cascode drain bus under the TopMetal1 (``Mcasp.out.strap``)
-     - Metal3 to TopMetal1
-     - 12.500
-     - 33.195
-     - 62.3
-   * - CS source Via3 and Via4 (``Mcsp.vss.via3``)
-     - Via3, Via4
-     - 12.500
-     - 40.000
-     - 68.8
-   * - Interstage plate (``xp.plate``)
-     - Metal3
-     - 12.500
-     - 51.760
-     - 75.9
+   * - Bias return TopVia1 (``vss.foot.topvia1``)
+     - TopVia1
+     - 0.700
+     - 1.400
+     - 50.0
+   * - Diode and reference head Via2 (``XRref.b.via2``)
+     - Via2
+     - 0.200
+     - 0.400
+     - 50.0
+   * - Supply trunk Via3 (``trunk.vddb.*.via3``)
+     - Via3
+     - 0.700
+     - 1.600
+     - 56.2
+   * - Feed track and trunk (``mirror.1.pf.track``, ``trunk.pf``)
+     - Metal3, Metal4
+     - 0.350
+     - 0.800
+     - 56.2
+   * - Supply tracks and trunks (``mirror.1.vddb.track``)
+     - Metal3, Metal4
+     - 0.700
+     - 2.000
+     - 65.0
+   * - Cascode inner stripe (``Mcasn.drain.10``)
+     - Metal1, Metal2
+     - 0.195
+     - 0.562
+     - 65.3
 
 Three faults were drawn over copies of the base core by Magic scripts
 (``tests/cases/current_probe_*.tcl``) and checked against the core's own
@@ -319,7 +552,10 @@ The rules of the deck are listed below.
      - diode diffusion in NWell, p-type diode diffusion in PWell
      - not allowed
 
-The base core passes all 31 rule categories.
+``make check-antenna`` runs on ``driver_core``, and the top cell of the
+base preset passes all 31 rule categories. The control inputs (``en``,
+``lin3`` to ``lin0``, ``cas2`` to ``cas0``) reach only gates, so their
+trunks are the longest antennas of the cell.
 
 4. Guard rings
 ==============
@@ -336,10 +572,47 @@ stays closed.
 
 Gate paint in the top cell or beside instances in one cell, a transistor
 whose centre lies on ptap, and an array instance stop the check with an
-error, because it cannot judge them. The base core has 5 transistors, each
-inside a closed ring.
+error, because it cannot judge them.
 
-5. Effect on the RF rows
+``make check-guard`` runs on ``driver_core`` and keeps the message
+``guard ring missing``. The top cell of the base preset has 66 transistor
+instances, 5 in the RF core and 61 in the bias block, each inside a closed
+ring. The planted fault ``guard_ring_deleted`` deletes the cold FET's ring
+in the RF core script and fails on ``core/Mlin``. In ``make test`` a patch
+(``tests/cases/guard_bias_ring_deleted.patch``) leaves out the switch
+group's ring on a copy of the bias block script, and the check fails on
+``bias/XPen`` and ``bias/XPsw`` only.
+
+5. Sign-off
+===========
+
+``signoff run signoff/driver.toml --only drc,lvs`` passes on
+``driver_core`` of the base preset. The kit's DRC deck finds no violation,
+antennas aside, and the extracted netlist matches the flat schematic
+(``build/base/driver_core.spice``) in ports, wiring, device kinds and sizes,
+after the split instances of each large device are merged. The planted
+fault ``interstage_short_lvs`` fails LVS on the top cell.
+
+The rules that shaped the bias block are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Rule
+     - Drawing
+   * - LU.a, LU.b
+     - A tap strip runs over every transistor row, because the rings alone
+       leave the middle of a wide group more than 20 um from a tie.
+   * - TGO.b
+     - Each tap strip lies 1 um above the gate ring, clear of the
+       thick-oxide marker of the hv devices.
+   * - EXTB.a to EXTB.c, Rppd.d
+     - Resistors stand 1.2 um apart, and the EXTBlock hint of each rppd
+       cell is set again by the top-cell script, because Magic saves the
+       hint without its value.
+
+6. Effect on the RF rows
 ========================
 
 The layout mend changed the finger counts, the floorplan and the output and
@@ -380,7 +653,7 @@ signoff/driver.toml``.
      - 3340 um2
      - at most 10000 um2 (stretch)
 
-6. Limits of the checks
+7. Limits of the checks
 =======================
 
 The points below are not checked.
@@ -399,3 +672,8 @@ The points below are not checked.
   drawn across a device passes.
 * The antenna check holds the deck's 31 rule names, and a renamed or added
   rule of the kit fails the check until the list follows it.
+* The bias currents are stated per device in the bias block script from
+  the ff_cold bias figures. They are not read from a simulation, and a
+  change of the bias design must be carried into that table.
+* Each bias net is held at its largest device current along all of its
+  wires, and each stripe at its device's current shared over the fingers.

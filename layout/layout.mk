@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# layout.mk  RF core layout and its own layout checks
+# layout.mk  driver layout and its own layout checks
 # ---------------------------------------------------------------------------
 MAGIC      ?= magic
 MAGICRC    ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -15,26 +15,37 @@ MAGIC_BATCH = $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
 
 .PHONY: layout check-layout check-current check-antenna check-guard
 
-layout: $(BUILD)/rf_core.gds
+layout: $(BUILD)/driver_core.gds
 
-$(BUILD)/rf_core.gds: $(BUILD)/sizes.tcl $(wildcard layout/*.tcl)
+# The device list is written with the sizes.
+$(BUILD)/bias_block.tcl $(BUILD)/driver_core.spice: $(BUILD)/sizes.tcl
+
+$(BUILD)/rf_core.gds: $(BUILD)/sizes.tcl layout/rf_core.tcl layout/draw.tcl
 	PUTSIZER_BUILD=$(BUILD) $(MAGIC_BATCH) layout/rf_core.tcl < /dev/null
 
+$(BUILD)/bias_block.gds: $(BUILD)/bias_block.tcl layout/bias_block.tcl layout/draw.tcl
+	PUTSIZER_BUILD=$(BUILD) $(MAGIC_BATCH) layout/bias_block.tcl < /dev/null
+
+$(BUILD)/driver_core.gds: $(BUILD)/rf_core.gds $(BUILD)/bias_block.gds layout/driver_core.tcl layout/draw.tcl
+	PUTSIZER_BUILD=$(BUILD) $(MAGIC_BATCH) layout/driver_core.tcl < /dev/null
+
 $(BUILD)/rf_core.paths: $(BUILD)/rf_core.gds
+$(BUILD)/bias_block.paths $(BUILD)/bias_block.pins: $(BUILD)/bias_block.gds
+$(BUILD)/driver_core.paths: $(BUILD)/driver_core.gds
 
 # ---------------------------------------------------------------------------
 # Checks that signoff leaves to the project
 # ---------------------------------------------------------------------------
 check-layout: check-current check-antenna check-guard
 
-check-current: $(BUILD)/rf_core.gds $(BUILD)/rf_core.paths
-	$(PYTHON_EXE) layout/check_current.py --gds $(BUILD)/rf_core.gds \
-	    --paths $(BUILD)/rf_core.paths --lef $(TECH_LEF) --layers $(LAYERS) \
+check-current: $(BUILD)/driver_core.gds $(BUILD)/driver_core.paths
+	$(PYTHON_EXE) layout/check_current.py --gds $(BUILD)/driver_core.gds \
+	    --paths $(BUILD)/driver_core.paths --lef $(TECH_LEF) --layers $(LAYERS) \
 	    --limits $(LIMITS)
 
-check-antenna: $(BUILD)/rf_core.gds
-	$(PYTHON_EXE) layout/check_antenna.py --layout $(BUILD)/rf_core.gds \
+check-antenna: $(BUILD)/driver_core.gds
+	$(PYTHON_EXE) layout/check_antenna.py --layout $(BUILD)/driver_core.gds \
 	    --run-folder $(BUILD)/antenna
 
-check-guard: $(BUILD)/rf_core.gds
-	GUARD_LAYOUT=$(BUILD)/rf_core.gds $(MAGIC_BATCH) layout/check_guard.tcl < /dev/null
+check-guard: $(BUILD)/driver_core.gds
+	GUARD_LAYOUT=$(BUILD)/driver_core.gds $(MAGIC_BATCH) layout/check_guard.tcl < /dev/null

@@ -4,8 +4,10 @@
 # Run in batch Magic with the kit's magicrc. PUTSIZER_BUILD names the build
 # folder that holds sizes.tcl (default build/base).
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 namespace eval rf_core {
-    namespace path {::tcl::mathop ::tcl::mathfunc}
+    namespace path {::tcl::mathop ::tcl::mathfunc ::draw}
 
     # project rules in um
     variable rules [dict create \
@@ -50,23 +52,6 @@ namespace eval rf_core {
 # ---------------------------------------------------------------------------
 # Drawing helpers
 # ---------------------------------------------------------------------------
-proc rf_core::Snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rf_core::Box {x0 y0 x1 y1} {
-    set left   [Snap [min $x0 $x1]]
-    set right  [Snap [max $x0 $x1]]
-    set bottom [Snap [min $y0 $y1]]
-    set top    [Snap [max $y0 $y1]]
-    box values ${left}um ${bottom}um ${right}um ${top}um
-}
-
-proc rf_core::Paint {layer x0 y0 x1 y1} {
-    Box $x0 $y0 $x1 $y1
-    paint $layer
-}
-
 # square pad on a point
 proc rf_core::Pad {layer x y size} {
     set half [/ $size 2.0]
@@ -122,11 +107,6 @@ proc rf_core::Net {name share layer x y} {
     lappend nets [list net $name $share $layer $x $y]
 }
 
-# box corners on the drawing grid, as Box paints them
-proc rf_core::Corners {x0 y0 x1 y1} {
-    return [list [Snap [min $x0 $x1]] [Snap [min $y0 $y1]] [Snap [max $x0 $x1]] [Snap [max $y0 $y1]]]
-}
-
 proc rf_core::Region {name net share layers axis x0 y0 x1 y1} {
     variable elements
     lappend elements [list region $name $net $share $layers $axis {*}[Corners $x0 $y0 $x1 $y1]]
@@ -145,21 +125,7 @@ proc rf_core::Idle {name net layers x0 y0 x1 y1} {
 proc rf_core::WritePaths {path} {
     variable nets
     variable elements
-    set channel [open $path w]
-    puts $channel "# [file tail $path]  written by layout/rf_core.tcl, do not edit"
-    puts $channel [format "# %-5s %-22s %-9s %-11s %9s %9s" kind name share layer x y]
-    foreach net $nets {
-        lassign $net kind name share layer x y
-        puts $channel [format "%-7s %-22s %-9.6f %-11s %9.3f %9.3f" $kind $name $share $layer $x $y]
-    }
-    puts $channel [format "# %-5s %-22s %-5s %-9s %-34s %-4s %9s %9s %9s %9s" \
-        kind name net share layers axis x0 y0 x1 y1]
-    foreach element $elements {
-        lassign $element kind name net share layers axis x0 y0 x1 y1
-        puts $channel [format "%-7s %-22s %-5s %-9.6f %-34s %-4s %9.3f %9.3f %9.3f %9.3f" \
-            $kind $name $net $share $layers $axis $x0 $y0 $x1 $y1]
-    }
-    close $channel
+    ::draw::WritePaths $path rf_core.tcl $nets $elements
 }
 
 # ---------------------------------------------------------------------------

@@ -1,10 +1,12 @@
 # ---------------------------------------------------------------------------
-# layout.test  RF core layout script and guard-ring check
+# layout.test  layout scripts and the guard-ring check
 # ---------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 set drawing [file join $root layout rf_core.tcl]
+set block   [file join $root layout bias_block.tcl]
+set top     [file join $root layout driver_core.tcl]
 set guard   [file join $root layout check_guard.tcl]
 
 # batch Magic run, as {status output}
@@ -46,15 +48,55 @@ proc withoutRing {name group} {
     }
     set script [file join $folder rf_core.tcl]
     writeFile $script $text
+    file copy [file join [file dirname $drawing] draw.tcl] $folder
     return $script
 }
 
-# current check of a layout against the base core's element list
-proc currentCheck {layout} {
+# top cell drawn from the base sizes and a device list, with the bias block
+# drawn by SCRIPT
+proc drawDriver {name devices {script {}}} {
+    global cases block top
+    if {$script eq {}} {
+        set script $block
+    }
+    set folder [file dirname [drawCore driver-$name [file join $cases rf_core_base_sizes.tcl]]]
+    file copy $devices [file join $folder bias_block.tcl]
+    foreach step [list $script $top] {
+        lassign [magicRun $step PUTSIZER_BUILD $folder] status output
+        if {$status} {
+            error "layout of $name failed: $output"
+        }
+    }
+    return [file join $folder driver_core.gds]
+}
+
+# bias block script of a case folder, as {status output}
+proc drawBlock {folder} {
+    global block
+    return [magicRun $block PUTSIZER_BUILD $folder]
+}
+
+# copy of the bias block script with a patch from the cases applied
+proc patchedBlock {name patch} {
+    global block cases
+    set folder [runFolder layout-patched-$name]
+    file mkdir [file join $folder layout]
+    file copy $block [file join $folder layout bias_block.tcl]
+    file copy [file join [file dirname $block] draw.tcl] [file join $folder layout]
+    exec patch -p1 -F0 -d $folder -i [file join $cases $patch]
+    return [file join $folder layout bias_block.tcl]
+}
+
+# current check of a layout against an element list, the base core's by
+# default
+proc currentCheck {layout {paths {}}} {
     global env root base
+    if {$paths eq {}} {
+        set paths [file join [file dirname $base] rf_core.paths]
+    }
     set kit [file join $env(PDK_ROOT) ihp-sg13g2]
     set status [catch {exec $env(PYTHON_EXE) [file join $root layout check_current.py] \
-        --gds $layout --paths [file join [file dirname $base] rf_core.paths] \
+        --gds $layout --paths $paths \
         --lef [file join $kit libs.ref sg13g2_stdcell lef sg13g2_tech.lef] \
         --layers [file join $kit libs.tech klayout tech sg13g2.lyp] \
         --limits [file join $root signoff driver.limits.toml] 2>@1} output]
@@ -264,6 +306,103 @@ test layout-2.8 {a layout without transistors fails} -setup {
 } -match glob -result {1 *check_guard: no transistor in *caponly.gds*}
 
 # ---------------------------------------------------------------------------
+# Top cell
+# ---------------------------------------------------------------------------
+set driver [drawDriver base [file join $cases layout_bias_block.tcl]]
+
+# top cells of a GDS, by KLayout
+proc topCells {layout} {
+    global env
+    return [exec $env(PYTHON_EXE) -c {
+import sys, klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+print(" ".join(cell.name for cell in layout.top_cells()))
+} $layout]
+}
+
+test layout-5.1 {the top cell is the only top cell of its GDS} -body {
+    topCells $driver
+} -result driver_core
+
+test layout-5.2 {the ports are in the schematic's order and the inner nets are labelled} -body {
+    set text [readFile [file join [file dirname $driver] driver_core.mag]]
+    set ports {}
+    set labels {}
+    foreach {- name index} [regexp -all -inline -line {^rlabel \S+ \S+ \S+ \S+ \S+ \S+ (\S+)$(?:\nport (\d+) .*$)?} $text] {
+        if {$index ne {}} {
+            lappend ports $index $name
+        } else {
+            lappend labels $name
+        }
+    }
+    list [dict values [lsort -integer -stride 2 $ports]] [lsort $labels]
+} -result {{inp inn outp outn vdd vss en lin3 lin2 lin1 lin0 cas2 cas1 cas0} {vbcs vcas vlin xn xp}}
+
+test layout-5.3 {the bias block follows the finger count of its device list} -setup {
+    set folder [runFolder layout-block-fingers]
+    set text [readFile [file join $cases layout_bias_block.tcl]]
+    regsub {(XMdiode +\{nodes \{vbcs vbcs vss vss\} model sg13_lv_nmos ng) 1 } $text {\1 2 } text
+    writeFile [file join $folder bias_block.tcl] $text
+} -body {
+    lassign [drawBlock $folder] status output
+    set paths [readFile [file join $folder bias_block.paths]]
+    list $status [llength [regexp -all -inline -line {^region\s+XMdiode\.(?:drain|source)\.\d+\s} $paths]]
+} -result {0 3}
+
+test layout-5.4 {a device on nodes the block does not route fails} -setup {
+    set folder [runFolder layout-block-nodes]
+    set text [readFile [file join $cases layout_bias_block.tcl]]
+    set text [string map {"{sd vbcs vss vss}" "{sd vcas vss vss}"} $text]
+    writeFile [file join $folder bias_block.tcl] $text
+} -body {
+    drawBlock $folder
+} -match glob -result {1 *bias_block.tcl: device XMsink has nodes {sd vcas vss vss}, the layout routes {sd vbcs vss vss}*}
+
+test layout-5.5 {a device the block does not know fails} -setup {
+    set folder [runFolder layout-block-unknown]
+    set text [readFile [file join $cases layout_bias_block.tcl]]
+    regsub {\n\}\s*$} $text "\n    XCextra {nodes {vlin vss} model cap_cmim ng 1 w 5 l 5}\n\}\n" text
+    writeFile [file join $folder bias_block.tcl] $text
+} -body {
+    drawBlock $folder
+} -match glob -result {1 *bias_block.tcl: device XCextra is not in the bias block's topology*}
+
+test layout-5.6 {a missing device list fails} -setup {
+    set folder [runFolder layout-block-nolist]
+} -body {
+    drawBlock $folder
+} -match glob -result {1 *bias_block.tcl: cannot read device list *bias_block.tcl*}
+
+test layout-5.7 {the top cell passes the guard check} -body {
+    guardCheck $driver
+} -match glob -result {0 *check_guard: 66 transistors inside closed ptap rings*}
+
+test layout-5.8 {without the switch ring only the switch devices fail} -body {
+    set script [patchedBlock noswitch guard_bias_ring_deleted.patch]
+    lassign [guardCheck [drawDriver noswitch [file join $cases layout_bias_block.tcl] $script]] status output
+    list $status [lsort [regexp -all -inline {guard ring missing: \S+} $output]]
+} -result {1 {{guard ring missing: bias/XPen} {guard ring missing: bias/XPsw}}}
+
+test layout-5.9 {the top cell passes the current check with no unlisted metal} -body {
+    lassign [currentCheck $driver [file join [file dirname $driver] driver_core.paths]] status output
+    list $status [regexp -line {^\S+\s+unlisted\s} $output] [regexp -line {^check_current: \d+ elements and \d+ idle boxes} $output]
+} -result {0 0 1}
+
+test layout-5.10 {a bypass cap added to the topology is drawn in its group} -setup {
+    set folder [runFolder layout-block-cap]
+    set text [readFile [file join $cases layout_bias_block.tcl]]
+    regsub {\n\}\s*$} $text "\n    XCvlin {nodes {vlin vss} model cap_cmim ng 1 w 10 l 10}\n\}\n" text
+    writeFile [file join $folder bias_block.tcl] $text
+} -body {
+    lassign [magicRun [patchedBlock cap layout_bias_cap.patch] PUTSIZER_BUILD $folder] status output
+    set view  [readFile [file join $folder bias_block.mag]]
+    set paths [readFile [file join $folder bias_block.paths]]
+    list $status [regexp -line {^use cap_cmim_\S+ +XCvlin$} $view] \
+        [regexp -all -inline -line {^idle\s+XCvlin\.\S+} $paths]
+} -result {0 1 {{idle    XCvlin.plate} {idle    XCvlin.bottom.4} {idle    XCvlin.bottom.3} {idle    XCvlin.bottom.2} {idle    XCvlin.bottom.riser}}}
+
+# ---------------------------------------------------------------------------
 # Planted faults
 # ---------------------------------------------------------------------------
 # signoff applies each patch to a copy of the project, so a patch that no
@@ -275,6 +414,6 @@ test layout-4.1 {every planted fault patch applies to the tree without fuzz or o
         lappend results [file tail $path] [expr {$status == 0 && ![regexp {offset|fuzz} $output]}]
     }
     set results
-} -result {cs_width_halved.patch 1 guard_ring_deleted.patch 1 interstage_short_lvs.patch 1 neutralisation_twice_cgd.patch 1}
+} -result {cs_mirror_halved.patch 1 cs_width_halved.patch 1 guard_ring_deleted.patch 1 interstage_short_lvs.patch 1 neutralisation_twice_cgd.patch 1}
 
 cleanupTests
