@@ -7,6 +7,9 @@
 * defaults for a run by hand; the corner's values are set after these and win
 .param vdd = 1.8  q_ind = 15  q_cap = 50  k_balun = 0.8
 
+* KLU solves the extracted core about twice as fast as SPARSE.
+.option klu
+
 .param w0 = {2*3.141592653589793*f0}
 .csparam f1 = {f0 - 5e6}
 .csparam f2 = {f0 + 5e6}
@@ -55,7 +58,7 @@ Rbp    bp   inp  {1/(q_cap*w0*20p)}
 Cbn    gn   bn   20p
 Rbn    bn   inn  {1/(q_cap*w0*20p)}
 
-Xdut   inp  inn  outp outn vbcs vcas vlin 0 rf_core
+Xdut   inp  inn  outp outn vdd  0    en   lin3 lin2 lin1 lin0 cas2 cas1 cas0 driver_core
 
 Xbout  p2   outp outn vdd  balun ldev={l_drain} rdev={r_drain} cdev={c_drain}
 Rload  p2   0    50
@@ -63,12 +66,21 @@ Rload  p2   0    50
 *******************************************************************************
 * Bias
 *******************************************************************************
-* As in the sp bench, vlin is the replica's interstage level plus the code's
-* offset, or vss at code 0.
+* As in the sp bench, the control pins carry the tool's codes.
 Vdd    vdd  0    {vdd}
-Xbias  vdd  0    vbcs vcas bench_bias
-Blin   vlinr 0   v = {lin_gain} * v(xbias.xr)
-Vlin   vlin vlinr {lin_offset}
+Ven    en   0    {vdd}
+Vlin3  lin3 0    {vdd*lin_b3}
+Vlin2  lin2 0    {vdd*lin_b2}
+Vlin1  lin1 0    {vdd*lin_b1}
+Vlin0  lin0 0    {vdd*lin_b0}
+Vcas2  cas2 0    {vdd*cas_b2}
+Vcas1  cas1 0    {vdd*cas_b1}
+Vcas0  cas0 0    {vdd*cas_b0}
+
+* Newton starts from the tool's modelled levels of the labelled nets. From
+* zero the extracted core falls back on source stepping at every operating
+* point, about six times slower. Every node named here must exist.
+.nodeset v(xdut.vbcs)={op_vbcs} v(xdut.vcas)={op_vcas} v(xdut.xp)={op_xp} v(xdut.xn)={op_xp}
 
 *******************************************************************************
 * Analyses

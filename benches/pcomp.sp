@@ -13,7 +13,7 @@
 
 .param w0 = {2*3.141592653589793*f0}
 .csparam fc       = {f0}
-.csparam lin_code = {abs(lin_gain) + abs(lin_offset)}
+.csparam lin_code = {lin_b0 + 2*lin_b1 + 4*lin_b2 + 8*lin_b3}
 
 * EMF amplitude, set by the sweep through alterparam
 .param emf = 1m
@@ -60,7 +60,7 @@ Rbp    bp   inp  {1/(q_cap*w0*20p)}
 Cbn    gn   bn   20p
 Rbn    bn   inn  {1/(q_cap*w0*20p)}
 
-Xdut   inp  inn  outp outn vbcs vcas vlin 0 rf_core
+Xdut   inp  inn  outp outn vdd  0    en   lin3 lin2 lin1 lin0 cas2 cas1 cas0 driver_core
 
 Xbout  p2   outp outn vdd  balun ldev={l_drain} rdev={r_drain} cdev={c_drain}
 Rload  p2   0    50
@@ -68,18 +68,28 @@ Rload  p2   0    50
 *******************************************************************************
 * Bias
 *******************************************************************************
-* As in the sp bench, the bias block runs as its schematic and vlin is the
-* replica's interstage level plus the code's offset, or vss at code 0. Vdd
-* feeds the bias block and the drains, so its current is the whole supply.
+* As in the sp bench, the control pins carry the tool's codes. Vdd feeds
+* the core and the drains, so its current is the whole supply.
 Vdd    vdd  0    {vdd}
-Xbias  vdd  0    vbcs vcas bench_bias
-Blin   vlinr 0   v = {lin_gain} * v(xbias.xr)
-Vlin   vlin vlinr {lin_offset}
+Ven    en   0    {vdd}
+Vlin3  lin3 0    {vdd*lin_b3}
+Vlin2  lin2 0    {vdd*lin_b2}
+Vlin1  lin1 0    {vdd*lin_b1}
+Vlin0  lin0 0    {vdd*lin_b0}
+Vcas2  cas2 0    {vdd*cas_b2}
+Vcas1  cas1 0    {vdd*cas_b1}
+Vcas0  cas0 0    {vdd*cas_b0}
+
+* Newton starts from the tool's modelled levels of the labelled nets. From
+* zero the extracted core falls back on source stepping at every operating
+* point, about six times slower. Every node named here must exist.
+.nodeset v(xdut.vbcs)={op_vbcs} v(xdut.vcas)={op_vcas} v(xdut.xp)={op_xp} v(xdut.xn)={op_xp}
 
 *******************************************************************************
 * Power sweeps
 *******************************************************************************
 .save v(src) v(p2) i(vdd) v(xdut.xp) v(xdut.xn) v(outp) v(outn)
+.save v(xdut.vbcs) v(xdut.sd) v(xdut.xl)
 
 * Each step starts from a fresh operating point by alterparam and reset: an
 * operating point solved from the end of the previous transient can converge
@@ -139,7 +149,13 @@ foreach file pcomp_lin_on.dat pcomp_lin_off.dat
       tran $&sample $&window_stop $&window_start $&sample
 
       * Vds peaks over the window points
-      let lv_peak[index] = max(max(vecmax(abs(v(xdut.xp))), vecmax(abs(v(xdut.xn)))), vecmax(abs(v(xdut.xp) - v(xdut.xn))))
+      * The thin-oxide bias devices all have their source on vss: XMdiode
+      * on vbcs, XMsink on sd and XMrep on xl. Every thick-oxide bias
+      * device sits between vdd or vddb and vss, so it sees at most the
+      * supply and is not probed.
+      let core_peak = max(max(vecmax(abs(v(xdut.xp))), vecmax(abs(v(xdut.xn)))), vecmax(abs(v(xdut.xp) - v(xdut.xn))))
+      let bias_peak = max(max(vecmax(abs(v(xdut.vbcs))), vecmax(abs(v(xdut.sd)))), vecmax(abs(v(xdut.xl))))
+      let lv_peak[index] = max(core_peak, bias_peak)
       let hv_peak[index] = max(vecmax(abs(v(outp) - v(xdut.xp))), vecmax(abs(v(outn) - v(xdut.xn))))
 
       * fundamentals on an even grid, trapezoidal over whole periods
@@ -193,8 +209,10 @@ foreach file pcomp_lin_on.dat pcomp_lin_off.dat
   if lin_code = 0
     let same = 1
   end
-  alterparam lin_gain = 0
-  alterparam lin_offset = 0
+  alterparam lin_b0 = 0
+  alterparam lin_b1 = 0
+  alterparam lin_b2 = 0
+  alterparam lin_b3 = 0
 end
 .endc
 .end

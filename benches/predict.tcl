@@ -10,6 +10,7 @@ namespace eval ::predict {
         cgd  cs_cgd_f  cgd_err_pct
         id   cs_id_a   id_err_pct
     }
+    variable cell   driver_core
     variable gates  {p inp n inn}
     variable saved  {gm ids cgd cgdol}
     variable needed {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP}
@@ -76,11 +77,12 @@ proc ::predict::predictions {path corner} {
 # ---------------------------------------------------------------------------
 # CS devices
 # ---------------------------------------------------------------------------
-# The CS devices are the sg13_lv_nmos instances of rf_core with their gate
-# on inp or inn: one for each side in the schematic, one for each finger in
-# the extracted netlist. Extracted nets carry a suffix after a double
+# The CS devices are the sg13_lv_nmos instances of the top cell with their
+# gate on inp or inn: one for each side in the schematic, one for each
+# finger in the extracted netlist. Extracted nets carry a suffix after a double
 # underscore (inp__label2xt26), so a gate matches NET or NET__*.
 proc ::predict::devices {text} {
+    variable cell
     variable gates
     set lines {}
     foreach line [split [string tolower $text] \n] {
@@ -99,7 +101,7 @@ proc ::predict::devices {text} {
         set words [regexp -all -inline {\S+} $line]
         switch -glob -- [lindex $words 0] {
             .subckt {
-                set inside [expr {[lindex $words 1] eq "rf_core"}]
+                set inside [expr {[lindex $words 1] eq $cell}]
                 incr found $inside
             }
             .ends {
@@ -126,11 +128,11 @@ proc ::predict::devices {text} {
     }
 
     if {$found == 0} {
-        error "the netlist holds no subcircuit rf_core"
+        error "the netlist holds no subcircuit $cell"
     }
     dict for {side net} $gates {
         if {[llength [dict get $sides $side]] == 0} {
-            error "no CS device found in rf_core: no sg13_lv_nmos has its gate on $net"
+            error "no CS device found in $cell: no sg13_lv_nmos has its gate on $net"
         }
     }
     return $sides
@@ -144,22 +146,30 @@ proc ::predict::vector {instance name} {
 }
 
 # The header comes after the bench values, so the corner's values win. The
-# cold FET's gate draws no current and its channel sits at Vds = 0, so its
-# gate is simply held at vss.
+# core biases itself from its pins at the tool's codes, the drains sit at
+# vdd as behind the bench's balun, and the inputs take their DC level from
+# the core's own feed resistors.
 proc ::predict::deck {corner header include netlist sides} {
+    variable cell
     variable saved
     set lines [list \
-        "* predict  CS operating point of rf_core at $corner" \
+        "* predict  CS operating point of $cell at $corner" \
         ".include $include" \
         ".include $header" \
         ".include $netlist" \
         "" \
         "Vdd   vdd  0    {vdd}" \
-        "Xbias vdd  0    vbcs vcas bench_bias" \
-        "Vlin  vlin 0    0" \
+        "Ven   en   0    {vdd}" \
+        "Vlin3 lin3 0    {vdd*lin_b3}" \
+        "Vlin2 lin2 0    {vdd*lin_b2}" \
+        "Vlin1 lin1 0    {vdd*lin_b1}" \
+        "Vlin0 lin0 0    {vdd*lin_b0}" \
+        "Vcas2 cas2 0    {vdd*cas_b2}" \
+        "Vcas1 cas1 0    {vdd*cas_b1}" \
+        "Vcas0 cas0 0    {vdd*cas_b0}" \
         "Vop   outp vdd  0" \
         "Von   outn vdd  0" \
-        "Xdut  inp  inn  outp outn vbcs vcas vlin 0 rf_core" \
+        "Xdut  inp  inn  outp outn vdd  0    en   lin3 lin2 lin1 lin0 cas2 cas1 cas0 $cell" \
         "" \
         ".control" \
         "set num_threads=1" \

@@ -7,6 +7,9 @@
 * defaults for a run by hand; the corner's values are set after these and win
 .param vdd = 1.8  q_ind = 15  q_cap = 50  k_balun = 0.8
 
+* KLU solves the extracted core about twice as fast as SPARSE.
+.option klu
+
 .param w0 = {2*3.141592653589793*f0}
 .csparam fc = {f0}
 
@@ -50,7 +53,7 @@ Rbp    bp   inp  {1/(q_cap*w0*20p)}
 Cbn    gn   bn   20p
 Rbn    bn   inn  {1/(q_cap*w0*20p)}
 
-Xdut   inp  inn  outp outn vbcs vcas vlin 0 rf_core
+Xdut   inp  inn  outp outn vdd  0    en   lin3 lin2 lin1 lin0 cas2 cas1 cas0 driver_core
 
 Xbout  p2   outp outn vdd  balun ldev={l_drain} rdev={r_drain} cdev={c_drain}
 V2     p2   0    dc 0 ac 0 portnum 2 z0 50
@@ -58,15 +61,22 @@ V2     p2   0    dc 0 ac 0 portnum 2 z0 50
 *******************************************************************************
 * Bias
 *******************************************************************************
-* Until the bias block is drawn into the core, the bench runs its schematic:
-* the kept reference feeds the CS gates through the core's feed resistors and
-* the replica at the default code holds vcas. The linearizer DAC is not drawn
-* yet, so vlin is the replica's interstage level plus the code's offset, or
-* vss at code 0, as the DAC will give it.
+* The core biases itself. Until the serial register lands, the control pins
+* are driven at VDD levels with the codes that the tool chose.
 Vdd    vdd  0    {vdd}
-Xbias  vdd  0    vbcs vcas bench_bias
-Blin   vlinr 0   v = {lin_gain} * v(xbias.xr)
-Vlin   vlin vlinr {lin_offset}
+Ven    en   0    {vdd}
+Vlin3  lin3 0    {vdd*lin_b3}
+Vlin2  lin2 0    {vdd*lin_b2}
+Vlin1  lin1 0    {vdd*lin_b1}
+Vlin0  lin0 0    {vdd*lin_b0}
+Vcas2  cas2 0    {vdd*cas_b2}
+Vcas1  cas1 0    {vdd*cas_b1}
+Vcas0  cas0 0    {vdd*cas_b0}
+
+* Newton starts from the tool's modelled levels of the labelled nets. From
+* zero the extracted core falls back on source stepping at every operating
+* point, about six times slower. Every node named here must exist.
+.nodeset v(xdut.vbcs)={op_vbcs} v(xdut.vcas)={op_vcas} v(xdut.xp)={op_xp} v(xdut.xn)={op_xp}
 
 *******************************************************************************
 * Analyses
@@ -76,10 +86,6 @@ op
 let xp_v = v(xdut.xp)
 let xn_v = v(xdut.xn)
 print xp_v xn_v
-let lin_vss = -v(vlinr)
-let lin_vdd = vdd - v(vlinr)
-set lin_vss = "$&lin_vss"
-set lin_vdd = "$&lin_vdd"
 sp dec 100 0.1G 10G
 wrdata sp_sweep.dat S_1_1 S_2_1 S_1_2 S_2_2
 sp lin 1 $&fc $&fc
@@ -87,12 +93,21 @@ wrdata sp_carrier.dat S_1_1 S_2_1 S_1_2 S_2_2
 ac lin 1 $&fc $&fc
 wrdata ac_carrier.dat v(outp) v(outn)
 
-* stability with the linearizer gate at vss and at vdd
-alter vlin dc = $lin_vss
-sp dec 100 0.1G 10G
-wrdata sp_sweep_lin_off.dat S_1_1 S_2_1 S_1_2 S_2_2
-alter vlin dc = $lin_vdd
-sp dec 100 0.1G 10G
-wrdata sp_sweep_lin_on.dat S_1_1 S_2_1 S_1_2 S_2_2
+* stability at the end codes of both DACs, every bit of a bus at 0 or 1;
+* the file's first digit is the cas bus, the second the lin bus
+foreach cas 0 1
+  foreach lin 0 1
+    alterparam cas_b0 = $cas
+    alterparam cas_b1 = $cas
+    alterparam cas_b2 = $cas
+    alterparam lin_b0 = $lin
+    alterparam lin_b1 = $lin
+    alterparam lin_b2 = $lin
+    alterparam lin_b3 = $lin
+    reset
+    sp dec 100 0.1G 10G
+    wrdata sp_sweep_end{$cas}{$lin}.dat S_1_1 S_2_1 S_1_2 S_2_2
+  end
+end
 .endc
 .end

@@ -12,7 +12,7 @@ if {[llength $argv] == 1} {
 
 if {[catch {
     set sweeps {}
-    foreach name {sp_sweep sp_sweep_lin_off sp_sweep_lin_on} {
+    foreach name $::putsizer::sparam::sweeps {
         lappend sweeps [::putsizer::sparam::read [file join $folder $name.dat] 4]
     }
     set carrier [::putsizer::sparam::read [file join $folder sp_carrier.dat] 4]

@@ -101,8 +101,9 @@ The findings of the first review are listed below.
      - The linearizer sweep runs at every corner, and ``vlin`` is referenced
        to the interstage level.
      - ``putsizer linearize`` runs 3 widths and 16 codes at all three
-       corners and keeps 10 um at code 15 (Linearizer sweep). In the benches
-       ``vlin`` is the replica's interstage level plus the code's offset.
+       corners and keeps 10 um at code 15 (Linearizer sweep). ``vlin``
+       comes from the drawn linearizer DAC, a ladder on the replica's
+       interstage node, in the sweep and in every bench (Linearizer DAC).
        ``pcomp.ampm_peak_deg`` after extraction: 2.74 deg at ff_cold, the
        worst corner (Large-signal benches, section 4).
    * - R8
@@ -129,9 +130,9 @@ The findings of the first review are listed below.
      - ``vcas`` comes from a replica stack trimmed by the 3-bit code.
      - Interstage level printed at every corner. The replica is simulated
        on the schematic in the bias study, which gives the interstage level
-       of every code at every corner (Bias reference study, section 5). It
-       is not drawn into the core yet, so the ``sp`` bench still prints
-       ``xp_v`` and ``xn_v`` with an ideal ``vcas`` of 1.75 V.
+       of every code at every corner (Bias reference study, section 5), and
+       is drawn into ``driver_core``. The ``idd`` bench prints the
+       interstage level after a supply ramp at every corner.
 
 3. Second review
 ================
@@ -167,9 +168,11 @@ run on each.
      - high
      - Every drain and source node of the bias block will be labelled, and
        the Vds figures will also be taken over the ``pd`` transient.
-     - ``pcomp`` takes the Vds rows over every device of the core. The
-       bias block's nodes and the ``pd`` transient come with the drawn bias
-       block and are listed on ``signoff/pending``.
+     - ``pcomp`` takes the Vds rows over every device of the RF core and
+       over the thin-oxide nodes of the bias block (``vbcs``, ``sd`` and
+       ``xl``). Every thick-oxide device of the bias block sits between the
+       supply and ``vss``. The ``pd`` transient comes with the serial
+       register and is listed on ``signoff/pending``.
    * - S3
      - No bench enabled the driver a second time, so a start-up node that
        stays charged in power-down was not seen.
@@ -186,8 +189,9 @@ run on each.
        prints the least K and largest delta of all three sweeps. On the
        schematic at ss_hot the least K fell from 12.5 at the default code
        to 9.2 over the three (``signoff sim signoff/driver.toml sp
-       --schematic``). The cascode DAC end codes are not built yet.
-     - ``sp.k_min`` and ``sp.delta_max``, three sweeps at every corner.
+       --schematic``). With the DACs drawn, the extra sweeps run at the
+       four pairs of end codes (cas 0 or 7 with lin 0 or 15).
+     - ``sp.k_min`` and ``sp.delta_max``, five sweeps at every corner.
 
 4. Review of the cascode headroom change
 ========================================

@@ -35,13 +35,25 @@ below from the two sweeps, with the arithmetic in ``tcl/putsizer/pcomp.tcl``.
      - Average supply current at the 1 dB point, every bias current
        included
    * - ``lv_vds_peak_v``
-     - Largest of ``|v(xp)|``, ``|v(xn)|`` and ``|v(xp) - v(xn)|`` over the
-       steps up to 3 dB past the 1 dB point, both codes
+     - Largest of ``|v(xp)|``, ``|v(xn)|``, ``|v(xp) - v(xn)|``,
+       ``|v(vbcs)|``, ``|v(sd)|`` and ``|v(xl)|`` over the steps up to 3 dB
+       past the 1 dB point, both codes
    * - ``hv_vds_peak_v``
      - Largest of ``|v(outp) - v(xp)|`` and ``|v(outn) - v(xn)|`` over the
        same steps
    * - ``lin_op1db_gain_db``
      - OP1dB at the chosen code less OP1dB at code 0
+
+The thin-oxide devices of the bias block all have their source on ``vss``,
+so their Vds is the level of their drain: ``vbcs`` for the diode
+``XMdiode``, ``sd`` for the replica's sink ``XMsink`` and ``xl`` for the
+replica's foot ``XMrep``. The cold FET sits at Vds = 0 between ``xp`` and
+``xn``, and its gate-to-channel voltage is not a Vds. Every thick-oxide
+device of the bias block lies between ``vdd`` or ``vddb`` and ``vss``, so it
+sees at most the supply and is not probed. The inner nets are probed by
+their schematic names, which the extracted netlist keeps where the layout
+matches the schematic. Under a layout fault only the nets labelled in the
+top cell keep their names, and a probe of a missing net stops the run.
 
 Gain and phase are referred to the EMF, never to the input node, because
 the input node moves with S11 as the gate capacitance changes with drive.
@@ -67,7 +79,10 @@ figure 0.12 dB lower at tt on the extracted core.
 ===============
 
 Each method runs once on behavioural networks of known answer through the
-bench's own source, load, bias and control script, in ``make test``.
+bench's own source, load, core instance, pin sources and control script, in
+``make test``. The network is a behavioural ``driver_core`` with the cell's
+ports, which decodes its codes from the pins, and ideal baluns stand in for
+the bench's.
 
 .. list-table::
    :header-rows: 1
@@ -89,6 +104,12 @@ bench's own source, load, bias and control script, in ``make test``.
    * - Vds peak (``pcomp-7.2``)
      - sines of known amplitude on a known bias
      - 0.900 V and 2.099 V against 0.9 V and 2.1 V
+   * - Vds peak of the bias block (``pcomp-7.7``)
+     - each of ``vbcs``, ``sd`` and ``xl`` in turn above the core's nets
+     - within 1 mV of its level
+   * - Supply current (``idd-1.1``, ``idd-1.2``)
+     - a self-biased stand-in reference with and without a start term
+     - 15.59 mA against 15.59 mA, and below 1 uA at rest
    * - IMD3 (``imd3-4.1``)
      - cubic source a1 = 10, a3 = -50
      - each phasor within 1 % of the closed form (about 0.4 %)
@@ -153,5 +174,54 @@ corner for each sweep and the two-tone bench about 330 s a corner.
 The linearizer at its kept code lowers AM-PM and costs some OP1dB, so the
 stretch row on the OP1dB gain is missed at every corner. No width and code
 of the linearizer sweep raises OP1dB above that of code 0 (Linearizer
-sweep). The Vds rows cover the core's devices only. The bias block's
-devices and the power-down transient come with the drawn bias block.
+sweep). The Vds rows cover the core's devices and the thin-oxide devices of
+the bias block in the enabled sweep. The power-down transient comes with
+the ``pd`` bench.
+
+5. Quiescent supply
+===================
+
+``benches/idd.sp`` runs the core enabled at the tool's codes with no RF
+drive. The inputs rest at the core's own bias with a 20 pF bench capacitor
+to ground each, and the drains are fed from ``vdd`` through ideal 1 uH
+chokes. The supply rises from 0 V to the corner's value in 2 us, with the
+enable and code pins following it, and the transient runs 500 steps of
+20 ns. ``idd_ma`` is the average supply current over the last 50 steps,
+and ``interstage_v`` is printed twice, for ``xp`` and ``xn``, averaged over
+the same window. The run stops with an error if the averages of the last
+two windows of 50 steps differ by more than 1 % and 1 uA, so a current that
+is still moving is never reported. With KLU the run took 37 s of CPU time
+on the extracted core at ss_hot.
+
+Every reference is at zero current when the supply is at 0 V, so a
+reference that can rest there stays there and reads near 0 mA, where an
+operating point at the full supply could land in its enabled state. The
+kept reference has no such state. It is a resistor-fed mirror, ``XRref``
+from ``vddb`` into the diode ``XMdiode``, whose only operating point with
+``en`` set carries (vddb - Vgs) / R, and it has no start-up device. A copy
+with a start-up device removed therefore cannot be made, and no such fault
+is run. The ramp's ability to see a reference at rest is shown instead on
+the stand-in of ``idd-1.2``.
+
+The figures on the schematic (``signoff sim signoff/driver.toml idd
+--schematic``) are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 30
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Row
+   * - ``idd_ma``
+     - 18.96
+     - 15.30
+     - 23.38
+     - at most 25 mA
+   * - ``interstage_v``
+     - 0.501
+     - 0.491
+     - 0.512
+     - none

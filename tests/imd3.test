@@ -131,20 +131,40 @@ test imd3-3.7 {an empty file fails} -setup {
 # ---------------------------------------------------------------------------
 # The bench's control block against a cubic in closed form
 # ---------------------------------------------------------------------------
-# The bench's tone sources, source and load resistors, frequencies and
-# control block drive tests/cases/imd3_cubic.sp, v = a1 u + a3 u^3. For two
-# tones of amplitude A at its input, each tone leaves the cubic at
-# a1 A + 9/4 a3 A^3 and each product at 3/4 a3 A^3, and the line halves
-# both and delays them by td. The sources are sines, so a term
-# c sin(w t) reaches p2 as the phasor c/2 (-sin(w td) - j cos(w td)).
-proc cubicDeck {a3 {edit {}}} {
+# The bench's own deck with the baluns and DC blocks left out: its tones,
+# source and load resistors, core instance, pin sources and control block
+# drive the stand-in of tests/cases/imd3_cubic.inc, v = a1 u + a3 u^3, which
+# takes the place of bench.inc and is written into the run folder with its
+# a3. For two tones of amplitude A at its input, each tone leaves the cubic
+# at a1 A + 9/4 a3 A^3 and each product at 3/4 a3 A^3, and the line halves
+# both and delays them by td. The sources are sines, so a term c sin(w t)
+# reaches p2 as the phasor c/2 (-sin(w td) - j cos(w td)).
+proc cubicDeck {folder a3 {edit {}}} {
     global bench cases
-    set text [readFile $bench]
-    set parts [regexp -all -inline -line {^(?:\.csparam|\.param tone_v|Vtone\d|Rsrc|Rload)\s.*$} $text]
-    regexp {\.control\n.*\.endc\n} $text control
-    set control [string map $edit $control]
-    set core [string map [list "a3 = -50" "a3 = $a3"] [readFile [file join $cases imd3_cubic.sp]]]
-    return "$core\n[join $parts \n]\n\n$control.end\n"
+    set fixture [file join $folder imd3_cubic.inc]
+    writeFile $fixture [string map [list "a3 = -50" "a3 = $a3"] [readFile [file join $cases imd3_cubic.inc]]]
+    set text [string map [list {$ROOT/build/base/bench.inc} $fixture] [readFile $bench]]
+    set lines [split [string map $edit $text] \n]
+    set rule [string repeat * 79]
+    set kept {}
+    set section {}
+    for {set index 0} {$index < [llength $lines]} {incr index} {
+        set line [lindex $lines $index]
+        if {$line eq $rule && [lindex $lines $index+2] eq $rule} {
+            set section [string range [lindex $lines $index+1] 2 end]
+        }
+        if {$section eq "Balun"} {
+            continue
+        }
+        if {$section eq "Tones, baluns and core" && ![regexp {^(\.param tone_v|Vtone\d|Rsrc|Xdut|Rload)\s} $line]} {
+            continue
+        }
+        lappend kept $line
+    }
+    if {[llength [lsearch -all -regexp $kept {^(\.param tone_v|Vtone\d|Rsrc|Xdut|Rload)\s}]] != 6} {
+        error "the imd3 bench has lost a tone, its source, load or core"
+    }
+    return [join $kept \n]
 }
 
 proc cubicPhasors {a1 a3 amplitude delay frequencies} {
@@ -164,7 +184,7 @@ proc cubicPhasors {a1 a3 amplitude delay frequencies} {
 test imd3-4.1 {the bench's method matches the cubic in closed form} -setup {
     set folder [runFolder imd3-cubic]
 } -body {
-    set output [ngspiceRun $folder [cubicDeck -50]]
+    set output [ngspiceRun $folder [cubicDeck $folder -50]]
     set amplitude [expr {[printed $output imd3_drive_v] / 2.0}]
     set rows [::putsizer::sparam::read [file join $folder imd3_tones.dat] 1]
     set expected [cubicPhasors 10.0 -50.0 $amplitude 2e-9 [lmap row $rows {lindex $row 0}]]
@@ -189,7 +209,7 @@ test imd3-4.1 {the bench's method matches the cubic in closed form} -setup {
 test imd3-4.2 {a cubic that cannot reach 0 dBm fails after three passes} -setup {
     set folder [runFolder imd3-cubic-short]
 } -body {
-    set output [ngspiceRun $folder [cubicDeck -1000]]
+    set output [ngspiceRun $folder [cubicDeck $folder -1000]]
     set status [catch {exec [info nameofexecutable] $post $folder 2>@1} message]
     list [printed $output imd3_passes] $status $message
 } -match glob -result {3 1 {imd3_post: the tones came out at * dBm, not within 0.10 dB of 0.0 dBm*}}
@@ -197,7 +217,7 @@ test imd3-4.2 {a cubic that cannot reach 0 dBm fails after three passes} -setup 
 test imd3-4.3 {a window that is not a whole number of steps stops the run} -setup {
     set folder [runFolder imd3-cubic-step]
 } -body {
-    set status [catch {ngspiceRun $folder [cubicDeck -50 [list "let step    = 20p" "let step    = 30p"]]}]
+    set status [catch {ngspiceRun $folder [cubicDeck $folder -50 [list "let step    = 20p" "let step    = 30p"]]}]
     list $status [regexp -line {^imd3: the window does not hold a whole number of steps$} \
         [readFile [file join $folder run.out]]] [file exists [file join $folder imd3_tones.dat]]
 } -result {1 1 0}

@@ -247,13 +247,15 @@ test pcomp-6.4 {the post script fails on a sweep that never compresses} -setup {
 # ---------------------------------------------------------------------------
 # The bench's sweeps on networks of known answer
 # ---------------------------------------------------------------------------
-# The bench's own deck with the baluns and the RF core left out: its
-# source, load, bias, saves and sweep control run on a network from a
-# fixture, which takes the place of bench.inc as the tool's decks do.
+# The bench's own deck with the baluns and DC blocks left out: its source,
+# load, core instance, pin sources, saves and sweep control run on a
+# behavioural driver_core and ideal baluns from a fixture, which takes the
+# place of bench.inc as the tool's decks do. A run's edits are string maps
+# on the fixture's text, written into the run folder.
 proc benchDeck {fixture} {
-    global root cases
+    global root
     set text [readFile [file join $root benches pcomp.sp]]
-    set text [string map [list {$ROOT/build/base/bench.inc} [file join $cases $fixture]] $text]
+    set text [string map [list {$ROOT/build/base/bench.inc} $fixture] $text]
     set lines [split $text \n]
     set rule [string repeat * 79]
     set kept {}
@@ -266,20 +268,26 @@ proc benchDeck {fixture} {
         if {$section eq "Balun"} {
             continue
         }
-        if {$section eq "Source, load, baluns and core" && ![regexp {^(Vsrc|Rsrc|Rload)\s} $line]} {
+        if {$section eq "Source, load, baluns and core" && ![regexp {^(Vsrc|Rsrc|Rload|Xdut)\s} $line]} {
             continue
         }
         lappend kept $line
     }
-    if {[llength [lsearch -all -regexp $kept {^(Vsrc|Rsrc|Rload)\s}]] != 3} {
-        error "the pcomp bench has lost its source or load"
+    if {[llength [lsearch -all -regexp $kept {^(Vsrc|Rsrc|Rload|Xdut)\s}]] != 4} {
+        error "the pcomp bench has lost its source, load or core"
     }
     return [join $kept \n]
 }
 
-proc benchRun {name fixture} {
+proc benchRun {name fixture {edits {}}} {
+    global cases
     set folder [runFolder $name]
-    ngspiceRun $folder [benchDeck $fixture]
+    set path [file join $cases $fixture]
+    if {[llength $edits] > 0} {
+        set path [file join $folder $fixture]
+        writeFile $path [string map $edits [readFile [file join $cases $fixture]]]
+    }
+    ngspiceRun $folder [benchDeck $path]
     return $folder
 }
 
@@ -481,5 +489,58 @@ test pcomp-7.6 {at code 0 the second sweep repeats the first's rows} -setup {
     list [expr {[readFile [file join $folder pcomp_lin_on.dat]] eq [readFile [file join $folder pcomp_lin_off.dat]]}] \
         [expr {$resets == [llength $rows] + 1}]
 } -result {1 1}
+
+# Each thin-oxide bias node in turn stands above the core's nets at both
+# codes, so the peak is its level. In pcomp-7.2 the core's nets stand above
+# them.
+test pcomp-7.7 {Vds peaks of the bias block's thin-oxide nodes} -body {
+    set results {}
+    foreach node {vbcs sd xl} level {1.2 1.3 1.4} default {0.7 0.5 0.6} {
+        set folder [benchRun pcomp-bias-$node pcomp_limiter.inc \
+            [list "${node}_v = $default" "${node}_v = $level"]]
+        set summaries [lmap name {pcomp_lin_on pcomp_lin_off} {
+            ::putsizer::pcomp::summary [::putsizer::pcomp::read [file join $folder $name.dat]]
+        }]
+        set figures [::putsizer::pcomp::figures {*}$summaries]
+        lappend results [within [dict get $figures lv_vds_peak_v] $level 0.001] \
+            [within [dict get $figures hv_vds_peak_v] 2.2 0.01]
+    }
+    set results
+} -result {ok ok ok ok ok ok}
+
+test pcomp-7.8 {a core without a probed bias node stops the run} -body {
+    benchRun pcomp-no-node pcomp_limiter.inc [list "Vsd    sd   vss  {sd_v}" ""]
+} -returnCodes error -match glob -result {ngspice failed in *pcomp-no-node*}
+
+# Every inner net that a bench probes is a net of the generated core, so
+# the pcomp bench's Vds probes and the others' interstage probes reach it.
+test pcomp-7.9 {the probed inner nets are nets of driver_core} -body {
+    set nets {}
+    foreach line [split [readFile [file join $root build base driver_core.spice]] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq ".subckt"} {
+            lappend nets {*}[lrange $words 2 end]
+        } elseif {[string match X* [lindex $words 0]]} {
+            foreach word [lrange $words 1 end] {
+                if {[string match *=* $word] || [string match sg13_* $word] || $word in {rppd cap_cmim}} {
+                    break
+                }
+                lappend nets $word
+            }
+        }
+    }
+    set probes {}
+    set missing {}
+    foreach path [lsort [glob [file join $root benches *.sp]]] {
+        set probed [lsort -unique [regexp -all -inline {xdut\.[a-z0-9_]+} [readFile $path]]]
+        lappend probes [file tail $path] $probed
+        foreach name $probed {
+            if {[string range $name 5 end] ni $nets} {
+                lappend missing $name
+            }
+        }
+    }
+    list $probes $missing
+} -result {{idd.sp {xdut.xn xdut.xp} imd3.sp {xdut.vbcs xdut.vcas xdut.xn xdut.xp} pcomp.sp {xdut.sd xdut.vbcs xdut.vcas xdut.xl xdut.xn xdut.xp} sp.sp {xdut.vbcs xdut.vcas xdut.xn xdut.xp}} {}}
 
 cleanupTests

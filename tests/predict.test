@@ -161,7 +161,7 @@ test predict-3.1 {one CS device a side in the schematic} -body {
 test predict-3.2 {one CS device a finger in an extracted netlist} -body {
     ::predict::devices [join {
         "X9 vss inp vss vss sg13_lv_nmos w=2.5u l=0.13u"
-        ".subckt rf_core inp inn outp outn vbcs vcas vlin vss"
+        ".subckt driver_core inp inn outp outn vdd vss en lin3 lin2 lin1 lin0 cas2 cas1 cas0"
         "X2 vss__label8xt139 inn__label3xt31 xn__label1xt17 vss__label8xt138 sg13_lv_nmos ad=0.475p w=2.5u l=0.13u"
         "X3 xp__label0xt21 inp__label2xt26 vss__label8xt22 vss__label8xt23 sg13_lv_nmos ad=0.475p w=2.5u l=0.13u"
         "X4 xp__label0xt19 INP vss__label8xt19"
@@ -175,11 +175,11 @@ test predict-3.2 {one CS device a finger in an extracted netlist} -body {
 
 test predict-3.3 {a side without a CS device fails} -body {
     ::predict::devices [string map {{XMcsn  xn   inn} {XMcsn  xn   inp}} [readFile $core]]
-} -returnCodes error -result {no CS device found in rf_core: no sg13_lv_nmos has its gate on inn}
+} -returnCodes error -result {no CS device found in driver_core: no sg13_lv_nmos has its gate on inn}
 
-test predict-3.4 {a netlist without rf_core fails} -body {
-    ::predict::devices [string map {rf_core rf_other} [readFile $core]]
-} -returnCodes error -result {the netlist holds no subcircuit rf_core}
+test predict-3.4 {a netlist without driver_core fails} -body {
+    ::predict::devices [string map {driver_core rf_core} [readFile $core]]
+} -returnCodes error -result {the netlist holds no subcircuit driver_core}
 
 # ---------------------------------------------------------------------------
 # Simulated values
@@ -247,11 +247,13 @@ test predict-5.2 {CS devices of twice the width fail gm and id} -body {
     list [expr {[figure $output gm_err_pct] > 2 * $limit}] [expr {[figure $output id_err_pct] > 2 * $limit}]
 } -result {1 1}
 
-# A bench include without bench_bias, as the generated one was before the
-# bias subcircuit, leaves Xbias without its subcircuit.
+# A bench include without the code bits, as the generated one was before
+# the bias block, leaves the pin sources without their values.
 test predict-5.3 {an ngspice error fails} -body {
-    runBench [project noBias {} "* no bench bias\n"] $core
-} -match glob -result {1 {predict: ngspice error: Error: unknown subckt: xbias *, see */run/predict.log}}
+    set path [project noCodes {} ".param f0 = 1.85e9\n"]
+    lassign [runBench $path $core] status output
+    list $status $output [regexp {Undefined parameter \[cas_b0\]} [readFile [file join $path run predict.log]]]
+} -match glob -result {1 {predict: ngspice error: ERROR: fatal error in ngspice*, see */run/predict.log} 1}
 
 test predict-5.4 {a missing netlist fails} -body {
     runBench [project noNetlist] [file join $folder none.spice]

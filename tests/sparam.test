@@ -136,6 +136,71 @@ test sparam-4.1 {K and delta of the sp analysis match the hand calculation} -set
 } -result {3 1 1 0.000}
 
 # ---------------------------------------------------------------------------
+# The bench's sweeps at the tool's codes and the end codes
+# ---------------------------------------------------------------------------
+# The bench's own deck with the baluns and DC blocks left out: its ports,
+# core instance, pin sources and control script run on the stand-in of
+# tests/cases/sp_codes.inc, which takes the place of bench.inc.
+proc codesDeck {} {
+    global root cases
+    set text [readFile [file join $root benches sp.sp]]
+    set text [string map [list {$ROOT/build/base/bench.inc} [file join $cases sp_codes.inc]] $text]
+    set kept {}
+    set section {}
+    set lines [split $text \n]
+    set rule [string repeat * 79]
+    for {set index 0} {$index < [llength $lines]} {incr index} {
+        set line [lindex $lines $index]
+        if {$line eq $rule && [lindex $lines $index+2] eq $rule} {
+            set section [string range [lindex $lines $index+1] 2 end]
+        }
+        if {$section eq "Balun"} {
+            continue
+        }
+        if {$section eq "Ports, baluns and core" && ![regexp {^(V1|V2|Xdut)\s} $line]} {
+            continue
+        }
+        lappend kept $line
+    }
+    if {[llength [lsearch -all -regexp $kept {^(V1|V2|Xdut)\s}]] != 3} {
+        error "the sp bench has lost a port or its core"
+    }
+    return [join $kept \n]
+}
+
+# Each file's K and delta against the hand calculation at its own gm, so a
+# sweep left at the tool's codes, a missing reset or the two buses swapped
+# in the file names is caught, and the post script's least K and greatest
+# delta are those of the 135 mS sweep.
+test sparam-4.2 {each stability sweep holds the end codes its name gives} -setup {
+    set folder [runFolder sparam-codes]
+} -body {
+    ngspiceRun $folder [codesDeck]
+    set results {}
+    set least {}
+    set greatest {}
+    foreach name $::putsizer::sparam::sweeps gm {0.055 0.020 0.065 0.090 0.135} {
+        set sweep [::putsizer::sparam::read [file join $folder $name.dat] 4]
+        lassign [knownS $gm] s11 s21 s12 s22
+        set determinant [expr {abs($s11 * $s22 - $s12 * $s21)}]
+        set k [expr {(1 - $s11 * $s11 - $s22 * $s22 + $determinant * $determinant) / (2 * abs($s12 * $s21))}]
+        set figures [::putsizer::sparam::figures [list $sweep] [list [lindex $sweep 0]] $::drains]
+        lappend results $name [expr {abs([dict get $figures k_min] / $k - 1) < 1e-3
+            && abs([dict get $figures delta_max] / $determinant - 1) < 1e-3}]
+        if {$least eq {} || $k < $least} {
+            set least $k
+        }
+        if {$greatest eq {} || $determinant > $greatest} {
+            set greatest $determinant
+        }
+    }
+    set output [exec [info nameofexecutable] [file join $root benches sp_post.tcl] $folder]
+    regexp -line {^k_min = (\S+)} $output -> kmin
+    regexp -line {^delta_max = (\S+)} $output -> deltamax
+    lappend results [expr {abs($kmin / $least - 1) < 1e-3}] [expr {abs($deltamax / $greatest - 1) < 1e-3}]
+} -result {sp_sweep 1 sp_sweep_end00 1 sp_sweep_end01 1 sp_sweep_end10 1 sp_sweep_end11 1 1 1}
+
+# ---------------------------------------------------------------------------
 # S21 of the bench against a second simulation
 # ---------------------------------------------------------------------------
 # The same bench and core in .ac, with a 50 ohm source resistor at port 1 and
@@ -150,7 +215,7 @@ proc benchDeck {folder} {
     set text [readFile [file join $root benches sp.sp]]
     set text [string map [list {$ROOT/build/base/bench.inc} [file join $folder bench.inc]] $text]
     set lines [split $text \n]
-    set head [list [lindex $lines 0] [modelHeader tt] ".include [file join $folder rf_core.spice]"]
+    set head [list [lindex $lines 0] [modelHeader tt] ".include [file join $folder driver_core.spice]"]
     return [join [concat $head [lrange $lines 1 end]] \n]
 }
 

@@ -9,29 +9,44 @@
 * ddt() in a B-source lags by part of a time step and leaves v^2 + q^2
 * rippling by a quarter at 32 points a period.
 .param f0 = 1.85e9
-.param lin_gain = 0  lin_offset = 0
+.param cas_b0 = 1  cas_b1 = 0  cas_b2 = 0
+.param op_vbcs = 0.78  op_vcas = 1.47  op_xp = 0.5
+.param lin_b0 = 0  lin_b1 = 0  lin_b2 = 0  lin_b3 = 0
 
-.subckt bench_bias vdd vss vbcs vcas
-Vxr    xr   vss  0.3
-Rbcs   vbcs vss  1k
-Rcas   vcas vss  1k
-.ends bench_bias
-
-.subckt rf_core in out outp outn vlin vdd
+.subckt driver_core inp inn outp outn vdd vss en lin3 lin2 lin1 lin0 cas2 cas1 cas0
 .param w = {2*3.141592653589793*f0}
-Rin    in   0    50
-Ecopy  copy 0    in   0    1
-Vsense copy cq   0
-Cq     cq   0    1p
-Hquad  quad 0    Vsense {1/(w*1p)}
-Bangle angle 0   v = 15*(v(in)^2 + v(quad)^2)
-Blag   lag  0    v = v(in)*cos(v(angle)) - v(quad)*sin(v(angle))
-Bout   out  0    v = 0.5*tanh(4*v(lag)/0.5)
-Rxp    xp   0    1k
-Rxn    xn   0    1k
-Routp  outp 0    1k
-Routn  outn 0    1k
-Rq     vdd  0    180
-.ends rf_core
 
-Xdut   p1   p2   outp outn vlin vdd rf_core
+* lagging limiter
+Rin    inp  inn  50
+Ecopy  copy vss  inp  inn  1
+Vsense copy cq   0
+Cq     cq   vss  1p
+Hquad  quad vss  Vsense {1/(w*1p)}
+Bangle angle vss v = 15*(v(inp,inn)^2 + v(quad)^2)
+Blag   lag  vss  v = v(inp,inn)*cos(v(angle)) - v(quad)*sin(v(angle))
+Bout   out  vss  v = 0.5*tanh(4*v(lag)/0.5)
+
+* probed nets
+Rxp    xp   vss  1k
+Rxn    xn   vss  1k
+Routp  outp vss  1k
+Routn  outn vss  1k
+Rvbcs  vbcs vss  1k
+Rsd    sd   vss  1k
+Rxl    xl   vss  1k
+
+* supply
+Rq     vdd  vss  180
+* Newton's start levels need an element on each node in KLU
+Rstart_vbcs vbcs 0 1meg
+Rstart_vcas vcas 0 1meg
+Rstart_xp   xp   0 1meg
+Rstart_xn   xn   0 1meg
+.ends driver_core
+
+*******************************************************************************
+* Ideal baluns
+*******************************************************************************
+Vinp   p1   inp  0
+Vinn   inn  0    0
+Eout   p2   0    xdut.out 0 1

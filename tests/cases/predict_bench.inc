@@ -1,10 +1,7 @@
 *******************************************************************************
-* predict_bench.inc  stand-in bench bias of predict.test
+* predict_bench.inc  stand-in bench values of predict.test
 *******************************************************************************
-* 200 uA into one 2.5 um finger is the current density of the generated
-* mirror (800 uA into four fingers), about 7 mA in each 40-finger CS device.
-.subckt bench_bias vdd vss vbcs vcas
-Iref   vdd  vbcs 200u
-XMref  vbcs vbcs vss  vss sg13_lv_nmos w=2.5u l=0.13u ng=1
-Vcas   vcas vss  1.75
-.ends bench_bias
+.param f0 = 1.85e9
+.param cas_b0 = 0  cas_b1 = 0  cas_b2 = 1
+.param op_vbcs = 0.78  op_vcas = 1.47  op_xp = 0.5
+.param lin_b0 = 1  lin_b1 = 1  lin_b2 = 1  lin_b3 = 1
