@@ -132,9 +132,10 @@ from the top of the block (next to the RF core) down.
 Transistors are drawn by the kit generator with ``conn_gates 1``,
 ``gate_ring 1``, ``viagate 0`` and ``guard 0``, as in the RF core. A device
 wider than one row (110 um) is split into instances in parallel of equal
-finger width, which LVS merges. ``XPfeed`` is drawn as 9 instances of 44 or
-45 fingers, ``XPrep`` as 2 of 40 and ``XPsw`` as one of 120. The mirror's
-instances are spread evenly among each other.
+finger width, which LVS merges. ``XPfeed`` (100 fingers of 20 um) is drawn
+as 3 instances of 33 or 34 fingers, ``XPrep`` as one of 20 and ``XPsw`` as
+one of 60 fingers of 10 um. The mirror's instances are spread evenly among
+each other.
 
 The routing is the same in every row. Each source and drain stripe rises on
 Metal2 into a channel above its row, and each gate leaves its ring on a
@@ -227,7 +228,8 @@ and ``vbcs`` carry labels that are not ports.
      - Metal4
      - south edge of the bias block
 
-The sizes on the base preset are listed below.
+The sizes on the base preset, from ``make`` at the commit that holds this
+page, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -242,18 +244,17 @@ The sizes on the base preset are listed below.
      - 63.3
      - 7550
    * - ``bias_block``
-     - 115.9
-     - 217.1
-     - 25168
+     - 114.1
+     - 232.2
+     - 26485
    * - ``driver_core``
      - 122.4
-     - 290.4
-     - 35553
+     - 305.5
+     - 37399
 
-The mirror takes 112 um of the bias block's height. Its gate area alone
-(``XPfeed``, ``XPrep`` and ``XPlin``, 2480 um of width at 2 um) is
-4960 um2, so the cell cannot meet the 10000 um2 stretch row with these
-sizes.
+The gate area of the mirror alone (``XPfeed``, ``XPrep`` and ``XPlin``,
+2480 um of width at 2 um) is 4960 um2, so the cell cannot meet the
+10000 um2 stretch row with these sizes.
 
 2. Current density
 ==================
@@ -361,8 +362,11 @@ gives it. RMS heating of the RF current is not checked.
 (``build/base/driver_core.paths``) joins the RF core's list, the bias
 block's list (``bias_block.paths``) moved to the block's place, and the
 top cell's own wires. The bias currents are stated per device in the bias
-block script, at ff_cold, and each net is held at the largest current of a
-device on it. The nets listed are below.
+block script, above the greatest that an operating point of the written
+schematic gave at ff, bcs, 1.89 V and -40, 27 or 85 C (0.530 mA through
+the switch, 0.278 mA through the reference, 0.203 mA through the sink,
+0.041 mA through the replica and 0.008 mA through the DAC). Each net is
+held at the largest current of a device on it. The nets listed are below.
 
 .. list-table::
    :header-rows: 1
@@ -378,7 +382,7 @@ device on it. The nets listed are below.
      - 0.35
      - ``XPfeed``, ``XRsink``, ``XMsink``
    * - ``vbcs``
-     - 0.20
+     - 0.30
      - ``XRref``, ``XMdiode``
    * - ``vcas``, ``xr``, ``xl``, ladder taps ``t0`` to ``t2u3``
      - 0.09
@@ -401,9 +405,9 @@ the plate itself keeps the 25 mA of both halves.
 -----------
 
 The worst element of each group is listed below, from ``make
-check-current`` on ``driver_core`` of the base preset. All 5725 elements
-pass, 280 idle boxes are listed, no metal of a DC net lies outside them,
-and the least margin is 29.9 %.
+check-current`` on ``driver_core`` of the base preset. All 3127 elements
+pass, 207 idle boxes are listed, no metal of a DC net lies outside them,
+and the least margin is 25.0 %.
 
 .. list-table::
    :header-rows: 1
@@ -414,6 +418,11 @@ and the least margin is 29.9 %.
      - Current (mA)
      - Capacity (mA)
      - Margin (%)
+   * - Diode drain Via2 (``XMdiode.drain.0.via2``)
+     - Via2
+     - 0.300
+     - 0.400
+     - 25.0
    * - Gap from the CS source bus to ``vss`` (``vss.left.gap``)
      - Metal3, TopMetal1
      - 12.500
@@ -459,11 +468,11 @@ and the least margin is 29.9 %.
      - 0.700
      - 1.400
      - 50.0
-   * - Diode and reference head Via2 (``XRref.b.via2``)
+   * - Reference head Via2 (``XRref.b.via2``)
      - Via2
-     - 0.200
-     - 0.400
-     - 50.0
+     - 0.300
+     - 0.800
+     - 62.5
    * - Supply trunk Via3 (``trunk.vddb.*.via3``)
      - Via3
      - 0.700
@@ -575,8 +584,8 @@ whose centre lies on ptap, and an array instance stop the check with an
 error, because it cannot judge them.
 
 ``make check-guard`` runs on ``driver_core`` and keeps the message
-``guard ring missing``. The top cell of the base preset has 66 transistor
-instances, 5 in the RF core and 61 in the bias block, each inside a closed
+``guard ring missing``. The top cell of the base preset has 59 transistor
+instances, 5 in the RF core and 54 in the bias block, each inside a closed
 ring. The planted fault ``guard_ring_deleted`` deletes the cold FET's ring
 in the RF core script and fails on ``core/Mlin``. In ``make test`` a patch
 (``tests/cases/guard_bias_ring_deleted.patch``) leaves out the switch
@@ -672,8 +681,9 @@ The points below are not checked.
   drawn across a device passes.
 * The antenna check holds the deck's 31 rule names, and a renamed or added
   rule of the kit fails the check until the list follows it.
-* The bias currents are stated per device in the bias block script from
-  the ff_cold bias figures. They are not read from a simulation, and a
-  change of the bias design must be carried into that table.
+* The bias currents are stated per device in the bias block script above
+  the simulated figures of section 2.2. They are not read from a
+  simulation at build time, and a change of the bias design must be
+  carried into that table.
 * Each bias net is held at its largest device current along all of its
   wires, and each stripe at its device's current shared over the fingers.
