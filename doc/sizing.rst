@@ -124,7 +124,7 @@ the second the point the load sweep kept.
      - 3, 16 mV inside the ss_hot range
      - 3, 34 mV inside the ss_hot range
    * - OP1dB at ss_hot, schematic, linearizer off
-     - 6.94 dBm
+     - 6.93 dBm
      - 7.17 dBm
    * - Supply at the OP1dB drive, ff_cold, schematic, linearizer off
      - 21.69 mA
@@ -215,7 +215,7 @@ the end codes of both DACs.
      - 0.941
    * - 0.9
      - -46.88
-     - 1.676
+     - 1.677
    * - 1.0 (kept)
      - -51.43
      - 3.313
@@ -227,10 +227,10 @@ the end codes of both DACs.
      - 2.971
    * - 1.3
      - -41.67
-     - 2.433
+     - 2.434
    * - 1.4
      - -40.03
-     - 2.100
+     - 2.101
 
 3. Predictions
 ==============
