@@ -132,10 +132,9 @@ from the top of the block (next to the RF core) down.
 Transistors are drawn by the kit generator with ``conn_gates 1``,
 ``gate_ring 1``, ``viagate 0`` and ``guard 0``, as in the RF core. A device
 wider than one row (110 um) is split into instances in parallel of equal
-finger width, which LVS merges. ``XPfeed`` (100 fingers of 20 um) is drawn
-as 3 instances of 33 or 34 fingers, ``XPrep`` as one of 20 and ``XPsw`` as
-one of 60 fingers of 10 um. The mirror's instances are spread evenly among
-each other.
+finger width, which LVS merges. ``XPfeed`` (200 fingers of 10 um) is drawn
+as 5 instances of 40 fingers, ``XPrep`` as one of 40 and ``XPsw`` as one of
+60. The mirror's instances are spread evenly among each other.
 
 The routing is the same in every row. Each source and drain stripe rises on
 Metal2 into a channel above its row, and each gate leaves its ring on a
@@ -245,12 +244,12 @@ page, are listed below.
      - 7550
    * - ``bias_block``
      - 114.1
-     - 232.2
-     - 26485
+     - 224.0
+     - 25552
    * - ``driver_core``
      - 122.4
-     - 305.5
-     - 37399
+     - 297.3
+     - 36398
 
 The gate area of the mirror alone (``XPfeed``, ``XPrep`` and ``XPlin``,
 2480 um of width at 2 um) is 4960 um2, so the cell cannot meet the
@@ -405,8 +404,8 @@ the plate itself keeps the 25 mA of both halves.
 -----------
 
 The worst element of each group is listed below, from ``make
-check-current`` on ``driver_core`` of the base preset. All 3127 elements
-pass, 207 idle boxes are listed, no metal of a DC net lies outside them,
+check-current`` on ``driver_core`` of the base preset. All 3866 elements
+pass, 230 idle boxes are listed, no metal of a DC net lies outside them,
 and the least margin is 25.0 %.
 
 .. list-table::
@@ -584,8 +583,8 @@ whose centre lies on ptap, and an array instance stop the check with an
 error, because it cannot judge them.
 
 ``make check-guard`` runs on ``driver_core`` and keeps the message
-``guard ring missing``. The top cell of the base preset has 59 transistor
-instances, 5 in the RF core and 54 in the bias block, each inside a closed
+``guard ring missing``. The top cell of the base preset has 61 transistor
+instances, 5 in the RF core and 56 in the bias block, each inside a closed
 ring. The planted fault ``guard_ring_deleted`` deletes the cold FET's ring
 in the RF core script and fails on ``core/Mlin``. In ``make test`` a patch
 (``tests/cases/guard_bias_ring_deleted.patch``) leaves out the switch

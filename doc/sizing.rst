@@ -124,7 +124,7 @@ the second the point the load sweep kept.
      - 3, 16 mV inside the ss_hot range
      - 3, 34 mV inside the ss_hot range
    * - OP1dB at ss_hot, schematic, linearizer off
-     - 6.93 dBm
+     - 6.94 dBm
      - 7.17 dBm
    * - Supply at the OP1dB drive, ff_cold, schematic, linearizer off
      - 21.69 mA

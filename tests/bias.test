@@ -62,10 +62,10 @@ proc pmosFingers {lines} {
     return [lsort -unique $found]
 }
 
-test bias-1.4 {thick-oxide pmos fingers: 5 um in the references, 10 um in the switch, 20 um in the feed} -body {
+test bias-1.4 {thick-oxide pmos fingers are 5 um in the references and 10 um in the kept block} -body {
     list [pmosFingers [::putsizer::bias::reference beta]] [pmosFingers [::putsizer::bias::reference vgsr]] \
         [pmosFingers [::putsizer::bias::enable]] [pmosFingers [::putsizer::bias::replica 6]]
-} -result {5 5 10 20}
+} -result {5 5 10 10}
 
 # ---------------------------------------------------------------------------
 # Ladder against a hand calculation

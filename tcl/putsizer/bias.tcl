@@ -29,11 +29,12 @@ namespace eval ::putsizer::bias {
     # because narrower fingers carry visibly less current per um
     variable diode {w 2.5 ng 1 l 0.13}
 
-    # Enable switch. The wide pmos of the kept block have wide fingers (10
-    # um in the switch, 20 um in the replica feed and the DAC's copy),
+    # Enable switch. The wide pmos of the kept block have 10 um fingers,
     # because the extracted block's finger count sets the benches' run
-    # time. The model scales its 5 um tables per um of width, and the
-    # replica's saturation at ratio 4 read the same at 5, 10 and 20 um.
+    # time, and a finger of 20 um leaves part of its active over 20 um from
+    # the row's well tie (LU.a). The model scales its 5 um tables per um of
+    # width, and the replica's saturation at ratio 4 read the same at 5, 10
+    # and 20 um.
     variable switchWidth  600
     variable switchFinger 10
 
@@ -217,8 +218,8 @@ proc ::putsizer::bias::replicaSizes {cascodeRatio} {
     }
     return [dict create \
         sink_w   2    sink_ng  2    sink_l   0.13 drop_l 10 \
-        feed_l   2    diode_w  2000 diode_ng 100 \
-        copy_w   400  copy_ng  20 \
+        feed_l   2    diode_w  2000 diode_ng 200 \
+        copy_w   400  copy_ng  40 \
         hv_w     [expr {2.5 * $cascodeRatio}] hv_ng $cascodeRatio \
         base_l   0.5  unit_w 1 unit_l 1 \
         switch_w 80   switch_ng 32]
@@ -233,9 +234,9 @@ proc ::putsizer::bias::replicaSizes {cascodeRatio} {
 # and a pull-down holds vlin at vss.
 proc ::putsizer::bias::linSizes {} {
     return [dict create \
-        copy_w 80 copy_ng 4 copy_l 2 \
+        copy_w 80 copy_ng 8 copy_l 2 \
         unit_w 0.5 unit_l 12.6 \
-        bypass_nw 40 bypass_nng 4 bypass_pw 80 bypass_png 4 \
+        bypass_nw 40 bypass_nng 4 bypass_pw 80 bypass_png 8 \
         gate_w 2 stack_w 2]
 }
 
