@@ -104,8 +104,8 @@ The findings of the first review are listed below.
        corners and keeps 10 um at code 15 (Linearizer sweep). ``vlin``
        comes from the drawn linearizer DAC, a ladder on the replica's
        interstage node, in the sweep and in every bench (Linearizer DAC).
-       ``pcomp.ampm_peak_deg`` after extraction: 2.74 deg at ff_cold, the
-       worst corner (Large-signal benches, section 4).
+       ``pcomp.ampm_peak_deg`` after extraction of ``driver_core``: 2.66
+       deg at ss_hot, the worst corner (Large-signal benches, section 4).
    * - R8
      - About 26 of 30 CI minutes ran in core-sized pools, about 108 minutes
        on 2 cores.

@@ -100,3 +100,67 @@ at VDD and the code pins at VDD or 0 V with the codes that the tool chose,
 which ``build/base/bench.inc`` holds as ``cas_b0`` to ``cas_b2`` and
 ``lin_b0`` to ``lin_b3``. The inner nets ``xp``, ``xn``, ``vcas``, ``vlin``
 and ``vbcs`` are labelled on metal in the top cell.
+
+3. Small-signal rows
+====================
+
+The ``sp`` rows of ``driver_core`` after extraction are listed below beside
+those of ``rf_core`` alone, extracted and biased by the bench part that the
+benches used before the bias block was drawn: the schematic of the
+reference and the replica at the chosen cas code, with ``vlin`` an ideal
+source at the replica's interstage level plus 15 steps of 40 mV. Both
+cores have the same RF sizes. The ``driver_core`` figures come from
+``signoff run signoff/driver.toml`` on the build of the commit that holds
+this page, the ``rf_core`` figures from ``signoff sim`` of the earlier
+``sp`` deck on the extracted ``rf_core`` of the same sizes. The earlier
+deck took its stability sweeps with ``vlin`` at ``vss`` and at ``vdd``, and
+the present one at the four pairs of end codes of both DACs, where ``vlin``
+reaches only about 1.2 to 1.4 V, so the least K is not taken over the same
+sweeps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - tt, driver_core
+     - tt, rf_core
+     - ss_hot, driver_core
+     - ss_hot, rf_core
+     - ff_cold, driver_core
+     - ff_cold, rf_core
+   * - ``s21_db``
+     - 22.79
+     - 22.65
+     - 21.63
+     - 21.13
+     - 23.79
+     - 23.97
+   * - ``s11_db``
+     - -18.93
+     - -19.07
+     - -21.52
+     - -21.62
+     - -16.63
+     - -16.67
+   * - ``k_min``
+     - 3.79
+     - 1.96
+     - 10.60
+     - 6.04
+     - 1.71
+     - 1.16
+   * - ``delta_max``
+     - 0.909
+     - 0.908
+     - 0.909
+     - 0.908
+     - 0.909
+     - 0.908
+   * - Interstage level (V)
+     - 0.476
+     - 0.472
+     - 0.474
+     - 0.472
+     - 0.480
+     - 0.475

@@ -119,12 +119,15 @@ Each catches a factor of 2, a swapped sign or a swapped edge.
 4. Figures
 ==========
 
-The figures below come from the whole ``signoff run signoff/driver.toml``
-of the fresh-clone ``.ci/run`` at the commit that added the load sweep, on
-the extracted netlist, with the linearizer at its kept code (10 um, code
-15). The whole run took 30 core-minutes. In single-corner ``signoff sim``
-runs on the extracted core the power sweep took about 75 s of CPU time a
-corner for each sweep and the two-tone bench about 330 s a corner.
+The figures below come from ``signoff run signoff/driver.toml`` on the
+build of the commit that holds this page, on the extracted ``driver_core``
+with the bias block and the linearizer DAC at their chosen codes (cas 3,
+lin 15, cold FET 10 um). Extracted with Magic's resistance and
+capacitance, the top cell holds 714 transistor fingers and 9251 wire
+resistors, against 233 fingers for the RF core alone, and one run of both
+power sweeps took 11 to 15 minutes of CPU time a corner, against 75 s a
+sweep before the bias block was drawn. With 5 um pmos fingers in the bias
+block (1070 fingers) it took about 20 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -136,39 +139,39 @@ corner for each sweep and the two-tone bench about 330 s a corner.
      - ff_cold
      - Row
    * - ``op1db_dbm``
-     - 8.40
-     - 7.52
-     - 9.22
+     - 8.47
+     - 7.65
+     - 9.18
      - at least 6 dBm
    * - ``ampm_peak_deg``
-     - 2.49
-     - 2.31
-     - 2.74
+     - 2.55
+     - 2.66
+     - 2.47
      - at most 5 deg
    * - ``idd_p1db_ma``
-     - 19.01
-     - 15.82
-     - 22.69
+     - 19.39
+     - 15.99
+     - 23.37
      - at most 25 mA
    * - ``lv_vds_peak_v``
-     - 0.681
-     - 0.697
-     - 0.680
+     - 0.799
+     - 0.805
+     - 0.800
      - at most 1.5 V
    * - ``hv_vds_peak_v``
-     - 2.647
-     - 2.388
-     - 2.894
+     - 2.656
+     - 2.396
+     - 2.907
      - at most 3.3 V
    * - ``imd3_dbc``
-     - -39.03
-     - -35.71
-     - -42.06
+     - -39.41
+     - -35.94
+     - -42.16
      - at most -30 dBc (stretch)
    * - ``lin_op1db_gain_db``
      - -0.64
-     - -0.60
-     - -0.56
+     - -0.58
+     - -0.65
      - at least 1 dB (stretch)
 
 The linearizer at its kept code lowers AM-PM and costs some OP1dB, so the
@@ -203,8 +206,8 @@ with a start-up device removed therefore cannot be made, and no such fault
 is run. The ramp's ability to see a reference at rest is shown instead on
 the stand-in of ``idd-1.2``.
 
-The figures on the schematic (``signoff sim signoff/driver.toml idd
---schematic``) are listed below.
+The figures on the extracted ``driver_core``, from the same run as
+section 4, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -216,12 +219,12 @@ The figures on the schematic (``signoff sim signoff/driver.toml idd
      - ff_cold
      - Row
    * - ``idd_ma``
-     - 18.96
-     - 15.30
-     - 23.38
+     - 18.08
+     - 14.72
+     - 22.12
      - at most 25 mA
    * - ``interstage_v``
-     - 0.501
-     - 0.491
-     - 0.512
+     - 0.477
+     - 0.475
+     - 0.481
      - none

@@ -239,9 +239,9 @@ the end codes of both DACs.
 device, the interstage level, the quiescent supply and S21 at each corner.
 The ``predict`` bench (``benches/predict.tcl``) runs the operating point of
 the netlist that ``signoff`` hands it, sums the CS fingers of each side and
-prints the largest error of each quantity. The figures below come from the
-whole ``signoff run signoff/driver.toml`` of the fresh-clone ``.ci/run`` at
-the commit that added the load sweep, on the extracted netlist.
+prints the largest error of each quantity. The figures below come from
+``signoff run signoff/driver.toml`` on the build of the commit that holds
+this page, on the extracted ``driver_core``.
 
 .. list-table::
    :header-rows: 1
@@ -252,27 +252,27 @@ the commit that added the load sweep, on the extracted netlist.
      - Corner
      - Limit
    * - ``gm_err_pct``
-     - 5.88 %
+     - 3.88 %
      - ff_cold
      - 20 %
    * - ``cgd_err_pct``
-     - 13.36 %
+     - 13.48 %
      - ss_hot
      - 20 %
    * - ``id_err_pct``
-     - 5.78 %
-     - ff_cold
+     - 2.73 %
+     - tt
      - 20 %
 
 The Cgd error is the post-layout device form again. The tables are of a
 multi-finger device and the extracted core holds a device a finger.
 
 The interstage level of the extracted core in the ``sp`` bench's operating
-point is 0.472 V at ss_hot, 0.480 V at tt and 0.489 V at ff_cold, 17 to
-50 mV under the model's figures above. The default code sits 28 mV inside
+point is 0.474 V at ss_hot, 0.476 V at tt and 0.480 V at ff_cold, 20 to
+45 mV under the model's figures above. The default code sits 34 mV inside
 the ss_hot range in the model, so the CS device at ss_hot has less room in
 the extracted core than the model gives. The power sweep measures the
-outcome: OP1dB is 7.52 dBm at ss_hot after extraction (Large-signal
+outcome: OP1dB is 7.65 dBm at ss_hot after extraction (Large-signal
 benches).
 
 4. Effect on the RF rows
