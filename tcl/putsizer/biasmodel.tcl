@@ -53,7 +53,6 @@ proc ::putsizer::biasmodel::Sized {device width} {
 # corner. Each device is read from the table of its own finger width.
 proc ::putsizer::biasmodel::load {folder corner preset kind} {
     variable ::putsizer::bias::diode
-    variable ::putsizer::bias::replicaLv
     if {$kind ni $::putsizer::bias::kinds} {
         error "no bias reference '$kind', the references are [::putsizer::bias::Known]"
     }
@@ -71,13 +70,14 @@ proc ::putsizer::biasmodel::load {folder corner preset kind} {
         preset    $preset \
         cs        [Plain $folder sg13_lv_nmos $corner $csFinger 40 [dict get $preset cs_width_um]] \
         diode     [Plain $folder sg13_lv_nmos $corner $csFinger 2 [dict get $diode w]] \
-        foot      [Plain $folder sg13_lv_nmos $corner 1 2 [dict get $replicaLv w]] \
         sink      [Plain $folder sg13_lv_nmos $corner 1 2 [dict get $feed sink_w]] \
+        guard     [Sized [Family $folder cascode sg13_hv_nmos $corner 2.5 10] [dict get $feed guard_w]] \
+        refSwitch [Sized $pmos [dict get $::putsizer::bias::referenceSwitch w]] \
         feed      [Sized $long [dict get $feed diode_w]] \
         copy      [Sized $long [dict get $feed copy_w]] \
         dac       [Sized $long [dict get [::putsizer::bias::linSizes] copy_w]] \
         pmos      $pmos \
-        switch    [Sized $pmos $::putsizer::bias::switchWidth] \
+        switch    [Sized $pmos [dict get $::putsizer::bias::rivalSwitch w]] \
         cascode   $cascode \
         replicaHv [Family $folder cascode sg13_hv_nmos $corner 2.5 10]]
     if {$kind eq "beta"} {
@@ -270,18 +270,20 @@ proc ::putsizer::biasmodel::Beta {model vddb} {
     return [dict create iref $iref vbcs $vbcs own [expr {[dict get $core core] + [dict get $core fed] + $iref}]]
 }
 
-# The resistor's current is the one that the diode's gate voltage leaves
-# across it.
-proc ::putsizer::biasmodel::Mirror {model vddb} {
+# The resistor's current is the one that the diode's gate voltage and the
+# reference switch's drop leave across it.
+proc ::putsizer::biasmodel::Mirror {model vdd} {
     variable bisections
     set s [::putsizer::bias::sizes mirror]
     set resistance [Resistor [dict get $model sheet] [dict get $s r_w] [dict get $s r_l]]
     set diode [dict get $model diode]
+    set switch [dict get $model refSwitch]
     set low 1e-6
-    set high [expr {$vddb / $resistance}]
+    set high [expr {$vdd / $resistance}]
     for {set step 0} {$step < $bisections} {incr step} {
         set middle [expr {($low + $high) / 2.0}]
-        if {$vddb - [Gate $diode $middle gate 0 "CS mirror diode"] > $middle * $resistance} {
+        set drop [Drain $switch $middle $vdd 0 "reference switch"]
+        if {$vdd - $drop - [Gate $diode $middle gate 0 "CS mirror diode"] > $middle * $resistance} {
             set low $middle
         } else {
             set high $middle
@@ -291,9 +293,9 @@ proc ::putsizer::biasmodel::Mirror {model vddb} {
     return [dict create iref $iref vbcs [Gate $diode $iref gate 0 "CS mirror diode"] own $iref]
 }
 
-# CS current a side, reference current, diode voltage, the reference's own
-# supply current and the switched rail. The rail is found in three passes,
-# with the replica feed's current through the switch as well.
+# CS current a side, reference current, diode voltage and the reference's
+# own supply current. The mirror gates its own leg. The rival references
+# keep a switched rail, found in three passes with their own current.
 proc ::putsizer::biasmodel::reference {model} {
     variable interstage
     set kind [dict get $model kind]
@@ -301,19 +303,18 @@ proc ::putsizer::biasmodel::reference {model} {
     if {![dict exists $procedures $kind]} {
         error "the model holds no $kind reference"
     }
-    set feed [::putsizer::bias::replicaSizes 1]
-    set copies [expr {[dict get $feed copy_w] + [dict get [::putsizer::bias::linSizes] copy_w]}]
-    set share [expr {1.0 + double($copies) / [dict get $feed diode_w]}]
-    set vddb [dict get $model vdd]
-    for {set pass 0} {$pass < 3} {incr pass} {
+    set vdd [dict get $model vdd]
+    set vddb $vdd
+    set passes [expr {$kind eq "mirror" ? 1 : 3}]
+    for {set pass 0} {$pass < $passes} {incr pass} {
         set own [[dict get $procedures $kind] $model $vddb]
-        set sink [dict get [Feed $model [dict create vddb $vddb vbcs [dict get $own vbcs]]] sink]
-        set total [expr {[dict get $own own] + $share * $sink}]
-        set vddb [expr {[dict get $model vdd] - [Drain [dict get $model switch] $total [dict get $model vdd] 0 "enable switch"]}]
+        if {$kind ne "mirror"} {
+            set vddb [expr {$vdd - [Drain [dict get $model switch] [dict get $own own] $vdd 0 "enable switch"]}]
+        }
     }
     set ics [Current [dict get $model cs] [dict get $own vbcs] $interstage 0]
     return [dict create iref [dict get $own iref] vbcs [dict get $own vbcs] ics $ics \
-        idd [dict get $own own] vddb $vddb]
+        idd [dict get $own own] vddb $vdd]
 }
 
 # ---------------------------------------------------------------------------
@@ -344,16 +345,17 @@ proc ::putsizer::biasmodel::Ladder {model code current foot vddb ratio} {
 
 # Current of the sink on vbcs and the source-gate voltage of the pmos
 # diode it loads. The sink's drain sits below the diode by the drop across
-# its resistor, so the two are found in a few passes.
+# its thick-oxide cascode, whose gate is on vdd, so the two are found in a
+# few passes.
 proc ::putsizer::biasmodel::Feed {model reference} {
-    set s [::putsizer::bias::replicaSizes 1]
-    set resistance [Resistor [dict get $model sheet] [dict get $s unit_w] [dict get $s drop_l]]
-    set vddb [dict get $reference vddb]
+    set vdd [dict get $reference vddb]
     set drain 0.6
     for {set pass 0} {$pass < 6} {incr pass} {
         set current [Current [dict get $model sink] [dict get $reference vbcs] $drain 0]
         set vsg [Gate [dict get $model feed] $current gate 0 "replica feed diode"]
-        set drain [expr {$vddb - $vsg - $current * $resistance}]
+        set top [expr {$vdd - $vsg}]
+        set drop [Drain [dict get $model guard] $current [expr {$vdd - $drain}] $drain "sink cascode"]
+        set drain [expr {$top - $drop}]
     }
     return [dict create sink $current vsg $vsg drain $drain]
 }
@@ -378,7 +380,8 @@ proc ::putsizer::biasmodel::replica {model reference ratio code} {
     set dac [Dac $model $vsg $vddb]
     set stack [list apply {{model hv code vddb ratio dac copy} {
         set below [expr {$copy + $dac}]
-        set foot [::putsizer::biasmodel::Gate [dict get $model foot] $below gate 0 "replica foot"]
+        set r [::putsizer::bias::replicaSizes $ratio]
+        set foot [expr {$below * [::putsizer::biasmodel::Resistor [dict get $model sheet] [dict get $r unit_w] [dict get $r foot_l]]}]
         set source [expr {$foot + [::putsizer::biasmodel::Ladder $model $code $below $foot $vddb $ratio]}]
         set vcas [expr {$source + [::putsizer::biasmodel::Gate $hv $copy gate $source "replica cascode"]}]
         return [list $vcas $source $foot]
@@ -414,9 +417,9 @@ proc ::putsizer::biasmodel::replica {model reference ratio code} {
 # ---------------------------------------------------------------------------
 # Linearizer DAC
 # ---------------------------------------------------------------------------
-# Current of the DAC's pmos copy, taken with the ladder's top at mid-scale
-# above a 0.5 V interstage level. The copy runs in weak inversion at L 2 um,
-# so its current hardly moves over the codes.
+# Current of the DAC's pmos copy, taken with the string's top at
+# mid-scale above a 0.5 V interstage level. The copy runs in weak
+# inversion at L 2 um, so its current hardly moves over the codes.
 proc ::putsizer::biasmodel::Dac {model vsg vddb} {
     set s [::putsizer::bias::linSizes]
     set unit [Resistor [dict get $model sheet] [dict get $s unit_w] [dict get $s unit_l]]
@@ -428,15 +431,12 @@ proc ::putsizer::biasmodel::Dac {model vsg vddb} {
     return $current
 }
 
-# vlin of a code above the replica's interstage level. The bypass gates'
-# drops, about 2 mV each in simulation, are left out.
+# vlin of a code: the string's tap of that number above the replica's
+# interstage level. The selector carries no DC current, so it adds no drop.
 proc ::putsizer::biasmodel::vlin {model replica code} {
     set codes [expr {1 << $::putsizer::bias::linBits}]
     if {![string is integer -strict $code] || $code < 0 || $code >= $codes} {
         error "lin code '$code' is not one of 0 to [expr {$codes - 1}]"
-    }
-    if {$code == 0} {
-        return 0.0
     }
     set s [::putsizer::bias::linSizes]
     set unit [Resistor [dict get $model sheet] [dict get $s unit_w] [dict get $s unit_l]]
