@@ -512,6 +512,13 @@ proc ::putsizer::bias::gridDeck {kind point preset} {
     variable gridRatio
     set vdd [dict get $point vdd]
     set lines [Head "bias reference $kind at [dict get $point name]" $point]
+
+    # A tera-ohm to ground at every node lets the op solve the DAC tree's
+    # nodes behind switches that are off, where the beta multiplier's op
+    # failed at ss, -40 C, 1.8 V. It leaks 2 pA a node at 1.8 V. The
+    # start-up transient is left without it, because with it the time step
+    # stalled at the enable edge.
+    lappend lines ".option rshunt=1e12" ""
     lappend lines {*}[Supplies $vdd $vdd] {*}[CodeSources $defaultCode $vdd] "" \
         {*}[enable] {*}[reference $kind] {*}[replica $gridRatio] {*}[CsPair $preset] "" \
         ".control" "set wr_vecnames" "set wr_singlescale" "" \
@@ -570,8 +577,13 @@ proc ::putsizer::bias::startDeck {kind point preset} {
     } else {
         lappend lines {*}[Supplies $vdd "pwl(0 0 $release 0 $open $vdd)"]
     }
+
+    # The DAC's tap selector is left out. It carries no DC current and
+    # drives no gate here, and its nodes behind switches that are off
+    # stalled the time step at the release.
+    set block [lsearch -all -inline -not -regexp [replica $gridRatio] {^X[NP]sel}]
     lappend lines {*}[CodeSources $defaultCode $vdd] "" \
-        {*}[enable] {*}[reference $kind] {*}[replica $gridRatio] {*}[CsPair $preset] "" \
+        {*}[enable] {*}[reference $kind] {*}$block {*}[CsPair $preset] "" \
         ".control" "set wr_vecnames" "set wr_singlescale" \
         "tran $step $stop 0 $step" \
         "linearize" \
