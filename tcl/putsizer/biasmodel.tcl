@@ -71,6 +71,7 @@ proc ::putsizer::biasmodel::load {folder corner preset kind} {
         cs        [Plain $folder sg13_lv_nmos $corner $csFinger 40 [dict get $preset cs_width_um]] \
         diode     [Plain $folder sg13_lv_nmos $corner $csFinger 2 [dict get $diode w]] \
         sink      [Plain $folder sg13_lv_nmos $corner 1 2 [dict get $feed sink_w]] \
+        clamp     [Plain $folder sg13_lv_nmos $corner $csFinger 40 [dict get $feed clamp_w]] \
         guard     [Sized [Family $folder cascode sg13_hv_nmos $corner 2.5 10] [dict get $feed guard_w]] \
         refSwitch [Sized $pmos [dict get $::putsizer::bias::referenceSwitch w]] \
         feed      [Sized $long [dict get $feed diode_w]] \
@@ -201,6 +202,34 @@ proc ::putsizer::biasmodel::Drain {device current vgs {vsb 0} {what device}} {
     for {set step 0} {$step < $bisections} {incr step} {
         set middle [expr {($low + $high) / 2.0}]
         if {[Current $device $vgs $middle $vsb] < $current} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Source voltage at which a device with its gate and drain at the given
+# levels carries a current, saturated or not. The source-bulk voltage is
+# the source's own. The source is held at the greatest tabulated
+# source-bulk voltage where it would sit higher, which happens for the
+# sink's cascode at ff_cold; the sink's current then reads about 1 % low
+# per 0.1 V of its drain.
+proc ::putsizer::biasmodel::Source {device current gate drain {what device}} {
+    variable bisections
+    set greatest [lindex [lsort -real [dict keys [dict get $device tables]]] end]
+    set low 0.0
+    set high [expr {min($drain, $greatest)}]
+    if {[Linear $device $gate $drain 0] < $current} {
+        error [format "%s: %.4g A is more than it carries with its source on vss" $what $current]
+    }
+    if {[Linear $device [expr {$gate - $high}] [expr {$drain - $high}] $high] > $current} {
+        return $high
+    }
+    for {set step 0} {$step < $bisections} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[Linear $device [expr {$gate - $middle}] [expr {$drain - $middle}] $middle] > $current} {
             set low $middle
         } else {
             set high $middle
@@ -344,20 +373,46 @@ proc ::putsizer::biasmodel::Ladder {model code current foot vddb ratio} {
 }
 
 # Current of the sink on vbcs and the source-gate voltage of the pmos
-# diode it loads. The sink's drain sits below the diode by the drop across
-# its thick-oxide cascode, whose gate is on vdd, so the two are found in a
-# few passes.
+# diode it loads. The sink's drain sits below the diode by the drops across
+# its thick-oxide cascode, whose gate is on vdd, and its resistor, so the
+# two are found in a few passes.
 proc ::putsizer::biasmodel::Feed {model reference} {
+    set s [::putsizer::bias::replicaSizes 1]
+    set resistance [Resistor [dict get $model sheet] [dict get $s unit_w] [dict get $s drop_l]]
     set vdd [dict get $reference vddb]
     set drain 0.6
     for {set pass 0} {$pass < 6} {incr pass} {
         set current [Current [dict get $model sink] [dict get $reference vbcs] $drain 0]
         set vsg [Gate [dict get $model feed] $current gate 0 "replica feed diode"]
-        set top [expr {$vdd - $vsg}]
-        set drop [Drain [dict get $model guard] $current [expr {$vdd - $drain}] $drain "sink cascode"]
-        set drain [expr {$top - $drop}]
+        set source [Source [dict get $model guard] $current $vdd [expr {$vdd - $vsg}] "sink cascode"]
+        set drain [expr {$source - $current * $resistance}]
     }
     return [dict create sink $current vsg $vsg drain $drain]
+}
+
+# Level of the replica's foot, a resistor beside a thin-oxide diode, at a
+# current. The diode takes what the resistor leaves.
+proc ::putsizer::biasmodel::Foot {model current ratio} {
+    variable bisections
+    set s [::putsizer::bias::replicaSizes $ratio]
+    set resistance [Resistor [dict get $model sheet] [dict get $s unit_w] [dict get $s foot_l]]
+    set clamp [Sized [dict get $model clamp] [dict get $s clamp_w]]
+    lassign [Grid $clamp] lowGate -> lowDrain
+    set least [expr {max($lowGate, $lowDrain)}]
+    set high [expr {$current * $resistance}]
+    if {$high <= $least || [Current $clamp $least $least 0] + $least / $resistance >= $current} {
+        return [expr {min($high, $least)}]
+    }
+    set low $least
+    for {set step 0} {$step < $bisections} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {$middle / $resistance + [Current $clamp $middle $middle 0] > $current} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
 }
 
 # vcas of a code and the interstage level it gives the main stack, whose
@@ -380,8 +435,7 @@ proc ::putsizer::biasmodel::replica {model reference ratio code} {
     set dac [Dac $model $vsg $vddb]
     set stack [list apply {{model hv code vddb ratio dac copy} {
         set below [expr {$copy + $dac}]
-        set r [::putsizer::bias::replicaSizes $ratio]
-        set foot [expr {$below * [::putsizer::biasmodel::Resistor [dict get $model sheet] [dict get $r unit_w] [dict get $r foot_l]]}]
+        set foot [::putsizer::biasmodel::Foot $model $below $ratio]
         set source [expr {$foot + [::putsizer::biasmodel::Ladder $model $code $below $foot $vddb $ratio]}]
         set vcas [expr {$source + [::putsizer::biasmodel::Gate $hv $copy gate $source "replica cascode"]}]
         return [list $vcas $source $foot]
