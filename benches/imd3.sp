@@ -92,8 +92,8 @@ Vcas0  cas0 0    {vdd*cas_b0}
 * sums run over all but the closing point, so the four are orthogonal on the
 * samples and no leakage passes between them. Content at even multiples of
 * 5 MHz (the second harmonics and the beat) is not orthogonal to them, but
-* the balanced output carries little of it. On the extracted core at tt a
-* 200 ns window read the figure 0.05 dB better than this one.
+* the balanced output carries little of it. On the extracted core at tt
+* this window reads the figure 0.05 dB lower than a 200 ns window.
 *
 * On the extracted core the 20 ps step reads the figure about 0.15 dB worse
 * than a 5 or 10 ps step, and the 20 ns settle is within 0.03 dB of 200 ns.
