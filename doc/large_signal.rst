@@ -379,5 +379,12 @@ to a third. Its points cannot be thinned much either. The least K lies in
 a narrow dip at 2.00 GHz (2.013 at tt), and a point two steps of the
 100-a-decade grid away reads 2.133, 6 % high.
 
+``signoff sim signoff/driver.toml pcomp --corner tt`` and the same for
+``imd3`` ran the new decks on a fresh extraction of the same layout, whose
+netlist numbers its net pieces differently. They read ``op1db_dbm``
+8.4453, ``ampm_peak_deg`` 2.5317, ``lin_op1db_gain_db`` -0.6433 and
+``imd3_dbc`` -39.36, in 636 s and 678 s of CPU time for the whole command,
+extraction included.
+
 The figures of section 4 come from the old plans. At tt the new plans give
 the same figures except ``imd3_dbc``, which reads 0.05 dB lower.
