@@ -6,9 +6,9 @@
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-namespace eval bias_block {
-    namespace path {::tcl::mathop ::tcl::mathfunc ::draw}
+draw::Script bias_block
 
+namespace eval bias_block {
     # project rules in um
     variable rules [dict create \
         row_width      110.0 \
@@ -328,20 +328,6 @@ proc bias_block::Stripes {length fingers} {
         lappend stripes [* [- $j [/ $fingers 2.0]] $pitch] [expr {$j % 2 ? "source" : "drain"}]
     }
     return $stripes
-}
-
-# Magic writes rppd without EXTBlock (111/0), which the kit's deck needs over
-# the whole resistor poly with 0.18 um to spare. A mask hint in the resistor
-# cell makes Magic write it into the GDS.
-proc bias_block::ExtBlock {cell} {
-    pushstack $cell
-    select top cell
-    units internal
-    set grow [expr {round(0.18 / 0.005)}]
-    lassign [box values] x0 y0 x1 y1
-    property MASKHINTS_EXTBLOCK [list [- $x0 $grow] [- $y0 $grow] [+ $x1 $grow] [+ $y1 $grow]]
-    units microns
-    popstack
 }
 
 # ---------------------------------------------------------------------------

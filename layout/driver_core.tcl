@@ -6,9 +6,9 @@
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-namespace eval driver_core {
-    namespace path {::tcl::mathop ::tcl::mathfunc ::draw}
+draw::Script driver_core
 
+namespace eval driver_core {
     # project rules in um
     variable rules [dict create \
         block_gap      10.0  \
@@ -191,19 +191,11 @@ proc driver_core::WritePaths {path} {
 
 # Magic saves the EXTBlock mask hint of a resistor cell without its value,
 # so the hint is set again on every rppd cell before the GDS is written.
-proc driver_core::ExtBlock {} {
+proc driver_core::ExtBlocks {} {
     foreach cell [cellname list allcells] {
-        if {![string match rppd_* $cell]} {
-            continue
+        if {[string match rppd_* $cell]} {
+            ExtBlock $cell
         }
-        pushstack $cell
-        select top cell
-        units internal
-        set grow [expr {round(0.18 / 0.005)}]
-        lassign [box values] x0 y0 x1 y1
-        property MASKHINTS_EXTBLOCK [list [- $x0 $grow] [- $y0 $grow] [+ $x1 $grow] [+ $y1 $grow]]
-        units microns
-        popstack
     }
 }
 
@@ -390,7 +382,7 @@ if {[catch {
     load driver_core
     select top cell
     save driver_core
-    driver_core::ExtBlock
+    driver_core::ExtBlocks
     load driver_core
     gds write driver_core.gds
     driver_core::WritePaths driver_core.paths
