@@ -11,6 +11,11 @@
 * same results.
 .option klu
 
+* A tera-ohm to ground at every node lets the operating point solve the
+* linearizer DAC's tree nodes behind switches that are off. Without it the
+* op failed on the schematic at ff_cold. It leaks 2 pA a node at 1.8 V.
+.option rshunt=1e12
+
 .param w0 = {2*3.141592653589793*f0}
 .csparam fc       = {f0}
 .csparam lin_code = {lin_b0 + 2*lin_b1 + 4*lin_b2 + 8*lin_b3}

@@ -505,6 +505,15 @@ proc ::putsizer::bias::Write {file names} {
     return $lines
 }
 
+# A tera-ohm to ground at every node lets an op solve the DAC tree's nodes
+# behind switches that are off, where the beta multiplier's op and the
+# replica's at ss, -40 C failed without it. It leaks 2 pA a node at 1.8 V.
+# The start-up transient is left without it, because with it the time step
+# stalled at the enable edge.
+proc ::putsizer::bias::Shunt {} {
+    return [list ".option rshunt=1e12" ""]
+}
+
 # The whole bias block at one grid point: the operating point with en set
 # and the supply with en cleared. The replica is in at the default code,
 # so the supply holds every bias current.
@@ -514,12 +523,7 @@ proc ::putsizer::bias::gridDeck {kind point preset} {
     set vdd [dict get $point vdd]
     set lines [Head "bias reference $kind at [dict get $point name]" $point]
 
-    # A tera-ohm to ground at every node lets the op solve the DAC tree's
-    # nodes behind switches that are off, where the beta multiplier's op
-    # failed at ss, -40 C, 1.8 V. It leaks 2 pA a node at 1.8 V. The
-    # start-up transient is left without it, because with it the time step
-    # stalled at the enable edge.
-    lappend lines ".option rshunt=1e12" ""
+    lappend lines {*}[Shunt]
     lappend lines {*}[Supplies $vdd $vdd] {*}[CodeSources $defaultCode $vdd] "" \
         {*}[enable] {*}[reference $kind] {*}[replica $gridRatio] {*}[CsPair $preset] "" \
         ".control" "set wr_vecnames" "set wr_singlescale" "" \
@@ -617,7 +621,7 @@ proc ::putsizer::bias::replicaDeck {kind cascodeRatio point preset {supplies {}}
     set hvFingers [expr {max(1, int(round($hvWidth / $hvFinger)))}]
     set body [concat [enable] [reference $kind] [replica $cascodeRatio]]
 
-    set lines [Head "cascode replica at ratio $cascodeRatio, [dict get $point name]" $point]
+    set lines [concat [Head "cascode replica at ratio $cascodeRatio, [dict get $point name]" $point] [Shunt]]
     lappend lines "Vdd  vdd 0 $vdd" "Ven  en  0 $vdd" "Vss  vss 0 0" "Vout out 0 $vdd" \
         {*}[CodeSources 0 $vdd] "" {*}$body \
         [Fet XMmain {xm vbcs vss vss} sg13_lv_nmos $csWidth [dict get $preset cs_length_um] [dict get $preset cs_fingers]] \

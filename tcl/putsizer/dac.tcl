@@ -20,7 +20,7 @@ proc ::putsizer::dac::deck {corner core casCode} {
     set codes [expr {1 << $::putsizer::bias::linBits}]
     set lines [::putsizer::neutralise::Head $corner]
     lset lines 0 "* linearizer DAC at [dict get $corner name]"
-    lappend lines ".include $core" \
+    lappend lines ".include $core" {*}[::putsizer::bias::Shunt] \
         "Vdd  vdd 0 $vdd" "Ven  en  0 $vdd" \
         "Xdut inp inn vdd vdd vdd 0 en lin3 lin2 lin1 lin0 cas2 cas1 cas0 driver_core"
     foreach {name bits value} [list cas $::putsizer::bias::codeBits $casCode lin $::putsizer::bias::linBits 0] {
