@@ -218,11 +218,11 @@ proc ::putsizer::bias::replicaSizes {cascodeRatio} {
         error "cascode ratio '$cascodeRatio' is no whole number of replica fingers"
     }
     return [dict create \
-        sink_w   1    sink_ng  1    sink_l   0.13 guard_w 10 drop_l 10 \
+        sink_w   1    sink_ng  1    sink_l   0.13 guard_w 10 guard_ng 4 drop_l 10 \
         feed_l   2    diode_w  200  diode_ng 10 \
         copy_w   200  copy_ng  10 \
         hv_w     [expr {0.9 * $cascodeRatio}] hv_ng 1 \
-        base_l   0.5  unit_w 1 unit_l 1 foot_l 26 clamp_w 20 clamp_ng 4 \
+        base_l   0.5  unit_w 1 unit_l 1 foot_l 26 clamp_w 20 clamp_ng 8 \
         switch_w 40   switch_ng 4]
 }
 
@@ -234,8 +234,8 @@ proc ::putsizer::bias::replicaSizes {cascodeRatio} {
 # switch has its gate a full supply from the tap it passes.
 proc ::putsizer::bias::linSizes {} {
     return [dict create \
-        copy_w 17.5 copy_ng 1 copy_l 2 \
-        unit_w 0.5 unit_l 12.6 \
+        copy_w 20 copy_ng 1 copy_l 2 \
+        unit_w 0.5 unit_l 10.9 \
         select_w 1]
 }
 
@@ -318,7 +318,7 @@ proc ::putsizer::bias::replica {cascodeRatio} {
     # feed
     lappend body \
         [Fet XMsink {sd vbcs vss vss}  sg13_lv_nmos [dict get $s sink_w] [dict get $s sink_l] [dict get $s sink_ng]] \
-        [Fet XNsd   {pf en sc vss}     sg13_hv_nmos [dict get $s guard_w] 0.45] \
+        [Fet XNsd   {pf en sc vss}     sg13_hv_nmos [dict get $s guard_w] 0.45 [dict get $s guard_ng]] \
         [Rppd XRsink sc sd [dict get $s unit_w] [dict get $s drop_l]] \
         [Fet XPfeed {pf pf vdd vdd}    sg13_hv_pmos [dict get $s diode_w] [dict get $s feed_l] [dict get $s diode_ng]] \
         [Fet XPpf   {pf en vdd vdd}    sg13_hv_pmos 1 0.45] \

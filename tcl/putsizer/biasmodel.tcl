@@ -92,8 +92,17 @@ proc ::putsizer::biasmodel::load {folder corner preset kind} {
 # ---------------------------------------------------------------------------
 # Device equations
 # ---------------------------------------------------------------------------
+# The kit's rppd is wider than drawn by 0.006 um. The sheet figure was
+# taken at the test resistors' width, so it holds that growth already
+# there and is scaled to each width from it.
+namespace eval ::putsizer::biasmodel {
+    variable widthGrowth 0.006
+}
+
 proc ::putsizer::biasmodel::Resistor {sheet width length} {
-    return [expr {[dict get $sheet rsh_ohm_sq] * $length / $width + [dict get $sheet rend_ohm_um] / $width}]
+    variable widthGrowth
+    set scale [expr {($::putsizer::char::rppdWidth + $widthGrowth) / ($width + $widthGrowth)}]
+    return [expr {[dict get $sheet rsh_ohm_sq] * $length * $scale + [dict get $sheet rend_ohm_um] / $width}]
 }
 
 # A per-width quantity at a bias times the width, linear in the source-bulk
