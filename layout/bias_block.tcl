@@ -59,7 +59,8 @@ namespace eval bias_block {
     variable groups {nmos resistors mirror pmos}
     variable interleaved {mirror}
     variable topology {
-        XNsd      nmos      {pf en sd vss}
+        XNsd      nmos      {pf en sc vss}
+        XRsink    resistors {sc sd vss}
         XNrep     nmos      {vcas vcas xr vss}
         XNbyp0    nmos      {t0 casb0 t1 vss}
         XNbyp1    nmos      {t1 casb1 t2 vss}
@@ -156,7 +157,7 @@ namespace eval bias_block {
     # are switches, pull-ups and inverters with no DC current.
     variable currents {
         XPref  0.35   XRref   0.35   XMdiode 0.35
-        XMsink 0.15   XNsd    0.15   XPfeed  0.15
+        XMsink 0.15   XNsd    0.15   XRsink  0.15   XPfeed  0.15
         XPrep  0.15   XNrep   0.15   XMrep   0.15   XRfoot 0.15   XRbase 0.15
         XRlad* 0.15   XNbyp*  0.15
         XPlin  0.02   XRlin*  0.02

@@ -266,6 +266,13 @@ proc driver_core::DriverCore {build} {
     set pin [dict get $pins vbcs]
     set x [+ [dict get $pin x] $dx]
     set column [expr {$x < $gx ? $gx - [dict get $rules drop_offset] : $gx + [dict get $rules drop_offset]}]
+
+    # The drop goes to the other side of the feed wire where the vss trunk
+    # from the bias block rises next to it.
+    set trunk [+ [dict get $pins vss x] $dx]
+    if {abs($column - $trunk) < [dict get $rules drop_offset]} {
+        set column [expr {2.0 * $gx - $column}]
+    }
     Route vbcs $x [+ [dict get $pin y] $dy] $level $column $gy
     Via vbcs.drop.3 vbcs 3 $column $gy $pad
     Via vbcs.drop.2 vbcs 2 $column $gy $pad

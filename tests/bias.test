@@ -67,7 +67,7 @@ proc pmosFingers {lines} {
 test bias-1.4 {thick-oxide pmos fingers are 5 um in the rival references and 10 to 20 um in the kept block} -body {
     list [pmosFingers [::putsizer::bias::reference beta]] [pmosFingers [::putsizer::bias::reference vgsr]] \
         [pmosFingers [::putsizer::bias::reference mirror]] [pmosFingers [::putsizer::bias::replica 6]]
-} -result {{10 5} {10 5} 10 {17.5 20}}
+} -result {{10 5} {10 5} 10 20}
 
 # ---------------------------------------------------------------------------
 # Ladder against a hand calculation

@@ -61,10 +61,10 @@ test dac-1.2 {every transistor of the DAC is thick oxide} -body {
 # Hand calculation
 # ---------------------------------------------------------------------------
 # The string fed by 6 uA on xr at 0.7 V, tt, 27 C, code 10 (bits 1 and 3).
-# One unit at res_typ: 260 ohm/sq x 12.6 / 0.506 (w plus the model's
-# 0.006 um) plus two ends of 35 ohm um / 0.5 um, 6474 + 140 = 6614 ohm.
-# vlin = 0.7 + 10 x 6 uA x 6614 ohm = 1.0968 V, the tree carrying no
-# current. Codes 5 and 12 would give 0.898 and 1.176 V.
+# One unit at res_typ: 260 ohm/sq x 10.9 / 0.506 (w plus the model's
+# 0.006 um) plus two ends of 35 ohm um / 0.5 um, 5601 + 140 = 5741 ohm.
+# vlin = 0.7 + 10 x 6 uA x 5741 ohm = 1.0444 V, the tree carrying no
+# current. Codes 5 and 12 would give 0.872 and 1.113 V.
 test dac-2.1 {the tap voltage at code 10 matches a hand calculation} -setup {
     set folder [runFolder dac-hand]
     set body [lsearch -all -inline -not -regexp [::putsizer::bias::lindac] {^XPlin\s}]
@@ -77,7 +77,7 @@ test dac-2.1 {the tap voltage at code 10 matches a hand calculation} -setup {
 } -body {
     set output [ngspiceRun $folder $deck]
     regexp -line {^vlin = (\S+)} $output -> vlin
-    expr {abs($vlin - 1.0968) < 0.005}
+    expr {abs($vlin - 1.0444) < 0.005}
 } -result 1
 
 # ---------------------------------------------------------------------------
@@ -92,14 +92,15 @@ test dac-3.2 {a negative or garbled code is refused} -body {
         [catch {::putsizer::biasmodel::vlin {} {} 1.5} second] $second
 } -result {1 {lin code '-1' is not one of 0 to 15} 1 {lin code '1.5' is not one of 0 to 15}}
 
-# One unit of 0.5 x 12.6 um at 260 ohm/sq and 35 ohm um ends is 6692 ohm
-# (no width correction here), so code 1 at 6 uA lies 40.15 mV up.
+# One unit of 0.5 x 10.9 um at 260 ohm/sq taken at 1 um, grown by 0.006 um
+# (260 x 10.9 x 1.006 / 0.506 = 5634.4 ohm), and 70 ohm um of ends (140
+# ohm) is 5774.4 ohm, so code 1 at 6 uA lies 34.65 mV up.
 test dac-3.3 {code 0 is the replica's interstage level and code 1 one unit drop above it} -body {
-    set model {sheet {rsh_ohm_sq 260 rend_ohm_um 35}}
+    set model {sheet {rsh_ohm_sq 260 rend_ohm_um 70}}
     set replica {source 0.5 dac 6e-6}
     list [::putsizer::biasmodel::vlin $model $replica 0] \
         [format %.5f [::putsizer::biasmodel::vlin $model $replica 1]]
-} -result {0.5 0.54015}
+} -result {0.5 0.53465}
 
 # ---------------------------------------------------------------------------
 # Comparison

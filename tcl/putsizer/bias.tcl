@@ -31,7 +31,7 @@ namespace eval ::putsizer::bias {
 
     # Switch in the reference leg. The rival references keep a switched
     # rail of their own, wide enough for their pmos mirrors.
-    variable referenceSwitch {w 20 ng 2}
+    variable referenceSwitch {w 60 ng 6}
     variable rivalSwitch     {w 600 ng 60}
 
     variable codeBits     3
