@@ -5,7 +5,7 @@ namespace eval ::putsizer::bias {
     namespace export sizes label enable reference replicaSizes replica grid checkPoints \
         gridDeck startDeck replicaDeck gridJob startJob replicaJob study rows spread \
         startTime startFault choose budget peakCurrent driveSupply saturation saturates \
-        ceiling sensitivity
+        ceiling usable sensitivity
 
     # The self-biased references are sized for about 7.3 mA a side at
     # ss_hot, the quiescent current of the 6 dBm point of the headroom
@@ -1085,6 +1085,17 @@ proc ::putsizer::bias::Nominal {rows} {
 # highest usable vcas is the one that the highest usable code gives at
 # ss_hot, where the sizing step holds vcas against its headroom range, and
 # that code's vcas is listed at every point as well.
+# Usable codes of a ratio, none where every code fails somewhere
+proc ::putsizer::bias::usable {rows ratio} {
+    if {[catch {ceiling $rows $ratio} result]} {
+        if {[string match "no cas code keeps the replica saturated *" $result]} {
+            return {}
+        }
+        return -code error $result
+    }
+    return [dict get $result usable]
+}
+
 proc ::putsizer::bias::ceiling {rows ratio} {
     set failing {}
     set codes {}

@@ -65,7 +65,9 @@ proc ::putsizer::biasdoc::evaluate {studyFolder tablesFolder preset limitsPath} 
         dict set result budget $kind [::putsizer::bias::budget $grid $kind $preset $limitsPath]
     }
     foreach ratio $ratios {
-        dict set result ceiling $ratio [::putsizer::bias::ceiling $replicas $ratio]
+        if {[llength [::putsizer::bias::usable $replicas $ratio]] > 0} {
+            dict set result ceiling $ratio [::putsizer::bias::ceiling $replicas $ratio]
+        }
         dict set result sensitivity $ratio [::putsizer::bias::sensitivity $replicas $ratio \
             [dict get [Find $grid kind $chosen corner ss_hot] point]]
     }
@@ -448,6 +450,10 @@ proc ::putsizer::biasdoc::Text {data studyFolder tablesFolder} {
         least point are listed below, with the model's value at ss_hot."] \n
     set rows [list {"Cascode ratio" "Usable codes" "Highest usable vcas at ss_hot (V)" "Model (V)" "Least over the points (V)" "At"}]
     foreach ratio $ratios {
+        if {![dict exists $data ceiling $ratio]} {
+            lappend rows [list $ratio none - - - -]
+            continue
+        }
         set ceiling [dict get $data ceiling $ratio]
         set least [lindex [lsort -real -stride 2 -index 1 [dict get $ceiling points]] 1]
         set where {}
