@@ -68,7 +68,7 @@ test dac-1.2 {every transistor of the DAC is thick oxide} -body {
 test dac-2.1 {the tap voltage at code 10 matches a hand calculation} -setup {
     set folder [runFolder dac-hand]
     set body [lsearch -all -inline -not -regexp [::putsizer::bias::lindac] {^XPlin\s}]
-    set sources [list "Vvdd vdd 0 1.8" "Venb enb 0 0" "Vxr xr 0 0.7" "Iin vdd ltop 6u"]
+    set sources [list "Vvdd vdd 0 1.8" "Vvss vss 0 0" "Venb enb 0 0" "Vxr xr 0 0.7" "Iin vdd ltop 6u"]
     foreach bit {0 1 2 3} {
         lappend sources "Vlin$bit lin$bit 0 [expr {(10 >> $bit) & 1 ? 1.8 : 0}]"
     }
