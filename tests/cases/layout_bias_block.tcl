@@ -4,7 +4,7 @@ set bias {
     XNen       {nodes {enb en vss vss} model sg13_hv_nmos ng 1 w 0.5 l 0.45}
     XMdiode    {nodes {vbcs vbcs vss vss} model sg13_lv_nmos ng 1 w 2.5 l 0.13}
     XNbcs      {nodes {vbcs enb vss vss} model sg13_hv_nmos ng 1 w 1 l 0.45}
-    XPref      {nodes {vddr enb vdd vdd} model sg13_hv_pmos ng 2 w 20 l 0.45}
+    XPref      {nodes {vddr enb vdd vdd} model sg13_hv_pmos ng 6 w 60 l 0.45}
     XRref      {nodes {vddr vbcs vss} model rppd ng 1 w 1 l 17.25}
     XPcas0     {nodes {casb0 cas0 vdd vdd} model sg13_hv_pmos ng 1 w 1 l 0.45}
     XNcas0     {nodes {casb0 cas0 vss vss} model sg13_hv_nmos ng 1 w 0.5 l 0.45}
@@ -13,13 +13,14 @@ set bias {
     XPcas2     {nodes {casb2 cas2 vdd vdd} model sg13_hv_pmos ng 1 w 1 l 0.45}
     XNcas2     {nodes {casb2 cas2 vss vss} model sg13_hv_nmos ng 1 w 0.5 l 0.45}
     XMsink     {nodes {sd vbcs vss vss} model sg13_lv_nmos ng 1 w 1 l 0.13}
-    XNsd       {nodes {pf en sd vss} model sg13_hv_nmos ng 1 w 10 l 0.45}
+    XNsd       {nodes {pf en sc vss} model sg13_hv_nmos ng 4 w 10 l 0.45}
+    XRsink     {nodes {sc sd vss} model rppd ng 1 w 1 l 10}
     XPfeed     {nodes {pf pf vdd vdd} model sg13_hv_pmos ng 10 w 200 l 2}
     XPpf       {nodes {pf en vdd vdd} model sg13_hv_pmos ng 1 w 1 l 0.45}
     XPrep      {nodes {vcas pf vdd vdd} model sg13_hv_pmos ng 10 w 200 l 2}
     XNrep      {nodes {vcas vcas xr vss} model sg13_hv_nmos ng 1 w 5.4 l 0.45}
     XRfoot     {nodes {xl vss vss} model rppd ng 1 w 1 l 26}
-    XMrep      {nodes {xl xl vss vss} model sg13_lv_nmos ng 4 w 20 l 0.13}
+    XMrep      {nodes {xl xl vss vss} model sg13_lv_nmos ng 8 w 20 l 0.13}
     XNvcas     {nodes {vcas enb vss vss} model sg13_hv_nmos ng 1 w 1 l 0.45}
     XRbase     {nodes {xr t0 vss} model rppd ng 1 w 1 l 0.5}
     XRlad0u1   {nodes {t0 t1 vss} model rppd ng 1 w 1 l 1}
@@ -41,21 +42,21 @@ set bias {
     XPlinv3    {nodes {linb3 lin3 vdd vdd} model sg13_hv_pmos ng 1 w 1 l 0.45}
     XNlinv3    {nodes {linb3 lin3 vss vss} model sg13_hv_nmos ng 1 w 0.5 l 0.45}
     XPlin      {nodes {ltop pf vdd vdd} model sg13_hv_pmos ng 1 w 20 l 2}
-    XRlin1     {nodes {lt1 xr vss} model rppd ng 1 w 0.5 l 12.6}
-    XRlin2     {nodes {lt2 lt1 vss} model rppd ng 1 w 0.5 l 12.6}
-    XRlin3     {nodes {lt3 lt2 vss} model rppd ng 1 w 0.5 l 12.6}
-    XRlin4     {nodes {lt4 lt3 vss} model rppd ng 1 w 0.5 l 12.6}
-    XRlin5     {nodes {lt5 lt4 vss} model rppd ng 1 w 0.5 l 12.6}
-    XRlin6     {nodes {lt6 lt5 vss} model rppd ng 1 w 0.5 l 12.6}
-    XRlin7     {nodes {lt7 lt6 vss} model rppd ng 1 w 0.5 l 12.6}
-    XRlin8     {nodes {lt8 lt7 vss} model rppd ng 1 w 0.5 l 12.6}
-    XRlin9     {nodes {lt9 lt8 vss} model rppd ng 1 w 0.5 l 12.6}
-    XRlin10    {nodes {lt10 lt9 vss} model rppd ng 1 w 0.5 l 12.6}
-    XRlin11    {nodes {lt11 lt10 vss} model rppd ng 1 w 0.5 l 12.6}
-    XRlin12    {nodes {lt12 lt11 vss} model rppd ng 1 w 0.5 l 12.6}
-    XRlin13    {nodes {lt13 lt12 vss} model rppd ng 1 w 0.5 l 12.6}
-    XRlin14    {nodes {lt14 lt13 vss} model rppd ng 1 w 0.5 l 12.6}
-    XRlin15    {nodes {ltop lt14 vss} model rppd ng 1 w 0.5 l 12.6}
+    XRlin1     {nodes {lt1 xr vss} model rppd ng 1 w 0.5 l 10.9}
+    XRlin2     {nodes {lt2 lt1 vss} model rppd ng 1 w 0.5 l 10.9}
+    XRlin3     {nodes {lt3 lt2 vss} model rppd ng 1 w 0.5 l 10.9}
+    XRlin4     {nodes {lt4 lt3 vss} model rppd ng 1 w 0.5 l 10.9}
+    XRlin5     {nodes {lt5 lt4 vss} model rppd ng 1 w 0.5 l 10.9}
+    XRlin6     {nodes {lt6 lt5 vss} model rppd ng 1 w 0.5 l 10.9}
+    XRlin7     {nodes {lt7 lt6 vss} model rppd ng 1 w 0.5 l 10.9}
+    XRlin8     {nodes {lt8 lt7 vss} model rppd ng 1 w 0.5 l 10.9}
+    XRlin9     {nodes {lt9 lt8 vss} model rppd ng 1 w 0.5 l 10.9}
+    XRlin10    {nodes {lt10 lt9 vss} model rppd ng 1 w 0.5 l 10.9}
+    XRlin11    {nodes {lt11 lt10 vss} model rppd ng 1 w 0.5 l 10.9}
+    XRlin12    {nodes {lt12 lt11 vss} model rppd ng 1 w 0.5 l 10.9}
+    XRlin13    {nodes {lt13 lt12 vss} model rppd ng 1 w 0.5 l 10.9}
+    XRlin14    {nodes {lt14 lt13 vss} model rppd ng 1 w 0.5 l 10.9}
+    XRlin15    {nodes {ltop lt14 vss} model rppd ng 1 w 0.5 l 10.9}
     XNsel0_0a  {nodes {ls0_0 linb0 xr vss} model sg13_hv_nmos ng 1 w 1 l 0.45}
     XNsel0_0b  {nodes {ls0_0 lin0 lt1 vss} model sg13_hv_nmos ng 1 w 1 l 0.45}
     XNsel0_1a  {nodes {ls0_1 linb0 lt2 vss} model sg13_hv_nmos ng 1 w 1 l 0.45}
