@@ -14,11 +14,6 @@
 * same current to five digits.
 .option klu
 
-* A tera-ohm to ground at every node lets the operating point solve the
-* linearizer DAC's tree nodes behind switches that are off. Without it the
-* op failed on the schematic at ff_cold. It leaks 2 pA a node at 1.8 V.
-.option rshunt=1e12
-
 *******************************************************************************
 * Core
 *******************************************************************************
@@ -53,33 +48,22 @@ Ecas0  cas0 0    vdd  0    {cas_b0}
 .save i(vdd) v(xdut.xp) v(xdut.xn)
 
 .control
-* Run length and windows in steps. The step only caps the time step, since
-* the truncation error sets it through the ramp and the start-up, and on
-* the extracted core 100 ns read the same current to six digits as 20 ns.
-let step    = 100n
-let steps   = 100
-let window  = 10
+* run length and windows in steps
+let step    = 20n
+let steps   = 500
+let window  = 50
 let stop    = steps*step
+let late    = (steps - window)*step
+let early   = (steps - 2*window)*step
 * settling bound between the last two windows
 let within  = 0.01
 let floor   = 1e-6
 
-* Each window is a trapezoidal mean on an even grid of the step. meas on
-* the simulator's own time points reads the last window short of its end,
-* by the rectangle rule, and let a drift past the settling bound through.
 tran $&step $&stop
-linearize i(vdd) v(xdut.xp) v(xdut.xn)
-if abs(length(time) - steps - 1) > 0.5
-  echo "idd: the run does not hold a whole number of steps"
-  quit 1
-end
-let supply  = i(vdd)
-let xp      = v(xdut.xp)
-let xn      = v(xdut.xn)
-let last_a  = ((window + 1)*mean(supply[steps - window, steps]) - (supply[steps - window] + supply[steps])/2)/window
-let prior_a = ((window + 1)*mean(supply[steps - 2*window, steps - window]) - (supply[steps - 2*window] + supply[steps - window])/2)/window
-let xp_v    = ((window + 1)*mean(xp[steps - window, steps]) - (xp[steps - window] + xp[steps])/2)/window
-let xn_v    = ((window + 1)*mean(xn[steps - window, steps]) - (xn[steps - window] + xn[steps])/2)/window
+meas tran last_a  avg i(vdd)     from=$&late  to=$&stop
+meas tran prior_a avg i(vdd)     from=$&early to=$&late
+meas tran xp_v    avg v(xdut.xp) from=$&late  to=$&stop
+meas tran xn_v    avg v(xdut.xn) from=$&late  to=$&stop
 
 if abs(last_a - prior_a) > within*abs(last_a) + floor
   echo "idd: the supply current has not settled, $&prior_a A then $&last_a A"

@@ -10,11 +10,6 @@
 * KLU solves the extracted core about twice as fast as SPARSE.
 .option klu
 
-* A tera-ohm to ground at every node lets the operating point solve the
-* linearizer DAC's tree nodes behind switches that are off. Without it the
-* op failed on the schematic at ff_cold. It leaks 2 pA a node at 1.8 V.
-.option rshunt=1e12
-
 .param w0 = {2*3.141592653589793*f0}
 .csparam f1 = {f0 - 5e6}
 .csparam f2 = {f0 + 5e6}
@@ -90,15 +85,11 @@ Vcas0  cas0 0    {vdd*cas_b0}
 *******************************************************************************
 * Analyses
 *******************************************************************************
-* Every tone is an odd multiple of 5 MHz (f1, f2, 2f1-f2 and 2f2-f1 are 369,
-* 371, 367 and 373 times 5 MHz), so the sum and the difference of any two
-* are multiples of 10 MHz, and a 100 ns window holds a whole number of their
-* periods. The linearized window has exactly window/step intervals, and the
-* sums run over all but the closing point, so the four are orthogonal on the
-* samples and no leakage passes between them. Content at even multiples of
-* 5 MHz (the second harmonics and the beat) is not orthogonal to them, but
-* the balanced output carries little of it. On the extracted core at tt
-* this window reads the figure 0.05 dB lower than a 200 ns window.
+* Every tone sits on the 5 MHz grid (f1, f2, 2f1-f2 and 2f2-f1 are 369, 371,
+* 367 and 373 times 5 MHz), so a 200 ns window holds a whole number of periods
+* of each. The linearized window has exactly window/step intervals, and the
+* sums run over all but the closing point, so the tones are orthogonal on the
+* samples and no leakage reaches the products.
 *
 * On the extracted core the 20 ps step reads the figure about 0.15 dB worse
 * than a 5 or 10 ps step, and the 20 ns settle is within 0.03 dB of 200 ns.
@@ -107,7 +98,7 @@ Vcas0  cas0 0    {vdd*cas_b0}
 * in an analysis plot is lost from sight when the next analysis starts.
 setplot const
 let settle  = 20n
-let window  = 100n
+let window  = 200n
 let stop    = settle + window
 let step    = 20p
 let passes  = 3

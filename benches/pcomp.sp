@@ -11,11 +11,6 @@
 * same results.
 .option klu
 
-* A tera-ohm to ground at every node lets the operating point solve the
-* linearizer DAC's tree nodes behind switches that are off. Without it the
-* op failed on the schematic at ff_cold. It leaks 2 pA a node at 1.8 V.
-.option rshunt=1e12
-
 .param w0 = {2*3.141592653589793*f0}
 .csparam fc       = {f0}
 .csparam lin_code = {lin_b0 + 2*lin_b1 + 4*lin_b2 + 8*lin_b3}
@@ -100,24 +95,15 @@ Vcas0  cas0 0    {vdd*cas_b0}
 * operating point solved from the end of the previous transient can converge
 * to a false solution with the balun inductors not shorted.
 .control
-* Settle and window are counted in carrier periods, the sweep in steps of
-* step_db on one grid from the first output power. Eight periods settle the
-* baluns, and the slow drift of vcas left after them reads OP1dB less than
-* 0.1 dB low against 20 periods at 64 points a period.
+* Settle and window are counted in carrier periods, steps in dB. Eight
+* periods settle the baluns, and the slow drift of vcas left after them
+* reads OP1dB less than 0.1 dB low against 20 periods at 64 points a period.
 let settle   = 8
 let window   = 2
 let points   = 32
 let step_db  = 1
 let steps    = 40
 let start_mw = 0.01
-
-* Below the knee the sweep skips coarse - 1 grid points at a time. Every
-* step from the knee on is taken, so the 1 dB point always lies between
-* neighbours of the grid. The second sweep jumps from its first step to
-* approach dB below the first sweep's 1 dB point.
-let coarse   = 3
-let knee     = 0.2
-let approach = 4
 
 let period       = 1/fc
 let sample       = period/points
@@ -136,7 +122,6 @@ let idd      = vector(steps)
 let lv_peak  = vector(steps)
 let hv_peak  = vector(steps)
 let emf      = 0
-let emf0     = 0
 let gain     = 0
 let gain0    = 0
 let squeeze  = 0
@@ -144,11 +129,6 @@ let squeeze0 = 0
 let p1db     = 0
 let found    = 0
 let index    = 0
-let grid     = 0
-let kept     = 0
-let fine     = 0
-let guide    = 0
-let guided   = 0
 let same     = 0
 
 * the chosen code first, then code 0
@@ -158,16 +138,12 @@ foreach file pcomp_lin_on.dat pcomp_lin_off.dat
 
     * EMF for the first output power from the small-signal gain
     ac lin 1 $&fc $&fc
-    let emf0 = sqrt(2*50*start_mw*1e-3)/mag(v(p2))
+    let emf = sqrt(2*50*start_mw*1e-3)/mag(v(p2))
     destroy all
 
     let found = 0
     let index = 0
-    let grid  = 0
-    let kept  = -1
-    let fine  = 0
-    while grid < steps
-      let emf = emf0*10^(grid*step_db/20)
+    while index < steps
       alterparam emf = $&emf
       reset
       tran $&sample $&window_stop $&window_start $&sample
@@ -198,46 +174,22 @@ foreach file pcomp_lin_on.dat pcomp_lin_off.dat
       let idd[index]   = -1e3*count*mean(weight*i(vdd))
       destroy all
 
+      * stop 3 dB past the input-referred 1 dB point
       let gain = pout[index] - pav[index]
       if index = 0
         let gain0 = gain
       end
       let squeeze = gain0 - gain
-
-      * A jump that passed the 1 dB point is dropped, and the sweep goes
-      * back and takes every step from there.
-      if index > 0 & found = 0 & squeeze >= 1 & grid - kept > 1
-        let fine = 1
-        let grid = max(kept + 1, grid - coarse)
-      else
-        if found = 0 & squeeze >= 1
-          let found = 1
-          let p1db  = pav[index - 1] + (1 - squeeze0)/(squeeze - squeeze0)*(pav[index] - pav[index - 1])
-        end
-        if squeeze >= knee
-          let fine = 1
-        end
-        let squeeze0 = squeeze
-        let kept  = grid
-        let index = index + 1
-
-        * stop 3 dB past the input-referred 1 dB point
-        if found = 1 & pav[index - 1] >= p1db + 3
-          break
-        end
-
-        let grid = grid + coarse
-        if fine = 1
-          let grid = kept + 1
-        end
-        if index = 1 & guided = 1
-          let grid = max(grid, floor((guide - approach - pav[0])/step_db))
-        end
+      if found = 0 & squeeze >= 1
+        let found = 1
+        let p1db  = pav[index - 1] + (1 - squeeze0)/(squeeze - squeeze0)*(pav[index] - pav[index - 1])
       end
-    end
-    if found = 1
-      let guide  = p1db
-      let guided = 1
+      let squeeze0 = squeeze
+      let index = index + 1
+      if found = 1 & pav[index - 1] >= p1db + 3
+        break
+      end
+      let emf = emf*10^(step_db/20)
     end
   end
 

@@ -10,11 +10,6 @@
 * KLU solves the extracted core about twice as fast as SPARSE.
 .option klu
 
-* A tera-ohm to ground at every node lets the operating point solve the
-* linearizer DAC's tree nodes behind switches that are off. Without it the
-* op failed on the schematic at ff_cold. It leaks 2 pA a node at 1.8 V.
-.option rshunt=1e12
-
 .param w0 = {2*3.141592653589793*f0}
 .csparam fc = {f0}
 

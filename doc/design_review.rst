@@ -417,86 +417,3 @@ in the Bias reference study. No limit was eased.
        every corner. The load sweep re-simulates its kept point at tt and at
        the greatest- and least-current points of the grid: 19.54 mA, 23.19
        mA and OP1dB 9.00 dBm (Sizing of the driver, section 2).
-
-6. Review of the bias block size and run-time change
-====================================================
-
-The first signed-off top cell met every built row after extraction, but its
-bias block outweighed the RF core in every extracted simulation and a
-fresh-clone CI run took about 65 minutes on 8 cores. The plan was changed
-and reviewed once more on the request and the plan alone (D16 to D21).
-Their figures come from hand calculation and short ngspice runs on stand-in
-circuits, so they show each mechanism and not the project's values. The
-covering figures below come from the runs that the Bias reference study,
-the Layout checks and the Driver core pages name. No limit was eased.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 34 8 30 22
-
-   * - Item
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - D16
-     - The bias block cost more simulation than the core it biases. The
-       extracted ``driver_core`` held 684 transistor fingers, 456 of them in
-       the bias block, and 9,251 wire resistors. A 2,000 um pmos diode fed a
-       400 um copy at five times its current, a 600 um enable switch carried
-       every bias current, and the DAC's bypass gates were 40 and 80 um.
-     - high
-     - Each branch is gated on its own. The feed mirror's diode carries no
-       more than its copies (200 um, 10 fingers, against 200 um and 20 um).
-       The linearizer DAC is a string with a tap selector whose switches
-       carry no DC current.
-     - Layout checks, section 1.4: 88 transistor fingers and 463 wire
-       resistors on the block's own nets, against 100 and 1,200. The
-       block's area misses its limit and is listed on ``signoff/pending``.
-   * - D17
-     - With ``en`` cleared a pull-up on a pmos mirror gate put ``vdd``
-       across a thin-oxide sink whose drain reached that node.
-     - high
-     - The thin-oxide sink ``XMsink`` sits under the thick-oxide cascode
-       ``XNsd``, gated by ``en``, so the node held at ``vdd`` by ``XPpf``
-       never reaches it.
-     - Bias reference study, grid with ``en`` cleared. The ``pd`` bench
-       with its off-state Vds goals comes with the serial control issue and
-       stays on ``signoff/pending``.
-   * - D18
-     - A replica of about 10 uA at the CS density neither tracks nor
-       matches, and the first block ran its HV diode at a fifth of the
-       cascode's density, with ``xr`` 186 mV above ``xp`` at tt.
-     - high
-     - The replica's HV diode runs at the main cascode's current density,
-       fed about 60 uA by a 1:1 pmos copy. The foot is a resistor beside a
-       thin-oxide diode, because a thin-oxide device at the CS density
-       would sit at the CS gate level, above the interstage level.
-     - Bias reference study, section 5 (``xr`` against the main stack's
-       interstage level at every code and corner).
-   * - D19
-     - The per-run limits added up to more than the step budgets.
-     - high
-     - The power sweep, the two-tone and the quiescent benches were given
-       step plans of fewer runs, and the sweeps search in fewer runs. CI
-       prints each step's wall and CPU time and the sign-off's longest run.
-     - Large-signal benches, section 6, and the CI timing lines. The
-       ``sp`` run is still above its limit and is listed on
-       ``signoff/pending``.
-   * - D20
-     - The size limits alone did not reach the power-sweep limit.
-     - medium
-     - The power sweep steps three grid steps at a time below its knee and
-       starts the code-0 sweep 4 dB below the first sweep's 1 dB point,
-       with the same figures.
-     - Large-signal benches, section 6 (26 transient steps instead of 69
-       on one extracted corner, figures to six digits).
-   * - D21
-     - The linearizer DAC's code 0 at ``vss`` made the DNL row unreachable.
-     - medium
-     - Code 0 is the string's lowest tap at ``xr``. A pull-down holds
-       ``vlin`` at ``vss`` only with ``en`` cleared.
-     - Linearizer DAC page (the step and its largest departure over codes
-       0 to 15 at every corner) and tests ``dac-1.1``, ``dac-1.3``,
-       ``dac-2.1`` and ``dac-3.3``. The ``dac`` bench through the serial
-       register comes with the serial control issue.

@@ -25,36 +25,32 @@ The bias block is drawn from the netlists of the bias reference study
      - Devices
      - Purpose
    * - Enable
-     - ``XPen``/``XNen`` inverter
-     - ``enb``, which gates every branch on its own
+     - ``XPen``/``XNen`` inverter, ``XPsw`` thick-oxide switch, ``XNsw``
+     - ``vddb``, the switched rail that feeds every bias path; pulled to
+       ``vss`` with ``en`` cleared
    * - CS reference
-     - ``XPref`` thick-oxide switch, ``XRref`` rppd into the diode
-       ``XMdiode`` on ``vbcs``, ``XNbcs``
+     - ``XRref`` rppd into the diode ``XMdiode`` on ``vbcs``, ``XNbcs``
      - the resistor-fed mirror kept by the study; the CS pair mirrors the
        diode through ``XRfp`` and ``XRfn``
    * - Replica feed
-     - ``XMsink`` under the thick-oxide cascode ``XNsd`` and ``XRsink``,
-       the pmos diode ``XPfeed`` with its pull-up ``XPpf``, and its copies
-       ``XPrep`` and ``XPlin``
-     - copies of the CS current for the replica and the DAC, the diode
-       carrying no more than the copies together
+     - ``XMsink``, ``XRsink``, ``XPfeed`` and its copies ``XPrep`` and
+       ``XPlin``
+     - scaled copies of the CS current for the replica and the DAC
    * - Cascode replica
-     - ``XNrep`` at the main cascode's current density, the 3-bit ladder
-       with bypasses ``XNbyp0`` to ``XNbyp2``, the foot ``XRfoot`` beside
-       the diode ``XMrep``, ``XNvcas`` and the ``cas`` inverters
+     - ``XNrep``, the 3-bit ladder with bypasses ``XNbyp0`` to ``XNbyp2``,
+       ``XMrep``, ``XNvcas`` and the ``cas`` inverters
      - ``vcas``, which holds the interstage level over the corners; its
        source ``xr`` is the replica's interstage level
    * - Linearizer DAC
-     - ``XPlin``, the 15-unit string on ``xr``, the tap selector tree
-       ``XNsel``/``XPsel``, the ``lin`` inverters and the pull-down
-       ``XNvlin``
-     - ``vlin``, a whole number of steps above ``xr`` (Linearizer DAC)
+     - ``XPlin``, the 15-unit ladder on ``xr`` with gates ``XNlbyp``/``XPlbyp``,
+       the ``lin`` inverters, the code-0 NOR, the output gate and the
+       pull-downs ``XNlzero`` and ``XNvlin``
+     - ``vlin``, a whole number of steps above ``xr``, or ``vss`` at code 0
+       (Linearizer DAC)
 
 Every switch whose gate or channel sees VDD is thick oxide. With ``en``
-cleared, ``XPref`` opens the reference leg, ``XPpf`` holds the feed
-mirror's gate at ``vdd``, ``XNsd`` keeps that level off the thin-oxide
-sink, and pull-downs take ``vbcs``, ``vcas`` and ``vlin`` to ``vss``. No
-switch carries the sum of the bias currents.
+cleared the switch opens every path from ``vdd``, and pull-downs take
+``vddb``, ``vbcs``, ``vcas`` and ``vlin`` to ``vss``.
 
 2. Ports
 ========

@@ -9,35 +9,11 @@ Large-signal benches
 and bias as the ``sp`` bench, from a sine source (the EMF) behind an
 explicit 50 ohm resistor into a 50 ohm load. The source starts at the EMF
 that gives -20 dBm at the output, taken from one ``ac`` run of the
-small-signal gain, and stops 3 dB past the input-referred 1 dB point. Every
-step lies on one grid of 1 dB from the first, at most 40 grid steps. Each
-step starts from a fresh operating point and runs 8 carrier periods to
-settle and 2 periods of window at 32 points a period. The fundamentals of
-the output and of the EMF are taken over the window by a trapezoidal sum
-over whole periods.
-
-The steps are placed as listed below. The grid, the knee and the jump are
-set in the control block (``step_db``, ``coarse``, ``knee`` and
-``approach``).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 70
-
-   * - Part of the sweep
-     - Steps
-   * - Below the knee
-     - every third grid step, while the gain has dropped by less than
-       0.2 dB from the first step
-   * - From the knee on
-     - every grid step, so the 1 dB point always lies between neighbours of
-       the grid and reads as it would from a sweep of every step
-   * - Code-0 sweep
-     - the first step, then a jump to 4 dB below the 1 dB point of the
-       chosen code's sweep, then as above
-   * - Jump past the 1 dB point
-     - the run is dropped, and the sweep goes back by three grid steps (or
-       to the step after the last one kept) and takes every step from there
+small-signal gain, and rises in steps of 1 dB until 3 dB past the
+input-referred 1 dB point, at most 40 steps. Each step starts from a fresh
+operating point and runs 8 carrier periods to settle and 2 periods of
+window at 32 points a period. The fundamentals of the output and of the
+EMF are taken over the window by a trapezoidal sum over whole periods.
 
 The sweep runs twice, with the linearizer at the chosen code and at
 code 0 (gate at ``vss``). ``benches/pcomp_post.tcl`` prints the figures
@@ -82,16 +58,9 @@ top cell keep their names, and a probe of a missing net stops the run.
 Gain and phase are referred to the EMF, never to the input node, because
 the input node moves with S11 as the gate capacitance changes with drive.
 A stop in the middle of a sweep or a sweep that never compresses by 1 dB
-is an error. With every step of 1 dB taken, these settings read OP1dB
-0.08 dB low and AM-PM 0.05 deg off against 20 settle periods, 4 window
-periods, 64 points and 0.5 dB steps on the extracted core at ss_hot, at a
-seventh of the CPU time. Note that the coarse steps below the knee can
-pass over a peak of AM-PM that lies there and is larger than the phase
-change at the 1 dB point. On the extracted core at tt the largest change
-lies at the 1 dB point.
-
-The linearizer and load sweeps of the tool run this bench with 2 dB grid
-steps and the chosen code's sweep only, so their coarse steps are 6 dB.
+is an error. The settings above read OP1dB 0.08 dB low and AM-PM 0.05 deg
+off against 20 settle periods, 4 window periods, 64 points and 0.5 dB
+steps on the extracted core at ss_hot, at a seventh of the CPU time.
 
 2. Two tones
 ============
@@ -100,9 +69,8 @@ steps and the chosen code's sweep only, so their coarse steps are 6 dB.
 f0 - 5 MHz and f0 + 5 MHz behind the 50 ohm source. The drive is set from
 the small-signal gain of an ``ac`` run at both tones and corrected in up to
 three passes until each tone is within 0.05 dB of 0 dBm at the output. The
-tones and both third-order products are odd multiples of 5 MHz (369, 371,
-367 and 373 times 5 MHz), so the sum and the difference of any two are
-multiples of 10 MHz, and the four are orthogonal over a 100 ns window. The
+tones and both third-order products lie on a 5 MHz grid (369, 371, 367 and
+373 times 5 MHz), so a 200 ns window holds whole periods of all four. The
 transient runs at a 20 ps step after 20 ns of settling. ``imd3_dbc`` is
 the worse product against the mean tone level. A 5 ps step read the
 figure 0.12 dB lower at tt on the extracted core.
@@ -220,13 +188,13 @@ the ``pd`` bench.
 drive. The inputs rest at the core's own bias with a 20 pF bench capacitor
 to ground each, and the drains are fed from ``vdd`` through ideal 1 uH
 chokes. The supply rises from 0 V to the corner's value in 2 us, with the
-enable and code pins following it, and the transient runs 10 us with its
-time step capped at 100 ns. The waveforms are interpolated onto an even
-grid of 100 ns. ``idd_ma`` is the trapezoidal mean of the supply current
-over the last 1 us, and ``interstage_v`` is printed twice, for ``xp`` and
-``xn``, averaged over the same window. The run stops with an error if the
-means of the last two windows of 1 us differ by more than 1 % and 1 uA, so
-a current that is still moving is never reported.
+enable and code pins following it, and the transient runs 500 steps of
+20 ns. ``idd_ma`` is the average supply current over the last 50 steps,
+and ``interstage_v`` is printed twice, for ``xp`` and ``xn``, averaged over
+the same window. The run stops with an error if the averages of the last
+two windows of 50 steps differ by more than 1 % and 1 uA, so a current that
+is still moving is never reported. With KLU the run took 37 s of CPU time
+on the extracted core at ss_hot.
 
 Every reference is at zero current when the supply is at 0 V, so a
 reference that can rest there stays there and reads near 0 mA, where an
@@ -260,131 +228,3 @@ section 4, are listed below.
      - 0.475
      - 0.481
      - none
-
-6. Step plans and run times
-===========================
-
-The step plans of sections 1, 2 and 5 replaced plans that took every 1 dB
-step of both power sweeps, a 200 ns two-tone window and a 20 ns cap on the
-quiescent run's step. Each old and new deck was run once with plain
-ngspice at tt (1.8 V, 27 C) on two netlists of the build of commit
-3b26612: the ``driver_core`` extracted by ``signoff run --only
-drc,lvs,pex`` and the schematic ``build/base/driver_core.spice``. The
-figures and the CPU times of those runs are listed below. The ``sp`` bench
-is unchanged, and is listed for its time.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 24 19 19 19 19
-
-   * - Figure
-     - Extracted, old
-     - Extracted, new
-     - Schematic, old
-     - Schematic, new
-   * - ``op1db_dbm``
-     - 8.45678
-     - 8.45678
-     - 7.71918
-     - 7.71918
-   * - ``ampm_peak_deg``
-     - 2.52559
-     - 2.52559
-     - 1.94948
-     - 1.94948
-   * - ``idd_p1db_ma``
-     - 19.3915
-     - 19.3915
-     - 19.9536
-     - 19.9536
-   * - ``lv_vds_peak_v``
-     - 0.799287
-     - 0.799287
-     - 0.790115
-     - 0.790115
-   * - ``hv_vds_peak_v``
-     - 2.65599
-     - 2.65599
-     - 2.51172
-     - 2.51172
-   * - ``lin_op1db_gain_db``
-     - -0.638691
-     - -0.638691
-     - -0.589905
-     - -0.589905
-   * - ``imd3_dbc``
-     - -39.3692
-     - -39.4145
-     - -36.4213
-     - -36.4320
-   * - ``idd_ma``
-     - 18.0816
-     - 18.0816
-     - 18.6754
-     - 18.6754
-   * - ``interstage_v``
-     - 0.476763
-     - 0.476763
-     - 0.464777
-     - 0.464777
-
-The power sweeps took 69 transient steps on the extracted core with the old
-plan and 26 with the new one (16 at the chosen code, 10 at code 0), and
-every step of the new plan is a step of the old grid, so the figures are
-the same to six digits. Both two-tone decks needed two passes.
-
-The CPU times of the same runs (user time of ngspice, in seconds) are
-listed below. The machine's eight cores were shared with other runs, and
-the old power sweep took 1671 s against the 11 to 13 minutes of section 4,
-so these times are about twice those of an idle machine and only their
-ratios carry over.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 24 19 19 19 19
-
-   * - Bench
-     - Extracted, old
-     - Extracted, new
-     - Schematic, old
-     - Schematic, new
-   * - ``pcomp``
-     - 1671
-     - 598
-     - 38.3
-     - 16.5
-   * - ``imd3``
-     - 1243
-     - 627
-     - 27.5
-     - 16.1
-   * - ``idd``
-     - 79.9
-     - 29.6
-     - 1.01
-     - 0.54
-   * - ``sp``
-     - 51.4
-     -
-     - 1.20
-     -
-
-On the extracted core each operating point took about 3 s of CPU time (217
-Newton iterations, most of them in gmin stepping) and each frequency point
-of the ``sp`` analysis about 17 ms. The ``sp`` bench solves eight operating
-points (the ``op``, the sweep, the carrier, the ``ac`` run and the four
-sweeps at the end codes) and 1005 frequency points, so its operating points
-take about half its time, and fewer frequency points alone cannot bring it
-to a third. Its points cannot be thinned much either. The least K lies in
-a narrow dip at 2.00 GHz (2.013 at tt), and a point two steps of the
-100-a-decade grid away reads 2.133, 6 % high.
-
-``signoff sim signoff/driver.toml pcomp --corner tt`` and the same for
-``imd3`` ran the new decks on a fresh extraction of the same layout, whose
-netlist numbers its net pieces differently. They read ``op1db_dbm``
-8.4453, ``ampm_peak_deg`` 2.5317, ``lin_op1db_gain_db`` -0.6433 and
-``imd3_dbc`` -39.36, in 636 s and 678 s of CPU time for the whole command,
-extraction included.
-
-The figures of section 4 come from the old plans. At tt the new plans give
-the same figures except ``imd3_dbc``, which reads 0.05 dB lower.

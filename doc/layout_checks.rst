@@ -119,23 +119,22 @@ from the top of the block (next to the RF core) down.
      - every rppd, laid along the rows with ``bar 0`` and EXTBlock
      - substrate
    * - ``mirror``
-     - ``XPfeed``, ``XPrep``, ``XPlin`` and the reference switch ``XPref``
-     - NWell on ``vdd``, an ntap strip over and under the row
+     - ``XPfeed``, ``XPrep`` and ``XPlin``, interleaved in one orientation
+     - NWell on ``vddb``, an ntap strip over each row
    * - ``pmos``
-     - the other pmos (enable inverter, ``XPpf``, code inverters, DAC
-       tree switches ``XPsel*``)
+     - the other pmos on ``vddb`` (code inverters, NOR gate, DAC switches,
+       ``XPlout``)
+     - NWell on ``vddb``, an ntap strip over each row
+   * - ``switch``
+     - ``XPsw`` and ``XPen``
      - NWell on ``vdd``, an ntap strip over each row
 
 Transistors are drawn by the kit generator with ``conn_gates 1``,
 ``gate_ring 1``, ``viagate 0`` and ``guard 0``, as in the RF core. A device
 wider than one row (110 um) is split into instances in parallel of equal
-finger width, which LVS merges, and the mirror's instances are then spread
-evenly among each other. On the base preset every device fits one
-instance. A pmos row whose widest finger is longer than 15 um gets a
-second ntap strip under the row, because a 20 um finger tied from one side
-leaves its far diffusion edge more than 20 um from the tie (LU.a). On the
-base preset this is the mirror row (``XPfeed`` and ``XPrep``, 10 fingers of
-20 um each, and ``XPlin``, one of 20 um).
+finger width, which LVS merges. ``XPfeed`` (200 fingers of 10 um) is drawn
+as 5 instances of 40 fingers, ``XPrep`` as one of 40 and ``XPsw`` as one of
+60. The mirror's instances are spread evenly among each other.
 
 The routing is the same in every row. Each source and drain stripe rises on
 Metal2 into a channel above its row, and each gate leaves its ring on a
@@ -147,8 +146,8 @@ The tie strips join their well or ``vss`` through a pin at the west end of
 the row. Metal4 trunks never run through the stacks of a capacitor.
 
 Wire widths follow the DC current of each net, given in the script per
-device and listed in section 2.2. Tracks and trunks of ``vdd`` and ``vss``
-are 1 um wide with four cuts per Via3, and narrow tracks of a
+device and listed in section 2.2. Tracks and trunks of ``vdd``, ``vddb``
+and ``vss`` are 1 um wide with four cuts per Via3, and narrow tracks of a
 net with 0.2 mA or more take two cuts per Via3.
 
 The ports of the bias block leave on their trunks at the block's edge, as
@@ -228,9 +227,8 @@ and ``vbcs`` carry labels that are not ports.
      - Metal4
      - south edge of the bias block
 
-The sizes on the base preset are listed below, read by KLayout from the
-GDS that ``make build/base/driver_core.gds`` wrote from the base sizes and
-device list of commit ce6b8aa.
+The sizes on the base preset, from ``make`` at the commit that holds this
+page, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -245,76 +243,17 @@ device list of commit ce6b8aa.
      - 63.3
      - 7550
    * - ``bias_block``
-     - 112.3
-     - 108.6
-     - 12199
+     - 114.1
+     - 224.0
+     - 25552
    * - ``driver_core``
      - 122.4
-     - 182.0
-     - 22278
+     - 297.3
+     - 36398
 
-1.4 Bias block limits
----------------------
-
-The bias block is held to limits of its own, measured on the extracted
-top cell. The figures below come from ``signoff run signoff/driver.toml
---only drc,lvs,pex`` on that build, counted in the extracted netlist
-(``build/signoff/driver-main/netlists/driver_core.spice``). Magic extracts
-one transistor per finger. A finger is counted in the RF core when one of
-its terminals is on ``inp``, ``inn``, ``outp``, ``outn``, ``xp`` or ``xn``,
-and in the bias block otherwise. A wire resistor is counted on the net
-named before the first ``__`` of its first node, and the feed net ``pf``
-has the most of the bias block's own (125). The bias block's own nets
-are every net but ``vss`` and ``vcas``, which both blocks carry, and the two
-gate nets ``vbcs`` and ``vlin``, whose counts are given apart.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 44 20 16 20
-
-   * - Quantity
-     - Figure
-     - Limit
-     - Status
-   * - Transistor fingers of the bias block
-     - 88 (RF core 228)
-     - 100
-     - met
-   * - Wire resistors on the bias block's own nets
-     - 463 (``vbcs`` 12, ``vlin`` 8)
-     - 1200
-     - met
-   * - Area of the bias block, rings included
-     - 12199 um2
-     - 7550 um2
-     - missed
-   * - Top-cell route of ``vlin``, ``vbcs``, ``vcas``
-     - 31, 52, 198 um
-     - short
-     - ``vcas`` long
-
-The top cell holds 5486 wire resistors in all, of which 2852 are on ``vss``
-and 718 on ``vcas``. The 27 ``Rfloat`` ties of floating nodes are not
-counted. The route lengths are the top cell's own Metal3 and
-Metal4 wires from the bias block's pin to the RF core, taken from
-``build/base/driver_core.paths`` (``vlin`` from the pin and label
-coordinates). The ``vcas`` wire runs round the east side of the RF core to
-the cascode gate stack at its north edge, so it is the longest. The control
-pins (``en``, ``lin3`` to ``lin0``, ``cas2`` to ``cas0``) and ``vdd`` leave
-the bias block on its south edge, which is the south edge of
-``driver_core``.
-
-The area is missed. The rows of devices take about a third of the block's
-height, and the Metal3 channels over the rows take most of the rest,
-because every gate, source and drain rises to a track of its own and the
-nets of the DAC tree and the code inverters span whole rows. Rows of 100,
-125 and 140 um in place of 110 um, one ring for every pmos, and rows that
-mix lv and hv nmos were drawn in copies of the script and gave 12600 to
-16131 um2.
-
-The gate area of the mirror (``XPfeed``, ``XPrep`` and ``XPlin``, 420 um of
-width at 2 um) is 840 um2. ``driver_core`` remains above the 10000 um2
-stretch row.
+The gate area of the mirror alone (``XPfeed``, ``XPrep`` and ``XPlin``,
+2480 um of width at 2 um) is 4960 um2, so the cell cannot meet the
+10000 um2 stretch row with these sizes.
 
 2. Current density
 ==================
@@ -422,43 +361,11 @@ gives it. RMS heating of the RF current is not checked.
 (``build/base/driver_core.paths``) joins the RF core's list, the bias
 block's list (``bias_block.paths``) moved to the block's place, and the
 top cell's own wires. The bias currents are stated per device in the bias
-block script, above the greatest that an ngspice operating point of the
-written schematic (``build/base/driver_core.spice``, codes of
-``bench.inc``) gave at ff, bcs, 1.89 V and -40, 27 and 85 C. Each net is
-held at the largest current of a device on it.
-
-The simulated and stated currents are listed below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Leg
-     - Simulated (mA)
-     - Stated (mA)
-     - Corner of the greatest
-   * - Reference (``XPref``, ``XRref``, ``XMdiode``)
-     - 0.258
-     - 0.35
-     - 27 C
-   * - Sink and feed diode (``XMsink``, ``XNsd``, ``XPfeed``)
-     - 0.097
-     - 0.15
-     - 85 C
-   * - Replica (``XPrep``, ``XNrep``, ladder, ``XRfoot``, ``XMrep``)
-     - 0.096
-     - 0.15
-     - 85 C
-   * - DAC string (``XPlin``, ``XRlin1`` to ``XRlin15``)
-     - 0.010
-     - 0.02
-     - 85 C
-   * - Whole block, from ``vdd``
-     - 0.460
-     - 0.70
-     - 27 C
-
-The nets listed are below.
+block script, above the greatest that an operating point of the written
+schematic gave at ff, bcs, 1.89 V and -40, 27 or 85 C (0.530 mA through
+the switch, 0.278 mA through the reference, 0.203 mA through the sink,
+0.041 mA through the replica and 0.008 mA through the DAC). Each net is
+held at the largest current of a device on it. The nets listed are below.
 
 .. list-table::
    :header-rows: 1
@@ -467,21 +374,21 @@ The nets listed are below.
    * - Net
      - Current (mA)
      - Carried by
-   * - ``vdd``, bias return on ``vss``
+   * - ``vdd``, ``vddb``, bias return on ``vss``
      - 0.70
-     - every bias leg
-   * - ``vddr``, ``vbcs``
-     - 0.35
-     - ``XPref``, ``XRref``, ``XMdiode``
+     - ``XPsw`` and every bias leg
    * - ``pf``, ``sd``
-     - 0.15
-     - ``XPfeed``, ``XNsd``, ``XMsink``
+     - 0.35
+     - ``XPfeed``, ``XRsink``, ``XMsink``
+   * - ``vbcs``
+     - 0.30
+     - ``XRref``, ``XMdiode``
    * - ``vcas``, ``xr``, ``xl``, ladder taps ``t0`` to ``t2u3``
-     - 0.15
-     - replica ``XPrep``, ``XNrep``, ladder, ``XRfoot``, ``XMrep``
-   * - ``ltop``, ``lt1`` to ``lt14``
+     - 0.09
+     - replica ``XPrep``, ``XNrep``, ladder, ``XMrep``
+   * - ``ltop``, ``ld1`` to ``ld3u7``
      - 0.02
-     - DAC leg ``XPlin`` and its string
+     - DAC leg ``XPlin`` and its ladder
 
 In the bias block each stripe of a transistor is held at its device's
 current times the fingers it serves over all fingers, and each resistor
@@ -497,11 +404,9 @@ the plate itself keeps the 25 mA of both halves.
 -----------
 
 The worst element of each group is listed below, from ``make
-check-current`` on ``driver_core`` of the build in section 1.3. All 1907
-elements pass, 180 idle boxes are listed, no metal of a DC net lies outside
-them, and the least margin is 12.5 %. The margins of the bias block are
-taken at the stated currents, so the diode drain Via2 holds 0.258 mA at
-the simulated figure with a margin of 35 %.
+check-current`` on ``driver_core`` of the base preset. All 3866 elements
+pass, 230 idle boxes are listed, no metal of a DC net lies outside them,
+and the least margin is 25.0 %.
 
 .. list-table::
    :header-rows: 1
@@ -514,9 +419,9 @@ the simulated figure with a margin of 35 %.
      - Margin (%)
    * - Diode drain Via2 (``XMdiode.drain.0.via2``)
      - Via2
-     - 0.350
+     - 0.300
      - 0.400
-     - 12.5
+     - 25.0
    * - Gap from the CS source bus to ``vss`` (``vss.left.gap``)
      - Metal3, TopMetal1
      - 12.500
@@ -532,7 +437,7 @@ the simulated figure with a margin of 35 %.
      - 12.500
      - 18.200
      - 31.3
-   * - Reference switch source stripe (``XPref.source.1``)
+   * - Sink source stripe (``XMsink.source.1``)
      - Metal1, Metal2
      - 0.350
      - 0.562
@@ -542,26 +447,51 @@ the simulated figure with a margin of 35 %.
      - 0.344
      - 0.562
      - 38.7
+   * - CS source bus (``vss.left.bus``)
+     - Metal3 to TopMetal1
+     - 12.500
+     - 20.938
+     - 40.3
+   * - Sink source riser (``XMsink.source.1.riser``)
+     - Metal2
+     - 0.350
+     - 0.600
+     - 41.7
+   * - Output tab (``Mcasn.out.tab``)
+     - TopMetal1
+     - 12.500
+     - 24.600
+     - 49.2
    * - Bias return TopVia1 (``vss.foot.topvia1``)
      - TopVia1
      - 0.700
      - 1.400
      - 50.0
-   * - Reference tracks and trunk (``nmos.1.vbcs.track``, ``trunk.vbcs``)
-     - Metal3, Metal4
-     - 0.350
+   * - Reference head Via2 (``XRref.b.via2``)
+     - Via2
+     - 0.300
      - 0.800
-     - 56.2
-   * - Supply trunk Via3 (``trunk.vdd.*.via3``)
+     - 62.5
+   * - Supply trunk Via3 (``trunk.vddb.*.via3``)
      - Via3
      - 0.700
      - 1.600
      - 56.2
-   * - Sink and replica risers (``XMsink.drain.0.riser``)
-     - Metal2
-     - 0.150
-     - 0.400
-     - 62.5
+   * - Feed track and trunk (``mirror.1.pf.track``, ``trunk.pf``)
+     - Metal3, Metal4
+     - 0.350
+     - 0.800
+     - 56.2
+   * - Supply tracks and trunks (``mirror.1.vddb.track``)
+     - Metal3, Metal4
+     - 0.700
+     - 2.000
+     - 65.0
+   * - Cascode inner stripe (``Mcasn.drain.10``)
+     - Metal1, Metal2
+     - 0.195
+     - 0.562
+     - 65.3
 
 Three faults were drawn over copies of the base core by Magic scripts
 (``tests/cases/current_probe_*.tcl``) and checked against the core's own
@@ -653,25 +583,22 @@ whose centre lies on ptap, and an array instance stop the check with an
 error, because it cannot judge them.
 
 ``make check-guard`` runs on ``driver_core`` and keeps the message
-``guard ring missing``. The top cell of the base preset has 67 transistor
-instances, 5 in the RF core and 62 in the bias block, each inside a closed
+``guard ring missing``. The top cell of the base preset has 61 transistor
+instances, 5 in the RF core and 56 in the bias block, each inside a closed
 ring. The planted fault ``guard_ring_deleted`` deletes the cold FET's ring
 in the RF core script and fails on ``core/Mlin``. In ``make test`` a patch
-(``tests/cases/guard_bias_ring_deleted.patch``) leaves out the mirror
+(``tests/cases/guard_bias_ring_deleted.patch``) leaves out the switch
 group's ring on a copy of the bias block script, and the check fails on
-``bias/XPfeed``, ``bias/XPlin``, ``bias/XPref`` and ``bias/XPrep`` only.
+``bias/XPen`` and ``bias/XPsw`` only.
 
 5. Sign-off
 ===========
 
-``signoff run signoff/driver.toml --only drc,lvs,pex`` passes on
-``driver_core`` of the build in section 1.3 (23 s wall, 38 s CPU). The
-kit's DRC deck finds no violation, antennas aside. The extracted netlist
-matches the flat schematic (``build/base/driver_core.spice``) in ports,
-wiring, device kinds and sizes, 97 devices and 14 ports after the fingers
-of each device are merged. The extraction holds 1659 fF and 5486 resistors
-of wiring by the command's own count, which leaves out the 27 ``Rfloat``
-ties of floating nodes that the netlist also holds. The planted
+``signoff run signoff/driver.toml --only drc,lvs`` passes on
+``driver_core`` of the base preset. The kit's DRC deck finds no violation,
+antennas aside, and the extracted netlist matches the flat schematic
+(``build/base/driver_core.spice``) in ports, wiring, device kinds and sizes,
+after the split instances of each large device are merged. The planted
 fault ``interstage_short_lvs`` fails LVS on the top cell.
 
 The rules that shaped the bias block are listed below.
@@ -684,8 +611,7 @@ The rules that shaped the bias block are listed below.
      - Drawing
    * - LU.a, LU.b
      - A tap strip runs over every transistor row, because the rings alone
-       leave the middle of a wide group more than 20 um from a tie. A pmos
-       row of fingers longer than 15 um has a second strip under it.
+       leave the middle of a wide group more than 20 um from a tie.
    * - TGO.b
      - Each tap strip lies 1 um above the gate ring, clear of the
        thick-oxide marker of the hv devices.
@@ -755,8 +681,7 @@ The points below are not checked.
 * The antenna check holds the deck's 31 rule names, and a renamed or added
   rule of the kit fails the check until the list follows it.
 * The bias currents are stated per device in the bias block script above
-  the simulated figures of section 2.2, which were taken at the codes of
-  ``bench.inc`` only. They are not read from a
+  the simulated figures of section 2.2. They are not read from a
   simulation at build time, and a change of the bias design must be
   carried into that table.
 * Each bias net is held at its largest device current along all of its

@@ -6,9 +6,9 @@
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-draw::Script bias_block
-
 namespace eval bias_block {
+    namespace path {::tcl::mathop ::tcl::mathfunc ::draw}
+
     # project rules in um
     variable rules [dict create \
         row_width      110.0 \
@@ -46,7 +46,6 @@ namespace eval bias_block {
         half_current   12.5  \
         stripe_reach   0.25  \
         head_reach     0.24  \
-        one_tie_finger 15.0  \
     ]
 
     # gate edge to S/D contact centre
@@ -54,117 +53,104 @@ namespace eval bias_block {
 
     # Topology, one line a device: the group it is drawn in and the nodes it
     # is routed to. A device of the list must appear here with the same
-    # nodes. Groups are drawn from the top (next to the RF core) down, and
-    # the devices of a group fill its rows in the order below.
-    variable groups {nmos resistors mirror pmos}
+    # nodes. Groups are drawn from the top (next to the RF core) down.
+    variable groups {nmos resistors mirror pmos switch}
     variable interleaved {mirror}
     variable topology {
-        XNsd      nmos      {pf en sc vss}
-        XRsink    resistors {sc sd vss}
-        XNrep     nmos      {vcas vcas xr vss}
-        XNbyp0    nmos      {t0 casb0 t1 vss}
-        XNbyp1    nmos      {t1 casb1 t2 vss}
-        XNbyp2    nmos      {t2 casb2 xl vss}
-        XNbcs     nmos      {vbcs enb vss vss}
-        XNvcas    nmos      {vcas enb vss vss}
-        XNvlin    nmos      {vlin enb vss vss}
-        XNen      nmos      {enb en vss vss}
-        XNcas0    nmos      {casb0 cas0 vss vss}
-        XNcas1    nmos      {casb1 cas1 vss vss}
-        XNcas2    nmos      {casb2 cas2 vss vss}
-        XNlinv0   nmos      {linb0 lin0 vss vss}
-        XNlinv1   nmos      {linb1 lin1 vss vss}
-        XNlinv2   nmos      {linb2 lin2 vss vss}
-        XNlinv3   nmos      {linb3 lin3 vss vss}
-        XNsel0_0a nmos      {ls0_0 linb0 xr vss}
-        XNsel0_0b nmos      {ls0_0 lin0 lt1 vss}
-        XNsel0_1a nmos      {ls0_1 linb0 lt2 vss}
-        XNsel0_1b nmos      {ls0_1 lin0 lt3 vss}
-        XNsel0_2a nmos      {ls0_2 linb0 lt4 vss}
-        XNsel0_2b nmos      {ls0_2 lin0 lt5 vss}
-        XNsel0_3a nmos      {ls0_3 linb0 lt6 vss}
-        XNsel0_3b nmos      {ls0_3 lin0 lt7 vss}
-        XNsel1_0a nmos      {ls1_0 linb1 ls0_0 vss}
-        XNsel1_0b nmos      {ls1_0 lin1 ls0_1 vss}
-        XNsel1_1a nmos      {ls1_1 linb1 ls0_2 vss}
-        XNsel1_1b nmos      {ls1_1 lin1 ls0_3 vss}
-        XNsel2_0a nmos      {ls2_0 linb2 ls1_0 vss}
-        XNsel2_0b nmos      {ls2_0 lin2 ls1_1 vss}
-        XNsel3_0  nmos      {vlin linb3 ls2_0 vss}
-        XMdiode   nmos      {vbcs vbcs vss vss}
-        XMsink    nmos      {sd vbcs vss vss}
-        XMrep     nmos      {xl xl vss vss}
-        XRref     resistors {vddr vbcs vss}
-        XRfoot    resistors {xl vss vss}
-        XRbase    resistors {xr t0 vss}
-        XRlad0u1  resistors {t0 t1 vss}
-        XRlad1u1  resistors {t1 t1u1 vss}
-        XRlad1u2  resistors {t1u1 t2 vss}
-        XRlad2u1  resistors {t2 t2u1 vss}
-        XRlad2u2  resistors {t2u1 t2u2 vss}
-        XRlad2u3  resistors {t2u2 t2u3 vss}
-        XRlad2u4  resistors {t2u3 xl vss}
-        XRlin1    resistors {lt1 xr vss}
-        XRlin2    resistors {lt2 lt1 vss}
-        XRlin3    resistors {lt3 lt2 vss}
-        XRlin4    resistors {lt4 lt3 vss}
-        XRlin5    resistors {lt5 lt4 vss}
-        XRlin6    resistors {lt6 lt5 vss}
-        XRlin7    resistors {lt7 lt6 vss}
-        XRlin8    resistors {lt8 lt7 vss}
-        XRlin9    resistors {lt9 lt8 vss}
-        XRlin10   resistors {lt10 lt9 vss}
-        XRlin11   resistors {lt11 lt10 vss}
-        XRlin12   resistors {lt12 lt11 vss}
-        XRlin13   resistors {lt13 lt12 vss}
-        XRlin14   resistors {lt14 lt13 vss}
-        XRlin15   resistors {ltop lt14 vss}
-        XPfeed    mirror    {pf pf vdd vdd}
-        XPrep     mirror    {vcas pf vdd vdd}
-        XPlin     mirror    {ltop pf vdd vdd}
-        XPref     mirror    {vddr enb vdd vdd}
-        XPen      pmos      {enb en vdd vdd}
-        XPpf      pmos      {pf en vdd vdd}
-        XPcas0    pmos      {casb0 cas0 vdd vdd}
-        XPcas1    pmos      {casb1 cas1 vdd vdd}
-        XPcas2    pmos      {casb2 cas2 vdd vdd}
-        XPlinv0   pmos      {linb0 lin0 vdd vdd}
-        XPlinv1   pmos      {linb1 lin1 vdd vdd}
-        XPlinv2   pmos      {linb2 lin2 vdd vdd}
-        XPlinv3   pmos      {linb3 lin3 vdd vdd}
-        XPsel0_4a pmos      {ls0_4 lin0 lt8 vdd}
-        XPsel0_4b pmos      {ls0_4 linb0 lt9 vdd}
-        XPsel0_5a pmos      {ls0_5 lin0 lt10 vdd}
-        XPsel0_5b pmos      {ls0_5 linb0 lt11 vdd}
-        XPsel0_6a pmos      {ls0_6 lin0 lt12 vdd}
-        XPsel0_6b pmos      {ls0_6 linb0 lt13 vdd}
-        XPsel0_7a pmos      {ls0_7 lin0 lt14 vdd}
-        XPsel0_7b pmos      {ls0_7 linb0 ltop vdd}
-        XPsel1_2a pmos      {ls1_2 lin1 ls0_4 vdd}
-        XPsel1_2b pmos      {ls1_2 linb1 ls0_5 vdd}
-        XPsel1_3a pmos      {ls1_3 lin1 ls0_6 vdd}
-        XPsel1_3b pmos      {ls1_3 linb1 ls0_7 vdd}
-        XPsel2_1a pmos      {ls2_1 lin2 ls1_2 vdd}
-        XPsel2_1b pmos      {ls2_1 linb2 ls1_3 vdd}
-        XPsel3_0  pmos      {vlin linb3 ls2_1 vdd}
+        XPen     switch    {enb en vdd vdd}
+        XPsw     switch    {vddb enb vdd vdd}
+        XNen     nmos      {enb en vss vss}
+        XNsw     nmos      {vddb enb vss vss}
+        XMdiode  nmos      {vbcs vbcs vss vss}
+        XNbcs    nmos      {vbcs enb vss vss}
+        XRref    resistors {vddb vbcs vss}
+        XPcas0   pmos      {casb0 cas0 vddb vddb}
+        XNcas0   nmos      {casb0 cas0 vss vss}
+        XPcas1   pmos      {casb1 cas1 vddb vddb}
+        XNcas1   nmos      {casb1 cas1 vss vss}
+        XPcas2   pmos      {casb2 cas2 vddb vddb}
+        XNcas2   nmos      {casb2 cas2 vss vss}
+        XMsink   nmos      {sd vbcs vss vss}
+        XRsink   resistors {pf sd vss}
+        XPfeed   mirror    {pf pf vddb vddb}
+        XPrep    mirror    {vcas pf vddb vddb}
+        XNrep    nmos      {vcas vcas xr vss}
+        XMrep    nmos      {xl xl vss vss}
+        XNvcas   nmos      {vcas enb vss vss}
+        XRbase   resistors {xr t0 vss}
+        XRlad0u1 resistors {t0 t1 vss}
+        XNbyp0   nmos      {t0 casb0 t1 vss}
+        XRlad1u1 resistors {t1 t1u1 vss}
+        XRlad1u2 resistors {t1u1 t2 vss}
+        XNbyp1   nmos      {t1 casb1 t2 vss}
+        XRlad2u1 resistors {t2 t2u1 vss}
+        XRlad2u2 resistors {t2u1 t2u2 vss}
+        XRlad2u3 resistors {t2u2 t2u3 vss}
+        XRlad2u4 resistors {t2u3 xl vss}
+        XNbyp2   nmos      {t2 casb2 xl vss}
+        XPlinv0  pmos      {linb0 lin0 vddb vddb}
+        XNlinv0  nmos      {linb0 lin0 vss vss}
+        XPlinv1  pmos      {linb1 lin1 vddb vddb}
+        XNlinv1  nmos      {linb1 lin1 vss vss}
+        XPlinv2  pmos      {linb2 lin2 vddb vddb}
+        XNlinv2  nmos      {linb2 lin2 vss vss}
+        XPlinv3  pmos      {linb3 lin3 vddb vddb}
+        XNlinv3  nmos      {linb3 lin3 vss vss}
+        XPnor3   pmos      {lz3 lin3 vddb vddb}
+        XPnor2   pmos      {lz2 lin2 lz3 vddb}
+        XPnor1   pmos      {lz1 lin1 lz2 vddb}
+        XPnor0   pmos      {linz lin0 lz1 vddb}
+        XNnor0   nmos      {linz lin0 vss vss}
+        XNnor1   nmos      {linz lin1 vss vss}
+        XNnor2   nmos      {linz lin2 vss vss}
+        XNnor3   nmos      {linz lin3 vss vss}
+        XPlinz   pmos      {linnz linz vddb vddb}
+        XNlinz   nmos      {linnz linz vss vss}
+        XPlin    mirror    {ltop pf vddb vddb}
+        XRlin0u1 resistors {ld1 xr vss}
+        XNlbyp0  nmos      {ld1 linb0 xr vss}
+        XPlbyp0  pmos      {ld1 lin0 xr vddb}
+        XRlin1u1 resistors {ld1u1 ld1 vss}
+        XRlin1u2 resistors {ld2 ld1u1 vss}
+        XNlbyp1  nmos      {ld2 linb1 ld1 vss}
+        XPlbyp1  pmos      {ld2 lin1 ld1 vddb}
+        XRlin2u1 resistors {ld2u1 ld2 vss}
+        XRlin2u2 resistors {ld2u2 ld2u1 vss}
+        XRlin2u3 resistors {ld2u3 ld2u2 vss}
+        XRlin2u4 resistors {ld3 ld2u3 vss}
+        XNlbyp2  nmos      {ld3 linb2 ld2 vss}
+        XPlbyp2  pmos      {ld3 lin2 ld2 vddb}
+        XRlin3u1 resistors {ld3u1 ld3 vss}
+        XRlin3u2 resistors {ld3u2 ld3u1 vss}
+        XRlin3u3 resistors {ld3u3 ld3u2 vss}
+        XRlin3u4 resistors {ld3u4 ld3u3 vss}
+        XRlin3u5 resistors {ld3u5 ld3u4 vss}
+        XRlin3u6 resistors {ld3u6 ld3u5 vss}
+        XRlin3u7 resistors {ld3u7 ld3u6 vss}
+        XRlin3u8 resistors {ltop ld3u7 vss}
+        XNlbyp3  nmos      {ltop linb3 ld3 vss}
+        XPlbyp3  pmos      {ltop lin3 ld3 vddb}
+        XNlout   nmos      {vlin linnz ltop vss}
+        XPlout   pmos      {vlin linz ltop vddb}
+        XNlzero  nmos      {vlin linz vss vss}
+        XNvlin   nmos      {vlin enb vss vss}
     }
 
     # DC current through each device in mA, above the greatest that an
     # operating point of the written schematic gave at ff, bcs, 1.89 V and
-    # -40, 27 or 85 C: 0.258 mA through the reference, 0.097 mA through the
-    # sink and the feed diode, 0.096 mA through the replica, 0.010 mA
-    # through the DAC string and 0.460 mA into the block. The other devices
-    # are switches, pull-ups and inverters with no DC current.
+    # -40, 27 or 85 C: 0.530 mA through the switch, 0.278 mA through the
+    # reference, 0.203 mA through the sink, 0.041 mA through the replica and
+    # 0.008 mA through the DAC. The other devices are switches and logic
+    # with no DC current.
     variable currents {
-        XPref  0.35   XRref   0.35   XMdiode 0.35
-        XMsink 0.15   XNsd    0.15   XRsink  0.15   XPfeed  0.15
-        XPrep  0.15   XNrep   0.15   XMrep   0.15   XRfoot 0.15   XRbase 0.15
-        XRlad* 0.15   XNbyp*  0.15
-        XPlin  0.02   XRlin*  0.02
+        XPsw 0.7   XRref 0.3   XMdiode 0.3   XMsink 0.35   XRsink 0.35   XPfeed 0.35
+        XPrep 0.09 XNrep 0.09  XMrep 0.09    XRbase 0.09
+        XRlad* 0.09 XNbyp* 0.09
+        XPlin 0.02 XRlin* 0.02 XNlbyp* 0.02  XPlbyp* 0.02
     }
 
     # supply nets carry the sum of the bias currents
-    variable supplies {vdd 0.7 vss 0.7}
+    variable supplies {vdd 0.7 vddb 0.7 vss 0.7}
 
     # ports and the edge each leaves by, the RF core being on top
     variable ports {
@@ -342,6 +328,20 @@ proc bias_block::Stripes {length fingers} {
         lappend stripes [* [- $j [/ $fingers 2.0]] $pitch] [expr {$j % 2 ? "source" : "drain"}]
     }
     return $stripes
+}
+
+# Magic writes rppd without EXTBlock (111/0), which the kit's deck needs over
+# the whole resistor poly with 0.18 um to spare. A mask hint in the resistor
+# cell makes Magic write it into the GDS.
+proc bias_block::ExtBlock {cell} {
+    pushstack $cell
+    select top cell
+    units internal
+    set grow [expr {round(0.18 / 0.005)}]
+    lassign [box values] x0 y0 x1 y1
+    property MASKHINTS_EXTBLOCK [list [- $x0 $grow] [- $y0 $grow] [+ $x1 $grow] [+ $y1 $grow]]
+    units microns
+    popstack
 }
 
 # ---------------------------------------------------------------------------
@@ -792,27 +792,13 @@ proc bias_block::Group {name rows base left trunks} {
         set below 0.0
         set above 0.0
         set metalAbove 0.0
-        set widest 0.0
         foreach unit $row {
             lassign [UnitBounds $unit] - b0 - b1
             set below [max $below [- $b0]]
             set above [max $above $b1]
             set metalAbove [max $metalAbove [/ [dict get $unit height] 2.0]]
-            if {[dict get $unit kind] eq "mos"} {
-                set widest [max $widest [dict get $unit finger]]
-            }
         }
-
-        # A pmos row of long fingers gets a second tap strip under it,
-        # because its far diffusion edge lies more than 20 um from a tie over
-        # the row (LU.a).
-        set lower [expr {$pmos && $widest > [dict get $rules one_tie_finger]}]
-        if {$lower} {
-            set under [Snap [+ $y [dict get $rules tap_rise]]]
-            set centre [Snap [max [+ $y $below] [+ $under [dict get $rules tap_rise] $metalAbove]]]
-        } else {
-            set centre [Snap [+ $y $below]]
-        }
+        set centre [Snap [+ $y $below]]
         set pins [PlaceRow $row $left $centre]
         set rowRight [RowRight $row $left]
         set top [+ $centre $above]
@@ -826,12 +812,7 @@ proc bias_block::Group {name rows base left trunks} {
             set bulk [lindex [dict get [lindex $row 0] nodes] 3]
             lappend pins [Tap $name.ntap.$rowIndex $bulk $start $rowRight $strip n]
             set margin [dict get $rules well_margin]
-            set floor [- $centre $below]
-            if {$lower} {
-                lappend pins [Tap $name.ntap.$rowIndex.under $bulk $start $rowRight $under n]
-                set floor [min $floor [- $under $margin]]
-            }
-            Paint nwell [- $start $margin] $floor [+ $rowRight $margin] [+ $strip $margin]
+            Paint nwell [- $start $margin] [- $centre $below] [+ $rowRight $margin] [+ $strip $margin]
         }
         if {$nmos} {
             lappend pins [Tap $name.ptap.$rowIndex vss $start $rowRight $strip p]

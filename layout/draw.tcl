@@ -8,30 +8,6 @@ namespace eval draw {
     variable grid 0.005
 }
 
-# namespace of a layout script, with the math operators and these helpers
-proc draw::Script {name} {
-    namespace eval ::$name {
-        namespace path {::tcl::mathop ::tcl::mathfunc ::draw}
-    }
-}
-
-# ---------------------------------------------------------------------------
-# Resistors
-# ---------------------------------------------------------------------------
-# Magic writes rppd without EXTBlock (111/0), which the kit's deck needs over
-# the whole resistor poly with 0.18 um to spare. A mask hint in the resistor
-# cell makes Magic write it into the GDS.
-proc draw::ExtBlock {cell} {
-    pushstack $cell
-    select top cell
-    units internal
-    set grow [expr {round(0.18 / 0.005)}]
-    lassign [box values] x0 y0 x1 y1
-    property MASKHINTS_EXTBLOCK [list [- $x0 $grow] [- $y0 $grow] [+ $x1 $grow] [+ $y1 $grow]]
-    units microns
-    popstack
-}
-
 # ---------------------------------------------------------------------------
 # Boxes on the drawing grid
 # ---------------------------------------------------------------------------

@@ -6,9 +6,9 @@
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-draw::Script driver_core
-
 namespace eval driver_core {
+    namespace path {::tcl::mathop ::tcl::mathfunc ::draw}
+
     # project rules in um
     variable rules [dict create \
         block_gap      10.0  \
@@ -191,11 +191,19 @@ proc driver_core::WritePaths {path} {
 
 # Magic saves the EXTBlock mask hint of a resistor cell without its value,
 # so the hint is set again on every rppd cell before the GDS is written.
-proc driver_core::ExtBlocks {} {
+proc driver_core::ExtBlock {} {
     foreach cell [cellname list allcells] {
-        if {[string match rppd_* $cell]} {
-            ExtBlock $cell
+        if {![string match rppd_* $cell]} {
+            continue
         }
+        pushstack $cell
+        select top cell
+        units internal
+        set grow [expr {round(0.18 / 0.005)}]
+        lassign [box values] x0 y0 x1 y1
+        property MASKHINTS_EXTBLOCK [list [- $x0 $grow] [- $y0 $grow] [+ $x1 $grow] [+ $y1 $grow]]
+        units microns
+        popstack
     }
 }
 
@@ -266,13 +274,6 @@ proc driver_core::DriverCore {build} {
     set pin [dict get $pins vbcs]
     set x [+ [dict get $pin x] $dx]
     set column [expr {$x < $gx ? $gx - [dict get $rules drop_offset] : $gx + [dict get $rules drop_offset]}]
-
-    # The drop goes to the other side of the feed wire where the vss trunk
-    # from the bias block rises next to it.
-    set trunk [+ [dict get $pins vss x] $dx]
-    if {abs($column - $trunk) < [dict get $rules drop_offset]} {
-        set column [expr {2.0 * $gx - $column}]
-    }
     Route vbcs $x [+ [dict get $pin y] $dy] $level $column $gy
     Via vbcs.drop.3 vbcs 3 $column $gy $pad
     Via vbcs.drop.2 vbcs 2 $column $gy $pad
@@ -389,7 +390,7 @@ if {[catch {
     load driver_core
     select top cell
     save driver_core
-    driver_core::ExtBlocks
+    driver_core::ExtBlock
     load driver_core
     gds write driver_core.gds
     driver_core::WritePaths driver_core.paths

@@ -6,9 +6,9 @@
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-draw::Script rf_core
-
 namespace eval rf_core {
+    namespace path {::tcl::mathop ::tcl::mathfunc ::draw}
+
     # project rules in um
     variable rules [dict create \
         pair_gap      2.0   \
@@ -298,6 +298,20 @@ proc rf_core::GateTab {device side position} {
     }
     Via 1 {*}$point
     return $point
+}
+
+# Magic writes rppd without EXTBlock (111/0), which the kit's deck needs over
+# the whole resistor poly with 0.18 um to spare. A mask hint in the resistor
+# cell makes Magic write it into the GDS.
+proc rf_core::ExtBlock {cell} {
+    pushstack $cell
+    select top cell
+    units internal
+    set grow [expr {round(0.18 / 0.005)}]
+    lassign [box values] x0 y0 x1 y1
+    property MASKHINTS_EXTBLOCK [list [- $x0 $grow] [- $y0 $grow] [+ $x1 $grow] [+ $y1 $grow]]
+    units microns
+    popstack
 }
 
 # ---------------------------------------------------------------------------

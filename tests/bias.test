@@ -46,15 +46,13 @@ test bias-1.3 {a cascode ratio that is no whole number is refused} -body {
     ::putsizer::bias::replica 5.5
 } -returnCodes error -result {cascode ratio '5.5' is no whole number of replica fingers}
 
-# Every thick-oxide pmos of the rival references has the 5 um fingers of
-# its tables, apart from the logic, the pull-ups and the start-up pull-up,
-# which the model does not read. The kept block's mirror and switch read
-# the tables per um of width.
+# Every thick-oxide pmos has the 5 um fingers of its tables, apart from
+# the logic and the start-up pull-up, which the model does not read.
 proc pmosFingers {lines} {
     set found {}
     foreach line $lines {
         if {[regexp {sg13_hv_pmos w=([\d.]+)u l=\S+(?: ng=(\d+))?} $line -> width fingers]
-                && ![regexp {^XP(en|arm|pf|cas\d|linv\d|sel\S*) } $line]} {
+                && ![regexp {^XP(en|arm|cas\d|linv\d|nor\d|linz|lout|lbyp\d) } $line]} {
             if {$fingers eq ""} {
                 set fingers 1
             }
@@ -64,10 +62,10 @@ proc pmosFingers {lines} {
     return [lsort -unique $found]
 }
 
-test bias-1.4 {thick-oxide pmos fingers are 5 um in the rival references and 10 to 20 um in the kept block} -body {
+test bias-1.4 {thick-oxide pmos fingers are 5 um in the references and 10 um in the kept block} -body {
     list [pmosFingers [::putsizer::bias::reference beta]] [pmosFingers [::putsizer::bias::reference vgsr]] \
-        [pmosFingers [::putsizer::bias::reference mirror]] [pmosFingers [::putsizer::bias::replica 6]]
-} -result {{10 5} {10 5} 10 20}
+        [pmosFingers [::putsizer::bias::enable]] [pmosFingers [::putsizer::bias::replica 6]]
+} -result {5 5 10 10}
 
 # ---------------------------------------------------------------------------
 # Ladder against a hand calculation
@@ -81,7 +79,7 @@ test bias-2.1 {ladder tap voltages at code 6 agree with a hand calculation} -bod
     file mkdir $run
     set ladder [lsearch -all -inline -regexp [::putsizer::bias::replica 6] {^X(Rbase|Rlad|Nbyp|Pcas|Ncas\d)}]
     set deck [join [list "* ladder at code 6" [modelHeader tt] ".temp 27" \
-        "Vdd  vdd 0 1.8" "Vss  vss 0 0" "Vfoot xl 0 0.3" "Itest 0 xr 50u" \
+        "Vdd  vddb 0 1.8" "Vss  vss 0 0" "Vfoot xl 0 0.3" "Itest 0 xr 50u" \
         "Vcas0 cas0 0 0" "Vcas1 cas1 0 1.8" "Vcas2 cas2 0 1.8" {*}$ladder \
         ".control" "op" "print v(xr) v(t0) v(t1) v(t2) v(xl)" ".endc" ".end"] \n]
     set output [ngspiceRun $run $deck]

@@ -10,7 +10,7 @@ proc dacRows {step {code {}} {rise 0.0}} {
     set value 0.7
     for {set index 0} {$index < 16} {incr index} {
         if {$index == 0} {
-            lappend rows {0.7 0.7 0.5}
+            lappend rows {0.0 0.7 0.5}
             continue
         }
         set value [expr {$value + $step + ($index == $code ? $rise : 0.0)}]
@@ -20,8 +20,8 @@ proc dacRows {step {code {}} {rise 0.0}} {
 }
 
 proc dacModel {step {offset 0.0}} {
-    set values {}
-    for {set index 0} {$index < 16} {incr index} {
+    set values [list 0.0]
+    for {set index 1} {$index < 16} {incr index} {
         lappend values [expr {0.7 + $index * $step + $offset}]
     }
     return [dict create vlin $values xr 0.7]
@@ -30,25 +30,13 @@ proc dacModel {step {offset 0.0}} {
 # ---------------------------------------------------------------------------
 # Netlist
 # ---------------------------------------------------------------------------
-test dac-1.1 {the string holds fifteen units on xr and a tree of fifteen nmos and fifteen pmos} -body {
+test dac-1.1 {the ladder holds fifteen units and a bypass gate a bit} -body {
     set lines [::putsizer::bias::lindac]
     list [llength [lsearch -all -regexp $lines {^XRlin}]] \
-        [llength [lsearch -all -regexp $lines {^XNsel}]] [llength [lsearch -all -regexp $lines {^XPsel}]] \
-        [lrange [regexp -all -inline {\S+} [lsearch -inline -regexp $lines {^XRlin1\s}]] 1 2] \
-        [lsort [lmap line [lsearch -all -inline -regexp $lines {^X\S+\s+vlin\s}] {lindex $line 0}]]
-} -result {15 15 15 {lt1 xr} {XNsel3_0 XNvlin XPsel3_0}}
-
-# Taps 0 to 7 go through nmos switches only and 8 to 15 through pmos only,
-# so a swapped half is seen.
-test dac-1.3 {the lower taps reach nmos switches and the upper taps pmos switches} -body {
-    set lines [::putsizer::bias::lindac]
-    set kinds {}
-    foreach tap {xr lt7 lt8 ltop} {
-        set found [lsearch -all -inline -regexp $lines "^X\\S+sel\\S*\\s+\\S+\\s+\\S+\\s+$tap\\s"]
-        lappend kinds [lsort -unique [lmap line $found {lindex $line 5}]]
-    }
-    set kinds
-} -result {sg13_hv_nmos sg13_hv_nmos sg13_hv_pmos sg13_hv_pmos}
+        [llength [lsearch -all -regexp $lines {^XNlbyp}]] [llength [lsearch -all -regexp $lines {^XPlbyp}]] \
+        [lindex [regexp -all -inline {\S+} [lsearch -inline -regexp $lines {^XRlin0u1}]] 2] \
+        [lrange [regexp -all -inline {\S+} [lsearch -inline -regexp $lines {^XNlzero}]] 1 3]
+} -result {15 4 4 xr {vlin linz vss}}
 
 # Every switch whose gate sees a control input or the rail is thick oxide.
 test dac-1.2 {every transistor of the DAC is thick oxide} -body {
@@ -60,24 +48,24 @@ test dac-1.2 {every transistor of the DAC is thick oxide} -body {
 # ---------------------------------------------------------------------------
 # Hand calculation
 # ---------------------------------------------------------------------------
-# The string fed by 6 uA on xr at 0.7 V, tt, 27 C, code 10 (bits 1 and 3).
-# One unit at res_typ: 260 ohm/sq x 10.9 / 0.506 (w plus the model's
-# 0.006 um) plus two ends of 35 ohm um / 0.5 um, 5601 + 140 = 5741 ohm.
-# vlin = 0.7 + 10 x 6 uA x 5741 ohm = 1.0444 V, the tree carrying no
-# current. Codes 5 and 12 would give 0.872 and 1.113 V.
+# The ladder fed by 6 uA on xr at 0.7 V, tt, 27 C, code 10 (bits 1 and 3).
+# One unit at res_typ: 260 ohm/sq x 12.6 / 0.506 (w plus the model's
+# 0.006 um) plus two ends of 35 ohm um / 0.5 um, 6474 + 140 = 6614 ohm.
+# vlin = 0.7 + 10 x 6 uA x 6614 ohm = 1.0968 V, less about 1 mV across
+# each bypassed section. Codes 5 and 12 would give 0.898 and 1.176 V.
 test dac-2.1 {the tap voltage at code 10 matches a hand calculation} -setup {
     set folder [runFolder dac-hand]
     set body [lsearch -all -inline -not -regexp [::putsizer::bias::lindac] {^XPlin\s}]
-    set sources [list "Vvdd vdd 0 1.8" "Vvss vss 0 0" "Venb enb 0 0" "Vxr xr 0 0.7" "Iin vdd ltop 6u"]
+    set sources [list "Vvddb vddb 0 1.8" "Venb enb 0 0" "Vxr xr 0 0.7" "Iin vddb ltop 6u"]
     foreach bit {0 1 2 3} {
         lappend sources "Vlin$bit lin$bit 0 [expr {(10 >> $bit) & 1 ? 1.8 : 0}]"
     }
-    set deck [join [list "* DAC string at code 10" [modelHeader tt] ".temp 27" {*}$sources {*}$body \
+    set deck [join [list "* DAC ladder at code 10" [modelHeader tt] ".temp 27" {*}$sources {*}$body \
         ".control" "op" {echo "vlin = $&v(vlin)"} ".endc" ".end"] \n]
 } -body {
     set output [ngspiceRun $folder $deck]
     regexp -line {^vlin = (\S+)} $output -> vlin
-    expr {abs($vlin - 1.0444) < 0.005}
+    expr {abs($vlin - 1.0968) < 0.005}
 } -result 1
 
 # ---------------------------------------------------------------------------
@@ -92,15 +80,9 @@ test dac-3.2 {a negative or garbled code is refused} -body {
         [catch {::putsizer::biasmodel::vlin {} {} 1.5} second] $second
 } -result {1 {lin code '-1' is not one of 0 to 15} 1 {lin code '1.5' is not one of 0 to 15}}
 
-# One unit of 0.5 x 10.9 um at 260 ohm/sq taken at 1 um, grown by 0.006 um
-# (260 x 10.9 x 1.006 / 0.506 = 5634.4 ohm), and 70 ohm um of ends (140
-# ohm) is 5774.4 ohm, so code 1 at 6 uA lies 34.65 mV up.
-test dac-3.3 {code 0 is the replica's interstage level and code 1 one unit drop above it} -body {
-    set model {sheet {rsh_ohm_sq 260 rend_ohm_um 70}}
-    set replica {source 0.5 dac 6e-6}
-    list [::putsizer::biasmodel::vlin $model $replica 0] \
-        [format %.5f [::putsizer::biasmodel::vlin $model $replica 1]]
-} -result {0.5 0.53465}
+test dac-3.3 {code 0 holds the gate at vss in the model} -body {
+    ::putsizer::biasmodel::vlin {} {} 0
+} -result 0.0
 
 # ---------------------------------------------------------------------------
 # Comparison
@@ -142,7 +124,7 @@ test dac-4.3 {the model's worst code is found at either end} -body {
 
 test dac-4.4 {a table that does not rise fails} -body {
     ::putsizer::dac::compare [dacModel 0.04] [dacRows -0.01]
-} -returnCodes error -result {vlin does not rise from code 0 to code 15}
+} -returnCodes error -result {vlin does not rise from code 1 to code 15}
 
 test dac-4.5 {a step just inside the preset's LSB passes, one just past fails} -body {
     list [format %.4f [::putsizer::dac::checkStep [dacModel 0.0419] 0.04]] \

@@ -8,12 +8,12 @@ set bench [file join $root benches idd.sp]
 # The bench's own deck on the stand-in of tests/cases/idd_reference.inc,
 # which takes the place of bench.inc, with string maps on the stand-in's
 # parameter line.
-proc iddRun {name {edits {}} {benchEdits {}}} {
+proc iddRun {name {edits {}}} {
     global bench cases
     set folder [runFolder idd-$name]
     set fixture [file join $folder idd_reference.inc]
     writeFile $fixture [string map $edits [readFile [file join $cases idd_reference.inc]]]
-    set deck [string map [list {$ROOT/build/base/bench.inc} $fixture] [string map $benchEdits [readFile $bench]]]
+    set deck [string map [list {$ROOT/build/base/bench.inc} $fixture] [readFile $bench]]
     return [ngspiceRun $folder $deck]
 }
 
@@ -67,13 +67,6 @@ test idd-2.2 {a current drifting just past the settling bound stops the run} -bo
 test idd-2.3 {a reference still starting at the end of the run stops it} -body {
     set status [catch {iddRun slow [list "cref = 1p" "cref = 20n"]} message]
     list $status [regexp -line {^idd: the supply current has not settled} [readFile [file join $root build tests idd-slow run.out]]]
-} -result {1 1}
-
-# A run three steps longer than its count leaves the windows off the grid.
-test idd-2.4 {a run that is not a whole number of steps stops the run} -body {
-    set status [catch {iddRun off-grid {} [list "let stop    = steps*step" "let stop    = (steps + 3)*step"]}]
-    list $status [regexp -line {^idd: the run does not hold a whole number of steps$} \
-        [readFile [file join $root build tests idd-off-grid run.out]]]
 } -result {1 1}
 
 # ---------------------------------------------------------------------------

@@ -368,22 +368,6 @@ test layout-5.5 {a device the block does not know fails} -setup {
     drawBlock $folder
 } -match glob -result {1 *bias_block.tcl: device XCextra is not in the bias block's topology*}
 
-test layout-5.11 {a device of the topology missing from the list fails} -setup {
-    set folder [runFolder layout-block-short]
-    set text [readFile [file join $cases layout_bias_block.tcl]]
-    regsub -line {^ *XPlin +\{.*\}\n} $text {} text
-    writeFile [file join $folder bias_block.tcl] $text
-} -body {
-    drawBlock $folder
-} -match glob -result {1 *bias_block.tcl: device XPlin of the topology is missing from the device list*}
-
-# Fingers of 20 um need an ntap strip under the row as well as over it,
-# while the row of 1 um switches keeps one strip.
-test layout-5.12 {only the pmos row of long fingers has a second tap strip} -body {
-    set paths [readFile [file join [file dirname $driver] bias_block.paths]]
-    lsort [regexp -all -inline -line {(?:mirror|pmos)\.ntap\.\d+(?:\.under)?(?=\s)} $paths]
-} -result {mirror.ntap.1 mirror.ntap.1.under pmos.ntap.1}
-
 test layout-5.6 {a missing device list fails} -setup {
     set folder [runFolder layout-block-nolist]
 } -body {
@@ -392,13 +376,13 @@ test layout-5.6 {a missing device list fails} -setup {
 
 test layout-5.7 {the top cell passes the guard check} -body {
     guardCheck $driver
-} -match glob -result {0 *check_guard: 67 transistors inside closed ptap rings*}
+} -match glob -result {0 *check_guard: 66 transistors inside closed ptap rings*}
 
-test layout-5.8 {without the mirror ring only the mirror devices fail} -body {
-    set script [patchedBlock nomirror guard_bias_ring_deleted.patch]
-    lassign [guardCheck [drawDriver nomirror [file join $cases layout_bias_block.tcl] $script]] status output
+test layout-5.8 {without the switch ring only the switch devices fail} -body {
+    set script [patchedBlock noswitch guard_bias_ring_deleted.patch]
+    lassign [guardCheck [drawDriver noswitch [file join $cases layout_bias_block.tcl] $script]] status output
     list $status [lsort [regexp -all -inline {guard ring missing: \S+} $output]]
-} -result {1 {{guard ring missing: bias/XPfeed} {guard ring missing: bias/XPlin} {guard ring missing: bias/XPref} {guard ring missing: bias/XPrep}}}
+} -result {1 {{guard ring missing: bias/XPen} {guard ring missing: bias/XPsw}}}
 
 test layout-5.9 {the top cell passes the current check with no unlisted metal} -body {
     lassign [currentCheck $driver [file join [file dirname $driver] driver_core.paths]] status output

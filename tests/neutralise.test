@@ -92,128 +92,18 @@ test neutralise-3.3 {the drawn pair has a device a finger in the post-layout for
 } -result {4 {XMcsp_1 xp inp vss vss sg13_lv_nmos w=2.5u l=0.130u ng=1 ad=0.475p as=0.475p pd=2.88u ps=2.88u pre_layout=0}}
 
 # ---------------------------------------------------------------------------
-# Search
-# ---------------------------------------------------------------------------
-# Three ratios. Each run gives {s12 kmin} at a ratio and corner; a ratio
-# and corner not named runs at |S12| 0.01 and K 2. Runs are counted in
-# ::runCount.
-proc fakeRuns {ratios corners} {
-    global landscape runCount ranJobs
-    set rows {}
-    foreach ratio $ratios {
-        foreach corner $corners {
-            incr runCount
-            lappend ranJobs [list $ratio $corner]
-            set values {0.01 2}
-            if {[dict exists $landscape $ratio $corner]} {
-                set values [dict get $landscape $ratio $corner]
-            }
-            lassign $values s12 kmin
-            lappend rows [dict create ratio $ratio corner $corner s12 $s12 kmin $kmin cgd 5e-14]
-        }
-    }
-    return $rows
-}
-
-proc searched {} {
-    global runCount ranJobs
-    set runCount 0
-    set ranJobs {}
-    set found [::putsizer::neutralise::search {0.90 1.00 1.10} {tt ss_hot ff_cold} fakeRuns]
-    list {*}[dict get $found best] [dict get $found runs] $runCount
-}
-
-test neutralise-4.1 {every ratio runs at tt and the least |S12| there is kept when no corner is worse} -setup {
-    set landscape {1.00 {tt {0.001 3} ss_hot {0.002 3} ff_cold {0.002 3}}}
-} -body {
-    searched
-} -result {1.00 0.002 3 5 5}
-
-test neutralise-4.2 {a worse corner sends the sweep to the next ratio, which is kept} -setup {
-    set landscape {0.90 {tt {0.004 3} ss_hot {0.005 3} ff_cold {0.005 3}} 1.00 {tt {0.002 3} ss_hot {0.006 3}} 1.10 {tt {0.008 3}}}
-} -body {
-    searched
-} -result {0.90 0.005 3 7 7}
-
-test neutralise-4.3 {a worse corner on the ratio run second keeps the first, the other order} -setup {
-    set landscape {0.90 {tt {0.002 3} ss_hot {0.005 3} ff_cold {0.005 3}} 1.00 {tt {0.004 3} ss_hot {0.006 3}} 1.10 {tt {0.008 3}}}
-} -body {
-    searched
-} -result {0.90 0.005 3 7 7}
-
-test neutralise-4.4 {a ratio whose K is exactly 1 at tt is not run further} -setup {
-    set landscape {0.90 {tt {0.001 1.0}} 1.00 {tt {0.002 3} ss_hot {0.002 3} ff_cold {0.002 3}} 1.10 {tt {0.008 3}}}
-} -body {
-    list [searched] [lsearch -all -inline -index 0 -exact $ranJobs 0.90]
-} -result {{1.00 0.002 3 5 5} {{0.90 tt}}}
-
-test neutralise-4.5 {a ratio whose K is exactly 1 at ff_cold gives way to the next} -setup {
-    set landscape {0.90 {tt {0.001 3} ff_cold {0.001 1.0}} 1.00 {tt {0.002 3} ss_hot {0.002 3} ff_cold {0.002 3}} 1.10 {tt {0.008 3}}}
-} -body {
-    searched
-} -result {1.00 0.002 3 7 7}
-
-test neutralise-4.6 {a K just above 1 at ff_cold is kept} -setup {
-    set landscape {0.90 {tt {0.001 3} ss_hot {0.001 3} ff_cold {0.001 1.001}} 1.00 {tt {0.002 3}} 1.10 {tt {0.008 3}}}
-} -body {
-    searched
-} -result {0.90 0.001 1.001 5 5}
-
-test neutralise-4.7 {a tt |S12| equal to the kept worst corner is still run, and the first ratio kept} -setup {
-    set landscape {0.90 {tt {0.002 3} ss_hot {0.002 3} ff_cold {0.002 3}} 1.00 {tt {0.001 3} ss_hot {0.002 3} ff_cold {0.002 3}} 1.10 {tt {0.003 3}}}
-} -body {
-    searched
-} -result {0.90 0.002 3 7 7}
-
-test neutralise-4.8 {no ratio with K above 1 at tt fails} -setup {
-    set landscape {0.90 {tt {0.001 0.8}} 1.00 {tt {0.002 0.9}} 1.10 {tt {0.003 1.0}}}
-} -body {
-    searched
-} -returnCodes error -result {no neutralisation ratio keeps K above 1 at every corner and linearizer end code}
-
-test neutralise-4.9 {a ratio without a corner's run fails} -setup {
-    set landscape {}
-} -body {
-    ::putsizer::neutralise::search {0.90 1.00} {tt ss_hot ff_cold} {apply {{ratios corners} {
-        lsearch -all -inline -not -glob [fakeRuns $ratios $corners] "*corner ff_cold*"
-    }}}
-} -returnCodes error -result {neutralisation ratio 0.90 has no run at ff_cold}
-
-test neutralise-4.10 {a garbled run fails} -setup {
-    set landscape {1.00 {tt {nan 3}}}
-} -body {
-    searched
-} -returnCodes error -result {neutralisation run at tt holds 'nan' for s12, no number}
-
-# ---------------------------------------------------------------------------
 # The base preset's neutralisation
 # ---------------------------------------------------------------------------
-test neutralise-5.1 {the built ratio has the least |S12| of the ratios run at every corner} -body {
+test neutralise-4.1 {the built ratio has the least |S12| of the ratios whose K stays above 1} -body {
     set kept {}
-    set complete 0
     foreach row [dict get $neutral table] {
-        lassign $row ratio s12 kmin corners
-        if {[llength $corners] != 3} {
-            continue
-        }
-        incr complete
+        lassign $row ratio s12 kmin
         if {$kmin > 1 && ($kept eq {} || $s12 < [lindex $kept 1])} {
             set kept [list $ratio $s12]
         }
     }
     list [expr {[lindex $kept 0] == [dict get $neutral ratio]}] [llength [dict get $neutral table]] \
-        [expr {$complete >= 1}] [lsort [dict keys [dict get $neutral cgd_corners]]]
-} -result {1 11 1 {ff_cold ss_hot tt}}
-
-test neutralise-5.2 {every ratio left at tt has a tt |S12| above the kept ratio's worst corner, or K at most 1} -body {
-    set left {}
-    foreach row [dict get $neutral table] {
-        lassign $row ratio s12 kmin corners
-        if {$corners eq "tt" && $s12 <= [dict get $neutral s12] && $kmin > 1} {
-            lappend left $ratio
-        }
-    }
-    set left
-} -result {}
+        [lsort [dict keys [dict get $neutral cgd_corners]]]
+} -result {1 11 {ff_cold ss_hot tt}}
 
 cleanupTests

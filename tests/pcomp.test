@@ -543,58 +543,4 @@ test pcomp-7.9 {the probed inner nets are nets of driver_core} -body {
     list $probes $missing
 } -result {{idd.sp {xdut.xn xdut.xp} imd3.sp {xdut.vbcs xdut.vcas xdut.xn xdut.xp} pcomp.sp {xdut.sd xdut.vbcs xdut.vcas xdut.xl xdut.xn xdut.xp} sp.sp {xdut.vbcs xdut.vcas xdut.xn xdut.xp}} {}}
 
-# ---------------------------------------------------------------------------
-# Step plan
-# ---------------------------------------------------------------------------
-# Grid index of each row, counted in 1 dB steps from the first row's power.
-proc gridSteps {rows} {
-    set first [lindex $rows 0 0]
-    return [lmap row $rows {expr {[lindex $row 0] - $first}}]
-}
-
-# Rows off the grid by more than 0.01 dB, and the grid steps between the
-# rows on either side of the 1 dB point.
-proc gridCheck {rows} {
-    set steps [gridSteps $rows]
-    set off [lmap step $steps {expr {abs($step - round($step)) > 0.01 ? [format %.3f $step] : [continue]}}]
-    set index [lindex [::putsizer::pcomp::compression $rows] 0]
-    set span [expr {round([lindex $steps $index+1] - [lindex $steps $index])}]
-    return [list $off $span]
-}
-
-# Code (vs 0.75 V) compresses 3.5 dB above code 0 (vs 0.5 V), so the code-0
-# sweep lands 0.5 dB short of its own 1 dB point. Below the knee the code
-# sweep takes every third step.
-test pcomp-8.1 {both sweeps keep to one grid and bracket the 1 dB point by one step} -setup {
-    set folder [benchRun pcomp-grid pcomp_limiter.inc]
-} -body {
-    set results {}
-    foreach name {pcomp_lin_on pcomp_lin_off} {
-        set rows [::putsizer::pcomp::read [file join $folder $name.dat]]
-        lappend results {*}[gridCheck $rows]
-    }
-    set on  [::putsizer::pcomp::read [file join $folder pcomp_lin_on.dat]]
-    set off [::putsizer::pcomp::read [file join $folder pcomp_lin_off.dat]]
-    set onPoint [::putsizer::pcomp::summary $on]
-    set jump [expr {[lindex $off 1 0] - [lindex $off 0 0]}]
-    lappend results [lrange [lmap step [gridSteps $on] {expr {round($step)}}] 0 3] \
-        [expr {$jump > 3 && [lindex $off 1 0] <= [dict get $onPoint p1db_dbm] - 4.0 + 0.01}]
-} -result {{} 1 {} 1 {0 3 6 9} 1}
-
-# With vs 0.25 V at code 0 the code-0 sweep compresses 9.5 dB below the
-# code sweep, so its jump and the first step back pass its 1 dB point. Both
-# runs are dropped, and the rows still bracket the point by one step and
-# give the closed form's OP1dB.
-test pcomp-8.2 {a jump past the 1 dB point is dropped and the sweep steps back} -setup {
-    set folder [benchRun pcomp-back pcomp_limiter.inc [list "v = 0.5 + 0.5*v(vlin)" "v = 0.25 + v(vlin)"]]
-} -body {
-    set rows [::putsizer::pcomp::read [file join $folder pcomp_lin_off.dat]]
-    set summary [::putsizer::pcomp::summary $rows]
-    lassign [closedPoint [list limiter 0.25] [emfOf [lindex $rows 0 0]]] input output
-    set on [::putsizer::pcomp::read [file join $folder pcomp_lin_on.dat]]
-    set resets [regexp -all {Reset re-loads circuit} [readFile [file join $folder run.out]]]
-    list {*}[gridCheck $rows] [within [dict get $summary op1db_dbm] $output 0.1] \
-        [expr {$resets - [llength $rows] - [llength $on] - 2}]
-} -result {{} 1 ok 2}
-
 cleanupTests

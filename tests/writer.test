@@ -74,7 +74,7 @@ test writer-2.4 {the bias block holds the chosen ratio and both DACs} -body {
     list [dict get $devices XRref nodes] [dict get $devices XNrep w] [dict get $devices XNrep ng] \
         [dict get $devices XPlin nodes] [llength [dict keys $devices XRlin*]] \
         [dict get [::putsizer::writer::match $base $sizing [::putsizer::writer::sizes $base $sizing]] cas_b1]
-} -result {{vddr vbcs vss} 5.4 1 {ltop pf vdd vdd} 15 0}
+} -result {{vddb vbcs vss} 15 6 {ltop pf vddb vddb} 15 0}
 
 test writer-2.5 {the linearizer code is written bit by bit} -body {
     list [::putsizer::writer::Linearizer $base {}] [::putsizer::writer::Linearizer $base {code 5}]

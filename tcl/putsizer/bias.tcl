@@ -5,7 +5,7 @@ namespace eval ::putsizer::bias {
     namespace export sizes label enable reference replicaSizes replica grid checkPoints \
         gridDeck startDeck replicaDeck gridJob startJob replicaJob study rows spread \
         startTime startFault choose budget peakCurrent driveSupply saturation saturates \
-        ceiling usable sensitivity
+        ceiling sensitivity
 
     # The self-biased references are sized for about 7.3 mA a side at
     # ss_hot, the quiescent current of the 6 dBm point of the headroom
@@ -29,11 +29,17 @@ namespace eval ::putsizer::bias {
     # because narrower fingers carry visibly less current per um
     variable diode {w 2.5 ng 1 l 0.13}
 
-    # Switch in the reference leg. The rival references keep a switched
-    # rail of their own, wide enough for their pmos mirrors.
-    variable referenceSwitch {w 60 ng 6}
-    variable rivalSwitch     {w 600 ng 60}
+    # Enable switch. The wide pmos of the kept block have 10 um fingers,
+    # because the extracted block's finger count sets the benches' run
+    # time, and a finger of 20 um leaves part of its active over 20 um from
+    # the row's well tie (LU.a). The model scales its 5 um tables per um of
+    # width, and the replica's saturation at ratio 4 read the same at 5, 10
+    # and 20 um.
+    variable switchWidth  600
+    variable switchFinger 10
 
+    # Thin-oxide device at the foot of the cascode replica
+    variable replicaLv    {w 2 ng 2 l 0.13}
     variable codeBits     3
     variable defaultCode  4
 
@@ -130,12 +136,17 @@ proc ::putsizer::bias::Rppd {name a b width length} {
 # ---------------------------------------------------------------------------
 # Enable
 # ---------------------------------------------------------------------------
-# Every branch is gated on its own, so no switch carries the sum of the
-# bias currents.
+# The switch carries every bias current. Thick-oxide pmos is weak, so it
+# is made wide enough to drop about 15 mV at ss_hot, because the replica
+# feed above vcas has little headroom to give.
 proc ::putsizer::bias::enable {} {
+    variable switchWidth
+    variable switchFinger
     return [list \
-        [Fet XPen {enb en vdd vdd} sg13_hv_pmos 1   0.45] \
-        [Fet XNen {enb en vss vss} sg13_hv_nmos 0.5 0.45]]
+        [Fet XPen   {enb en vdd vdd}      sg13_hv_pmos 1   0.45] \
+        [Fet XNen   {enb en vss vss}      sg13_hv_nmos 0.5 0.45] \
+        [Fet XPsw   {vddb enb vdd vdd}    sg13_hv_pmos $switchWidth 0.45 [expr {$switchWidth / $switchFinger}]] \
+        [Fet XNsw   {vddb enb vss vss}    sg13_hv_nmos 1   0.45]]
 }
 
 # ---------------------------------------------------------------------------
@@ -143,8 +154,6 @@ proc ::putsizer::bias::enable {} {
 # ---------------------------------------------------------------------------
 proc ::putsizer::bias::reference {kind} {
     variable diode
-    variable referenceSwitch
-    variable rivalSwitch
     set s [sizes $kind]
     set body {}
 
@@ -155,16 +164,9 @@ proc ::putsizer::bias::reference {kind} {
 
     switch -- $kind {
         mirror {
-            lappend body \
-                [Fet XPref {vddr enb vdd vdd} sg13_hv_pmos [dict get $referenceSwitch w] 0.45 [dict get $referenceSwitch ng]] \
-                [Rppd XRref vddr vbcs [dict get $s r_w] [dict get $s r_l]]
+            lappend body [Rppd XRref vddb vbcs [dict get $s r_w] [dict get $s r_l]]
         }
         vgsr - beta {
-            # own switched rail
-            lappend body \
-                [Fet XPsw {vddb enb vdd vdd} sg13_hv_pmos [dict get $rivalSwitch w] 0.45 [dict get $rivalSwitch ng]] \
-                [Fet XNsw {vddb enb vss vss} sg13_hv_nmos 1 0.45]
-
             # pmos mirror, output branch to the diode
             lappend body \
                 [Fet XPdiode {pg pg vddb vddb}   sg13_hv_pmos [dict get $s p_w] 0.45 [dict get $s p_ng]] \
@@ -200,55 +202,42 @@ proc ::putsizer::bias::reference {kind} {
 # ---------------------------------------------------------------------------
 # Cascode replica
 # ---------------------------------------------------------------------------
-# A sink on vbcs draws a scaled copy of the CS current from a pmos diode,
-# and a pmos copy of the same size feeds the replica: a diode-connected
-# cascode at the main cascode's current density over an rppd ladder and
-# foot. vcas is the cascode's gate-source voltage and a resistor drop above
-# vss, so it tracks the main stack and not the supply. The foot is a
-# resistor and not a thin-oxide diode, because a diode's level rises about
-# 75 mV from 85 to -40 C and takes vcas over the pmos copy's saturation
-# at the slow cold point. A
-# cas bit of 1 puts its ladder section in series, so vcas rises with the
-# code. The bypass switches are scaled as 4, 2 and 1, so that their
-# on-resistance keeps the steps equal. The sink's thick-oxide cascode is
-# gated by en, because with en cleared the pull-up holds the pmos gate at
-# vdd and the thin-oxide sink must not see it.
+# A sink on vbcs draws a scaled copy of the CS current from a wide, long
+# pmos diode, and a pmos copy of a fifth of that feeds the replica: a
+# diode-connected cascode, an rppd ladder and a diode-connected thin-oxide
+# foot. vcas is two gate-source voltages and a ladder drop above vss, so it
+# tracks the main stack and not the supply. A cas bit of 1 puts its ladder
+# section in series, so vcas rises with the code. The bypass switches are
+# scaled as 4, 2 and 1 so that their on-resistance keeps the steps binary.
+# The pmos pair runs deep in weak inversion at L 2 um, so the copy stays
+# saturated to within about 0.15 V of the switched rail. The resistor in
+# the sink's drain keeps its drain near 0.6 V over supply and corners.
 proc ::putsizer::bias::replicaSizes {cascodeRatio} {
     if {![string is integer -strict $cascodeRatio] || $cascodeRatio < 1} {
         error "cascode ratio '$cascodeRatio' is no whole number of replica fingers"
     }
     return [dict create \
-        sink_w   1    sink_ng  1    sink_l   0.13 guard_w 10 guard_ng 4 drop_l 10 \
-        feed_l   2    diode_w  200  diode_ng 10 \
-        copy_w   200  copy_ng  10 \
-        hv_w     [expr {0.9 * $cascodeRatio}] hv_ng 1 \
-        base_l   0.5  unit_w 1 unit_l 1 foot_l 26 clamp_w 20 clamp_ng 8 \
-        switch_w 40   switch_ng 4]
+        sink_w   2    sink_ng  2    sink_l   0.13 drop_l 10 \
+        feed_l   2    diode_w  2000 diode_ng 200 \
+        copy_w   400  copy_ng  40 \
+        hv_w     [expr {2.5 * $cascodeRatio}] hv_ng $cascodeRatio \
+        base_l   0.5  unit_w 1 unit_l 1 \
+        switch_w 80   switch_ng 32]
 }
 
-# Linearizer DAC: a string of fifteen equal rppd units on the replica's
-# interstage level xr, fed from the top by a pmos copy on pf, and a
-# four-level tree that selects one of its sixteen taps onto vlin. The tree
-# carries no DC current. Its lower half passes taps 0 to 7 through nmos
-# switches and its upper half taps 8 to 15 through pmos switches, so every
-# switch has its gate a full supply from the tap it passes.
+# Linearizer DAC on the replica's interstage level xr. A pmos copy on pf
+# drives a constant current down an rppd ladder into xr, so vlin sits a
+# code's worth of unit drops above the interstage level. Each bit's
+# section has a transmission-gate bypass, because its ends range from
+# about 0.45 to 1.2 V. The current reaches xr at every code, code 0
+# included, so the code never moves vcas. At code 0 the output gate opens
+# and a pull-down holds vlin at vss.
 proc ::putsizer::bias::linSizes {} {
     return [dict create \
-        copy_w 20 copy_ng 1 copy_l 2 \
-        unit_w 0.5 unit_l 10.9 \
-        select_w 1]
-}
-
-proc ::putsizer::bias::LinTap {tap} {
-    variable linBits
-    set top [expr {(1 << $linBits) - 1}]
-    if {$tap == 0} {
-        return xr
-    }
-    if {$tap == $top} {
-        return ltop
-    }
-    return lt$tap
+        copy_w 80 copy_ng 8 copy_l 2 \
+        unit_w 0.5 unit_l 12.6 \
+        bypass_nw 40 bypass_nng 4 bypass_pw 80 bypass_png 8 \
+        gate_w 2 stack_w 2]
 }
 
 proc ::putsizer::bias::lindac {} {
@@ -256,54 +245,56 @@ proc ::putsizer::bias::lindac {} {
     set s [linSizes]
     set body {}
 
-    # bit inverters
+    # bit inverters and the code-0 detector, a NOR of the four bits
     for {set bit 0} {$bit < $linBits} {incr bit} {
         lappend body \
-            [Fet XPlinv$bit [list linb$bit lin$bit vdd vdd] sg13_hv_pmos 1   0.45] \
-            [Fet XNlinv$bit [list linb$bit lin$bit vss vss] sg13_hv_nmos 0.5 0.45]
+            [Fet XPlinv$bit [list linb$bit lin$bit vddb vddb] sg13_hv_pmos 1   0.45] \
+            [Fet XNlinv$bit [list linb$bit lin$bit vss vss]   sg13_hv_nmos 0.5 0.45]
     }
-
-    # string current and the string, tap 0 on xr
-    lappend body [Fet XPlin {ltop pf vdd vdd} sg13_hv_pmos [dict get $s copy_w] [dict get $s copy_l] [dict get $s copy_ng]]
-    set taps [expr {1 << $linBits}]
-    for {set tap 1} {$tap < $taps} {incr tap} {
-        lappend body [Rppd XRlin$tap [LinTap $tap] [LinTap [expr {$tap - 1}]] [dict get $s unit_w] [dict get $s unit_l]]
+    set from vddb
+    for {set bit [expr {$linBits - 1}]} {$bit >= 0} {incr bit -1} {
+        set to [expr {$bit == 0 ? "linz" : "lz$bit"}]
+        lappend body [Fet XPnor$bit [list $to lin$bit $from vddb] sg13_hv_pmos [dict get $s stack_w] 0.45]
+        set from $to
     }
-
-    # tree selector, bit 0 first
-    set inputs [lmap tap [::putsizer::char::Count $taps] {LinTap $tap}]
     for {set bit 0} {$bit < $linBits} {incr bit} {
-        set outputs {}
-        set count [expr {[llength $inputs] / 2}]
-        for {set index 0} {$index < $count} {incr index} {
-            set output [expr {$bit == $linBits - 1 ? "vlin" : "ls${bit}_$index"}]
-            set low  [lindex $inputs [expr {2 * $index}]]
-            set high [lindex $inputs [expr {2 * $index + 1}]]
-            if {$bit == $linBits - 1} {
-                # lower half through nmos, upper half through pmos
-                lappend body \
-                    [Fet XNsel${bit}_$index [list $output linb$bit $low vss] sg13_hv_nmos [dict get $s select_w] 0.45] \
-                    [Fet XPsel${bit}_$index [list $output linb$bit $high vdd] sg13_hv_pmos [dict get $s select_w] 0.45]
-            } elseif {$index < $count / 2} {
-                lappend body \
-                    [Fet XNsel${bit}_${index}a [list $output linb$bit $low vss] sg13_hv_nmos [dict get $s select_w] 0.45] \
-                    [Fet XNsel${bit}_${index}b [list $output lin$bit $high vss] sg13_hv_nmos [dict get $s select_w] 0.45]
-            } else {
-                lappend body \
-                    [Fet XPsel${bit}_${index}a [list $output lin$bit $low vdd] sg13_hv_pmos [dict get $s select_w] 0.45] \
-                    [Fet XPsel${bit}_${index}b [list $output linb$bit $high vdd] sg13_hv_pmos [dict get $s select_w] 0.45]
-            }
-            lappend outputs $output
+        lappend body [Fet XNnor$bit [list linz lin$bit vss vss] sg13_hv_nmos 0.5 0.45]
+    }
+    lappend body \
+        [Fet XPlinz {linnz linz vddb vddb} sg13_hv_pmos 1   0.45] \
+        [Fet XNlinz {linnz linz vss vss}   sg13_hv_nmos 0.5 0.45]
+
+    # current into the ladder's top
+    lappend body [Fet XPlin {ltop pf vddb vddb} sg13_hv_pmos [dict get $s copy_w] [dict get $s copy_l] [dict get $s copy_ng]]
+
+    # ladder from xr upwards, bit 0 lowest
+    set bottom xr
+    for {set bit 0} {$bit < $linBits} {incr bit} {
+        set top [expr {$bit == $linBits - 1 ? "ltop" : "ld[expr {$bit + 1}]"}]
+        set units [expr {1 << $bit}]
+        set from $bottom
+        for {set unit 1} {$unit <= $units} {incr unit} {
+            set to [expr {$unit == $units ? $top : "ld${bit}u$unit"}]
+            lappend body [Rppd XRlin${bit}u$unit $to $from [dict get $s unit_w] [dict get $s unit_l]]
+            set from $to
         }
-        set inputs $outputs
+        lappend body \
+            [Fet XNlbyp$bit [list $top linb$bit $bottom vss] sg13_hv_nmos [dict get $s bypass_nw] 0.45 [dict get $s bypass_nng]] \
+            [Fet XPlbyp$bit [list $top lin$bit $bottom vddb] sg13_hv_pmos [dict get $s bypass_pw] 0.45 [dict get $s bypass_png]]
+        set bottom $top
     }
 
-    # enable pull-down
-    lappend body [Fet XNvlin {vlin enb vss vss} sg13_hv_nmos 1 0.45]
+    # output gate, code-0 and enable pull-downs
+    lappend body \
+        [Fet XNlout {vlin linnz ltop vss} sg13_hv_nmos [dict get $s gate_w] 0.45] \
+        [Fet XPlout {vlin linz ltop vddb} sg13_hv_pmos [dict get $s gate_w] 0.45] \
+        [Fet XNlzero {vlin linz vss vss}  sg13_hv_nmos 1 0.45] \
+        [Fet XNvlin  {vlin enb vss vss}   sg13_hv_nmos 1 0.45]
     return $body
 }
 
 proc ::putsizer::bias::replica {cascodeRatio} {
+    variable replicaLv
     variable codeBits
     set s [replicaSizes $cascodeRatio]
     set body {}
@@ -311,25 +302,22 @@ proc ::putsizer::bias::replica {cascodeRatio} {
     # code bit inverters
     for {set bit 0} {$bit < $codeBits} {incr bit} {
         lappend body \
-            [Fet XPcas$bit [list casb$bit cas$bit vdd vdd] sg13_hv_pmos 1   0.45] \
-            [Fet XNcas$bit [list casb$bit cas$bit vss vss] sg13_hv_nmos 0.5 0.45]
+            [Fet XPcas$bit [list casb$bit cas$bit vddb vddb] sg13_hv_pmos 1   0.45] \
+            [Fet XNcas$bit [list casb$bit cas$bit vss vss]   sg13_hv_nmos 0.5 0.45]
     }
 
     # feed
     lappend body \
-        [Fet XMsink {sd vbcs vss vss}  sg13_lv_nmos [dict get $s sink_w] [dict get $s sink_l] [dict get $s sink_ng]] \
-        [Fet XNsd   {pf en sc vss}     sg13_hv_nmos [dict get $s guard_w] 0.45 [dict get $s guard_ng]] \
-        [Rppd XRsink sc sd [dict get $s unit_w] [dict get $s drop_l]] \
-        [Fet XPfeed {pf pf vdd vdd}    sg13_hv_pmos [dict get $s diode_w] [dict get $s feed_l] [dict get $s diode_ng]] \
-        [Fet XPpf   {pf en vdd vdd}    sg13_hv_pmos 1 0.45] \
-        [Fet XPrep  {vcas pf vdd vdd}  sg13_hv_pmos [dict get $s copy_w] [dict get $s feed_l] [dict get $s copy_ng]]
+        [Fet  XMsink {sd vbcs vss vss}   sg13_lv_nmos [dict get $s sink_w] [dict get $s sink_l] [dict get $s sink_ng]] \
+        [Rppd XRsink pf sd [dict get $s unit_w] [dict get $s drop_l]] \
+        [Fet  XPfeed {pf pf vddb vddb}   sg13_hv_pmos [dict get $s diode_w] [dict get $s feed_l] [dict get $s diode_ng]] \
+        [Fet  XPrep  {vcas pf vddb vddb} sg13_hv_pmos [dict get $s copy_w] [dict get $s feed_l] [dict get $s copy_ng]]
 
     # replica stack
     lappend body \
-        [Fet  XNrep  {vcas vcas xr vss} sg13_hv_nmos [dict get $s hv_w] 0.45 [dict get $s hv_ng]] \
-        [Rppd XRfoot xl vss [dict get $s unit_w] [dict get $s foot_l]] \
-        [Fet  XMrep  {xl xl vss vss}    sg13_lv_nmos [dict get $s clamp_w] 0.13 [dict get $s clamp_ng]] \
-        [Fet  XNvcas {vcas enb vss vss} sg13_hv_nmos 1 0.45]
+        [Fet XNrep  {vcas vcas xr vss}  sg13_hv_nmos [dict get $s hv_w] 0.45 [dict get $s hv_ng]] \
+        [Fet XMrep  {xl xl vss vss}     sg13_lv_nmos [dict get $replicaLv w] [dict get $replicaLv l] [dict get $replicaLv ng]] \
+        [Fet XNvcas {vcas enb vss vss}  sg13_hv_nmos 1 0.45]
 
     # ladder, base section then one section per bit
     lappend body [Rppd XRbase xr t0 [dict get $s unit_w] [dict get $s base_l]]
@@ -505,15 +493,6 @@ proc ::putsizer::bias::Write {file names} {
     return $lines
 }
 
-# A tera-ohm to ground at every node lets an op solve the DAC tree's nodes
-# behind switches that are off, where the beta multiplier's op and the
-# replica's at ss, -40 C failed without it. It leaks 2 pA a node at 1.8 V.
-# The start-up transient is left without it, because with it the time step
-# stalled at the enable edge.
-proc ::putsizer::bias::Shunt {} {
-    return [list ".option rshunt=1e12" ""]
-}
-
 # The whole bias block at one grid point: the operating point with en set
 # and the supply with en cleared. The replica is in at the default code,
 # so the supply holds every bias current.
@@ -522,8 +501,6 @@ proc ::putsizer::bias::gridDeck {kind point preset} {
     variable gridRatio
     set vdd [dict get $point vdd]
     set lines [Head "bias reference $kind at [dict get $point name]" $point]
-
-    lappend lines {*}[Shunt]
     lappend lines {*}[Supplies $vdd $vdd] {*}[CodeSources $defaultCode $vdd] "" \
         {*}[enable] {*}[reference $kind] {*}[replica $gridRatio] {*}[CsPair $preset] "" \
         ".control" "set wr_vecnames" "set wr_singlescale" "" \
@@ -582,13 +559,8 @@ proc ::putsizer::bias::startDeck {kind point preset} {
     } else {
         lappend lines {*}[Supplies $vdd "pwl(0 0 $release 0 $open $vdd)"]
     }
-
-    # The DAC's tap selector is left out. It carries no DC current and
-    # drives no gate here, and its nodes behind switches that are off
-    # stalled the time step at the release.
-    set block [lsearch -all -inline -not -regexp [replica $gridRatio] {^X[NP]sel}]
     lappend lines {*}[CodeSources $defaultCode $vdd] "" \
-        {*}[enable] {*}[reference $kind] {*}$block {*}[CsPair $preset] "" \
+        {*}[enable] {*}[reference $kind] {*}[replica $gridRatio] {*}[CsPair $preset] "" \
         ".control" "set wr_vecnames" "set wr_singlescale" \
         "tran $step $stop 0 $step" \
         "linearize" \
@@ -617,11 +589,10 @@ proc ::putsizer::bias::replicaDeck {kind cascodeRatio point preset {supplies {}}
     set csWidth  [dict get $preset cs_width_um]
     set csFinger [expr {$csWidth / [dict get $preset cs_fingers]}]
     set hvWidth  [expr {$cascodeRatio * $csWidth}]
-    set hvFinger [expr {[dict exists $preset cascode_finger_um] ? [dict get $preset cascode_finger_um] : $csFinger}]
-    set hvFingers [expr {max(1, int(round($hvWidth / $hvFinger)))}]
+    set hvFingers [expr {int(round($hvWidth / $csFinger))}]
     set body [concat [enable] [reference $kind] [replica $cascodeRatio]]
 
-    set lines [concat [Head "cascode replica at ratio $cascodeRatio, [dict get $point name]" $point] [Shunt]]
+    set lines [Head "cascode replica at ratio $cascodeRatio, [dict get $point name]" $point]
     lappend lines "Vdd  vdd 0 $vdd" "Ven  en  0 $vdd" "Vss  vss 0 0" "Vout out 0 $vdd" \
         {*}[CodeSources 0 $vdd] "" {*}$body \
         [Fet XMmain {xm vbcs vss vss} sg13_lv_nmos $csWidth [dict get $preset cs_length_um] [dict get $preset cs_fingers]] \
@@ -718,7 +689,7 @@ namespace eval ::putsizer::bias {
     # saturated by construction, and the bypass switches are switches. The
     # diodes are probed all the same, for the report.
     variable saturated {XPrep XMsink}
-    variable diodes    {XNrep}
+    variable diodes    {XNrep XMrep}
 
     # Supply steps of the ss_hot sensitivity, V
     variable supplyStep 0.05
@@ -1085,17 +1056,6 @@ proc ::putsizer::bias::Nominal {rows} {
 # highest usable vcas is the one that the highest usable code gives at
 # ss_hot, where the sizing step holds vcas against its headroom range, and
 # that code's vcas is listed at every point as well.
-# Usable codes of a ratio, none where every code fails somewhere
-proc ::putsizer::bias::usable {rows ratio} {
-    if {[catch {ceiling $rows $ratio} result]} {
-        if {[string match "no cas code keeps the replica saturated *" $result]} {
-            return {}
-        }
-        return -code error $result
-    }
-    return [dict get $result usable]
-}
-
 proc ::putsizer::bias::ceiling {rows ratio} {
     set failing {}
     set codes {}

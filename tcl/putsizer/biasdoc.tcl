@@ -65,9 +65,7 @@ proc ::putsizer::biasdoc::evaluate {studyFolder tablesFolder preset limitsPath} 
         dict set result budget $kind [::putsizer::bias::budget $grid $kind $preset $limitsPath]
     }
     foreach ratio $ratios {
-        if {[llength [::putsizer::bias::usable $replicas $ratio]] > 0} {
-            dict set result ceiling $ratio [::putsizer::bias::ceiling $replicas $ratio]
-        }
+        dict set result ceiling $ratio [::putsizer::bias::ceiling $replicas $ratio]
         dict set result sensitivity $ratio [::putsizer::bias::sensitivity $replicas $ratio \
             [dict get [Find $grid kind $chosen corner ss_hot] point]]
     }
@@ -220,12 +218,10 @@ proc ::putsizer::biasdoc::Text {data studyFolder tablesFolder} {
     append text [Paragraph "The CS pair of the driver is biased from a diode-connected\
         sg13_lv_nmos (one finger of the CS finger width) fed by a reference\
         current, and the cascode gate ``vcas`` comes from a replica stack that\
-        carries a scaled copy of the CS current. Each branch is gated on its\
-        own when ``en`` is cleared: a thick-oxide pmos switch opens the\
-        reference leg, a pull-up holds the feed mirror's gate at ``vdd``, a\
-        thick-oxide cascode gated by ``en`` keeps that level off the\
-        thin-oxide sink, and pull-downs take ``vbcs``, ``vcas`` and ``vlin`` to\
-        ``vss``. The rival references keep a switched rail of their own. Three references were simulated on the schematic over the\
+        carries a scaled copy of the CS current. Every path from ``vdd`` runs\
+        through one thick-oxide pmos switch, opened when ``en`` is cleared, and\
+        pull-downs take the switched rail ``vddb``, ``vbcs`` and ``vcas`` to\
+        ``vss``. Three references were simulated on the schematic over the\
         whole range of the specification, and the one with the least ratio of\
         greatest to least CS current that starts in time at every point is\
         kept. The run that made every simulated figure is named below."] \n
@@ -266,13 +262,14 @@ proc ::putsizer::biasdoc::Text {data studyFolder tablesFolder} {
         behavioural sources. The rule is applied to [::putsizer::chardoc::Words [lmap device $::putsizer::bias::saturated {string cat ``$device``}]].\
         It is not applied to the diode-connected devices, which are saturated\
         by construction, nor to the ladder's bypass switches, which work in\
-        the linear region. The diode is probed all the same. Over the\
+        the linear region. The diodes are probed all the same. Over the\
         replica runs the current of the thick-oxide diode ``XNrep`` lies\
         %+.1f to %+.1f %% from its current at 0.6 V, through its output\
         conductance at its own drain voltage, so the rule as a fixed voltage\
-        would fail it." \
+        would fail it. That of the thin-oxide foot ``XMrep`` lies %+.1f to\
+        %+.1f %% from it." \
         [expr {$::putsizer::bias::saturationLimit * 100}] $::putsizer::bias::probeVolts \
-        {*}[Deviations $replicas diode_XNrep]]] \n
+        {*}[Deviations $replicas diode_XNrep] {*}[Deviations $replicas diode_XMrep]]] \n
 
     # references
     append text [Heading "2. References" =] \n
@@ -384,20 +381,11 @@ proc ::putsizer::biasdoc::Text {data studyFolder tablesFolder} {
 
     # replica
     append text [Heading "5. Cascode replica" =] \n
-    append text [Paragraph "A sink on ``vbcs`` draws a scaled copy of the CS current through\
-        a thick-oxide cascode and a resistor, which hold its drain near the\
-        diode's level, from an sg13_hv_pmos diode of 2 um length. A copy of\
-        the same size feeds a diode-connected sg13_hv_nmos at the main\
-        cascode's current density, an rppd ladder and a foot of one rppd\
-        resistor beside a diode-connected sg13_lv_nmos. A diode alone rose\
-        about 75 mV from 85 to -40 C at the slow process and took ``vcas``\
-        over the pmos copy's saturation there, and a resistor alone rose\
-        with the CS current to about 0.69 V at ff_cold, above that corner's\
-        ``vcas`` range. The diode beside the resistor clamps the fast\
-        corners, and the resistor carries the current at the slow cold\
-        point. The replica's interstage level ``xr`` then differs from the\
-        main stack's only by the two cascodes' gate-source voltages at one\
-        current density. The three ``cas``\
+    append text [Paragraph "A sink on ``vbcs`` draws a scaled copy of the CS current from a\
+        wide sg13_hv_pmos diode of 2 um length, and a copy of a fifth of it\
+        feeds a diode-connected sg13_hv_nmos, an rppd ladder and a\
+        diode-connected sg13_lv_nmos. The pmos pair runs in weak inversion, so\
+        the copy stays saturated close to the switched rail. The three ``cas``\
         bits put binary-weighted ladder sections in series, so ``vcas`` rises\
         with the code. The linearizer DAC's ladder feeds its own copy of the\
         current into the replica's interstage node at every lin code, so the\
@@ -450,10 +438,6 @@ proc ::putsizer::biasdoc::Text {data studyFolder tablesFolder} {
         least point are listed below, with the model's value at ss_hot."] \n
     set rows [list {"Cascode ratio" "Usable codes" "Highest usable vcas at ss_hot (V)" "Model (V)" "Least over the points (V)" "At"}]
     foreach ratio $ratios {
-        if {![dict exists $data ceiling $ratio]} {
-            lappend rows [list $ratio none - - - -]
-            continue
-        }
         set ceiling [dict get $data ceiling $ratio]
         set least [lindex [lsort -real -stride 2 -index 1 [dict get $ceiling points]] 1]
         set where {}

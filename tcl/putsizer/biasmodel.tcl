@@ -53,6 +53,7 @@ proc ::putsizer::biasmodel::Sized {device width} {
 # corner. Each device is read from the table of its own finger width.
 proc ::putsizer::biasmodel::load {folder corner preset kind} {
     variable ::putsizer::bias::diode
+    variable ::putsizer::bias::replicaLv
     if {$kind ni $::putsizer::bias::kinds} {
         error "no bias reference '$kind', the references are [::putsizer::bias::Known]"
     }
@@ -70,15 +71,13 @@ proc ::putsizer::biasmodel::load {folder corner preset kind} {
         preset    $preset \
         cs        [Plain $folder sg13_lv_nmos $corner $csFinger 40 [dict get $preset cs_width_um]] \
         diode     [Plain $folder sg13_lv_nmos $corner $csFinger 2 [dict get $diode w]] \
+        foot      [Plain $folder sg13_lv_nmos $corner 1 2 [dict get $replicaLv w]] \
         sink      [Plain $folder sg13_lv_nmos $corner 1 2 [dict get $feed sink_w]] \
-        clamp     [Plain $folder sg13_lv_nmos $corner $csFinger 40 [dict get $feed clamp_w]] \
-        guard     [Sized [Family $folder cascode sg13_hv_nmos $corner 2.5 10] [dict get $feed guard_w]] \
-        refSwitch [Sized $pmos [dict get $::putsizer::bias::referenceSwitch w]] \
         feed      [Sized $long [dict get $feed diode_w]] \
         copy      [Sized $long [dict get $feed copy_w]] \
         dac       [Sized $long [dict get [::putsizer::bias::linSizes] copy_w]] \
         pmos      $pmos \
-        switch    [Sized $pmos [dict get $::putsizer::bias::rivalSwitch w]] \
+        switch    [Sized $pmos $::putsizer::bias::switchWidth] \
         cascode   $cascode \
         replicaHv [Family $folder cascode sg13_hv_nmos $corner 2.5 10]]
     if {$kind eq "beta"} {
@@ -92,17 +91,8 @@ proc ::putsizer::biasmodel::load {folder corner preset kind} {
 # ---------------------------------------------------------------------------
 # Device equations
 # ---------------------------------------------------------------------------
-# The kit's rppd is wider than drawn by 0.006 um. The sheet figure was
-# taken at the test resistors' width, so it holds that growth already
-# there and is scaled to each width from it.
-namespace eval ::putsizer::biasmodel {
-    variable widthGrowth 0.006
-}
-
 proc ::putsizer::biasmodel::Resistor {sheet width length} {
-    variable widthGrowth
-    set scale [expr {($::putsizer::char::rppdWidth + $widthGrowth) / ($width + $widthGrowth)}]
-    return [expr {[dict get $sheet rsh_ohm_sq] * $length * $scale + [dict get $sheet rend_ohm_um] / $width}]
+    return [expr {[dict get $sheet rsh_ohm_sq] * $length / $width + [dict get $sheet rend_ohm_um] / $width}]
 }
 
 # A per-width quantity at a bias times the width, linear in the source-bulk
@@ -219,34 +209,6 @@ proc ::putsizer::biasmodel::Drain {device current vgs {vsb 0} {what device}} {
     return [expr {($low + $high) / 2.0}]
 }
 
-# Source voltage at which a device with its gate and drain at the given
-# levels carries a current, saturated or not. The source-bulk voltage is
-# the source's own. The source is held at the greatest tabulated
-# source-bulk voltage where it would sit higher, which happens for the
-# sink's cascode at ff_cold; the sink's current then reads about 1 % low
-# per 0.1 V of its drain.
-proc ::putsizer::biasmodel::Source {device current gate drain {what device}} {
-    variable bisections
-    set greatest [lindex [lsort -real [dict keys [dict get $device tables]]] end]
-    set low 0.0
-    set high [expr {min($drain, $greatest)}]
-    if {[Linear $device $gate $drain 0] < $current} {
-        error [format "%s: %.4g A is more than it carries with its source on vss" $what $current]
-    }
-    if {[Linear $device [expr {$gate - $high}] [expr {$drain - $high}] $high] > $current} {
-        return $high
-    }
-    for {set step 0} {$step < $bisections} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {[Linear $device [expr {$gate - $middle}] [expr {$drain - $middle}] $middle] > $current} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return [expr {($low + $high) / 2.0}]
-}
-
 # ---------------------------------------------------------------------------
 # Beta multiplier
 # ---------------------------------------------------------------------------
@@ -308,20 +270,18 @@ proc ::putsizer::biasmodel::Beta {model vddb} {
     return [dict create iref $iref vbcs $vbcs own [expr {[dict get $core core] + [dict get $core fed] + $iref}]]
 }
 
-# The resistor's current is the one that the diode's gate voltage and the
-# reference switch's drop leave across it.
-proc ::putsizer::biasmodel::Mirror {model vdd} {
+# The resistor's current is the one that the diode's gate voltage leaves
+# across it.
+proc ::putsizer::biasmodel::Mirror {model vddb} {
     variable bisections
     set s [::putsizer::bias::sizes mirror]
     set resistance [Resistor [dict get $model sheet] [dict get $s r_w] [dict get $s r_l]]
     set diode [dict get $model diode]
-    set switch [dict get $model refSwitch]
     set low 1e-6
-    set high [expr {$vdd / $resistance}]
+    set high [expr {$vddb / $resistance}]
     for {set step 0} {$step < $bisections} {incr step} {
         set middle [expr {($low + $high) / 2.0}]
-        set drop [Drain $switch $middle $vdd 0 "reference switch"]
-        if {$vdd - $drop - [Gate $diode $middle gate 0 "CS mirror diode"] > $middle * $resistance} {
+        if {$vddb - [Gate $diode $middle gate 0 "CS mirror diode"] > $middle * $resistance} {
             set low $middle
         } else {
             set high $middle
@@ -331,9 +291,9 @@ proc ::putsizer::biasmodel::Mirror {model vdd} {
     return [dict create iref $iref vbcs [Gate $diode $iref gate 0 "CS mirror diode"] own $iref]
 }
 
-# CS current a side, reference current, diode voltage and the reference's
-# own supply current. The mirror gates its own leg. The rival references
-# keep a switched rail, found in three passes with their own current.
+# CS current a side, reference current, diode voltage, the reference's own
+# supply current and the switched rail. The rail is found in three passes,
+# with the replica feed's current through the switch as well.
 proc ::putsizer::biasmodel::reference {model} {
     variable interstage
     set kind [dict get $model kind]
@@ -341,18 +301,19 @@ proc ::putsizer::biasmodel::reference {model} {
     if {![dict exists $procedures $kind]} {
         error "the model holds no $kind reference"
     }
-    set vdd [dict get $model vdd]
-    set vddb $vdd
-    set passes [expr {$kind eq "mirror" ? 1 : 3}]
-    for {set pass 0} {$pass < $passes} {incr pass} {
+    set feed [::putsizer::bias::replicaSizes 1]
+    set copies [expr {[dict get $feed copy_w] + [dict get [::putsizer::bias::linSizes] copy_w]}]
+    set share [expr {1.0 + double($copies) / [dict get $feed diode_w]}]
+    set vddb [dict get $model vdd]
+    for {set pass 0} {$pass < 3} {incr pass} {
         set own [[dict get $procedures $kind] $model $vddb]
-        if {$kind ne "mirror"} {
-            set vddb [expr {$vdd - [Drain [dict get $model switch] [dict get $own own] $vdd 0 "enable switch"]}]
-        }
+        set sink [dict get [Feed $model [dict create vddb $vddb vbcs [dict get $own vbcs]]] sink]
+        set total [expr {[dict get $own own] + $share * $sink}]
+        set vddb [expr {[dict get $model vdd] - [Drain [dict get $model switch] $total [dict get $model vdd] 0 "enable switch"]}]
     }
     set ics [Current [dict get $model cs] [dict get $own vbcs] $interstage 0]
     return [dict create iref [dict get $own iref] vbcs [dict get $own vbcs] ics $ics \
-        idd [dict get $own own] vddb $vdd]
+        idd [dict get $own own] vddb $vddb]
 }
 
 # ---------------------------------------------------------------------------
@@ -382,46 +343,19 @@ proc ::putsizer::biasmodel::Ladder {model code current foot vddb ratio} {
 }
 
 # Current of the sink on vbcs and the source-gate voltage of the pmos
-# diode it loads. The sink's drain sits below the diode by the drops across
-# its thick-oxide cascode, whose gate is on vdd, and its resistor, so the
-# two are found in a few passes.
+# diode it loads. The sink's drain sits below the diode by the drop across
+# its resistor, so the two are found in a few passes.
 proc ::putsizer::biasmodel::Feed {model reference} {
     set s [::putsizer::bias::replicaSizes 1]
     set resistance [Resistor [dict get $model sheet] [dict get $s unit_w] [dict get $s drop_l]]
-    set vdd [dict get $reference vddb]
+    set vddb [dict get $reference vddb]
     set drain 0.6
     for {set pass 0} {$pass < 6} {incr pass} {
         set current [Current [dict get $model sink] [dict get $reference vbcs] $drain 0]
         set vsg [Gate [dict get $model feed] $current gate 0 "replica feed diode"]
-        set source [Source [dict get $model guard] $current $vdd [expr {$vdd - $vsg}] "sink cascode"]
-        set drain [expr {$source - $current * $resistance}]
+        set drain [expr {$vddb - $vsg - $current * $resistance}]
     }
     return [dict create sink $current vsg $vsg drain $drain]
-}
-
-# Level of the replica's foot, a resistor beside a thin-oxide diode, at a
-# current. The diode takes what the resistor leaves.
-proc ::putsizer::biasmodel::Foot {model current ratio} {
-    variable bisections
-    set s [::putsizer::bias::replicaSizes $ratio]
-    set resistance [Resistor [dict get $model sheet] [dict get $s unit_w] [dict get $s foot_l]]
-    set clamp [Sized [dict get $model clamp] [dict get $s clamp_w]]
-    lassign [Grid $clamp] lowGate -> lowDrain
-    set least [expr {max($lowGate, $lowDrain)}]
-    set high [expr {$current * $resistance}]
-    if {$high <= $least || [Current $clamp $least $least 0] + $least / $resistance >= $current} {
-        return [expr {min($high, $least)}]
-    }
-    set low $least
-    for {set step 0} {$step < $bisections} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {$middle / $resistance + [Current $clamp $middle $middle 0] > $current} {
-            set high $middle
-        } else {
-            set low $middle
-        }
-    }
-    return [expr {($low + $high) / 2.0}]
 }
 
 # vcas of a code and the interstage level it gives the main stack, whose
@@ -444,7 +378,7 @@ proc ::putsizer::biasmodel::replica {model reference ratio code} {
     set dac [Dac $model $vsg $vddb]
     set stack [list apply {{model hv code vddb ratio dac copy} {
         set below [expr {$copy + $dac}]
-        set foot [::putsizer::biasmodel::Foot $model $below $ratio]
+        set foot [::putsizer::biasmodel::Gate [dict get $model foot] $below gate 0 "replica foot"]
         set source [expr {$foot + [::putsizer::biasmodel::Ladder $model $code $below $foot $vddb $ratio]}]
         set vcas [expr {$source + [::putsizer::biasmodel::Gate $hv $copy gate $source "replica cascode"]}]
         return [list $vcas $source $foot]
@@ -480,9 +414,9 @@ proc ::putsizer::biasmodel::replica {model reference ratio code} {
 # ---------------------------------------------------------------------------
 # Linearizer DAC
 # ---------------------------------------------------------------------------
-# Current of the DAC's pmos copy, taken with the string's top at
-# mid-scale above a 0.5 V interstage level. The copy runs in weak
-# inversion at L 2 um, so its current hardly moves over the codes.
+# Current of the DAC's pmos copy, taken with the ladder's top at mid-scale
+# above a 0.5 V interstage level. The copy runs in weak inversion at L 2 um,
+# so its current hardly moves over the codes.
 proc ::putsizer::biasmodel::Dac {model vsg vddb} {
     set s [::putsizer::bias::linSizes]
     set unit [Resistor [dict get $model sheet] [dict get $s unit_w] [dict get $s unit_l]]
@@ -494,12 +428,15 @@ proc ::putsizer::biasmodel::Dac {model vsg vddb} {
     return $current
 }
 
-# vlin of a code: the string's tap of that number above the replica's
-# interstage level. The selector carries no DC current, so it adds no drop.
+# vlin of a code above the replica's interstage level. The bypass gates'
+# drops, about 2 mV each in simulation, are left out.
 proc ::putsizer::biasmodel::vlin {model replica code} {
     set codes [expr {1 << $::putsizer::bias::linBits}]
     if {![string is integer -strict $code] || $code < 0 || $code >= $codes} {
         error "lin code '$code' is not one of 0 to [expr {$codes - 1}]"
+    }
+    if {$code == 0} {
+        return 0.0
     }
     set s [::putsizer::bias::linSizes]
     set unit [Resistor [dict get $model sheet] [dict get $s unit_w] [dict get $s unit_l]]

@@ -20,7 +20,7 @@ proc ::putsizer::dac::deck {corner core casCode} {
     set codes [expr {1 << $::putsizer::bias::linBits}]
     set lines [::putsizer::neutralise::Head $corner]
     lset lines 0 "* linearizer DAC at [dict get $corner name]"
-    lappend lines ".include $core" {*}[::putsizer::bias::Shunt] \
+    lappend lines ".include $core" \
         "Vdd  vdd 0 $vdd" "Ven  en  0 $vdd" \
         "Xdut inp inn vdd vdd vdd 0 en lin3 lin2 lin1 lin0 cas2 cas1 cas0 driver_core"
     foreach {name bits value} [list cas $::putsizer::bias::codeBits $casCode lin $::putsizer::bias::linBits 0] {
@@ -101,7 +101,7 @@ proc ::putsizer::dac::model {tables corner sizing} {
 
 # Model against simulation at one corner: the largest |error| of vlin over
 # the codes, and the simulated step and its largest departure from the mean
-# step over codes 0 to 15, in steps
+# step over codes 1 to 15, in steps
 proc ::putsizer::dac::compare {modelled simulated} {
     set worst 0.0
     set at 0
@@ -113,12 +113,12 @@ proc ::putsizer::dac::compare {modelled simulated} {
         }
     }
     set last [expr {[llength $simulated] - 1}]
-    set step [expr {([lindex $simulated $last 0] - [lindex $simulated 0 0]) / double($last)}]
+    set step [expr {([lindex $simulated $last 0] - [lindex $simulated 1 0]) / double($last - 1)}]
     if {$step <= 0} {
-        error "vlin does not rise from code 0 to code $last"
+        error "vlin does not rise from code 1 to code $last"
     }
     set departure 0.0
-    for {set code 1} {$code <= $last} {incr code} {
+    for {set code 2} {$code <= $last} {incr code} {
         set rise [expr {([lindex $simulated $code 0] - [lindex $simulated [expr {$code - 1}] 0]) / $step - 1.0}]
         if {abs($rise) > abs($departure)} {
             set departure $rise
@@ -226,23 +226,23 @@ proc ::putsizer::dac::reportText {result} {
         "=====================" \
         "Linearizer DAC" \
         "=====================" "" \
-        "The cold FET's gate ``vlin`` comes from a 4-bit rppd string that sits on" \
+        "The cold FET's gate ``vlin`` comes from a 4-bit rppd ladder that sits on" \
         "the cascode replica's interstage node ``xr``. A pmos copy on the replica" \
         "feed (``XPlin``, [dict get $s copy_w] um at L [dict get $s copy_l] um) drives a constant current down" \
-        "fifteen units of rppd ([dict get $s unit_w] um by [dict get $s unit_l] um) into ``xr``, and a four-level" \
-        "tree of thick-oxide switches selects one of the sixteen taps onto vlin." \
-        "Taps 0 to 7 pass through nmos switches and taps 8 to 15 through pmos" \
-        "switches. The tree drives only the cold FET's gate, so it carries no DC" \
-        "current and adds no drop. Code 0 is tap 0, the replica's interstage" \
-        "level, where the cold FET's gate-source voltage is about zero, and every" \
-        "code above it is one more unit drop. The current reaches ``xr`` at every" \
-        "code, so the lin code never moves ``vcas``. With ``en`` cleared a" \
-        "pull-down holds vlin at ``vss``." "" \
+        "fifteen units of rppd ([dict get $s unit_w] um by [dict get $s unit_l] um) into ``xr``, and each bit's" \
+        "section of 1, 2, 4 or 8 units has a thick-oxide transmission gate across" \
+        "it that closes when the bit is 0. vlin therefore sits a whole number of" \
+        "unit drops above the replica's interstage level, which follows the main" \
+        "stack's own over process and temperature. The current reaches ``xr`` at" \
+        "every code, so the lin code never moves ``vcas``. At code 0 a NOR of the" \
+        "bits opens the output gate and a pull-down holds vlin at ``vss``, and" \
+        "with ``en`` cleared a second pull-down does the same." "" \
         "The run that made this page: [dict get $result stamp], on the written" \
         "schematic of ``driver_core`` at the chosen cas code. The model is the" \
-        "sizing tool's, from the device and rppd tables." "" \
+        "sizing tool's, from the device and rppd tables, with the bypass gates'" \
+        "drops left out." "" \
         "The step, the largest departure of one step from the mean step over" \
-        "codes 0 to 15, and the model's largest error are listed below." "" \
+        "codes 1 to 15, and the model's largest error are listed below." "" \
         ".. list-table::" \
         "   :header-rows: 1" \
         "   :widths: 20 20 20 20 20" "" \

@@ -35,7 +35,7 @@ proc ::putsizer::neutralise::ratios {} {
 # Rows are {ratio s12 kmin}, s12 the greatest |S12| at the carrier over the
 # corners and kmin the least K of every sweep. Of the ratios whose K stays
 # above 1 the one of least |S12| is kept, the first of equal ones.
-proc ::putsizer::neutralise::Least {rows} {
+proc ::putsizer::neutralise::pick {rows} {
     set best {}
     foreach row $rows {
         lassign $row ratio s12 kmin
@@ -51,11 +51,6 @@ proc ::putsizer::neutralise::Least {rows} {
             set best [list $ratio $s12 $kmin]
         }
     }
-    return $best
-}
-
-proc ::putsizer::neutralise::pick {rows} {
-    set best [Least $rows]
     if {$best eq {}} {
         error "no neutralisation ratio keeps K above 1 at every corner and linearizer end code"
     }
@@ -240,111 +235,13 @@ proc ::putsizer::neutralise::Jobs {folder bench preset sizing corners parameters
 }
 
 # ---------------------------------------------------------------------------
-# Search
-# ---------------------------------------------------------------------------
-# Rows are dicts of ratio, corner, s12 and kmin. The table holds each ratio
-# of the list that has run as {ratio s12 kmin corners}, the greatest |S12|
-# and least K over the corners it has run at.
-proc ::putsizer::neutralise::Table {rows ratios} {
-    set table {}
-    foreach ratio $ratios {
-        set s12 {}
-        set kmin {}
-        set run {}
-        foreach row $rows {
-            if {[dict get $row ratio] != $ratio} {
-                continue
-            }
-            foreach key {s12 kmin} {
-                if {![::putsizer::isNumber [dict get $row $key]]} {
-                    error "neutralisation run at [dict get $row corner] holds '[dict get $row $key]' for $key, no number"
-                }
-            }
-            lappend run [dict get $row corner]
-            if {$s12 eq {} || [dict get $row s12] > $s12} {
-                set s12 [dict get $row s12]
-            }
-            if {$kmin eq {} || [dict get $row kmin] < $kmin} {
-                set kmin [dict get $row kmin]
-            }
-        }
-        if {$s12 ne {}} {
-            lappend table [list $ratio $s12 $kmin $run]
-        }
-    }
-    return $table
-}
-
-# evaluate is a command prefix called with a list of ratios and a list of
-# corners that returns the rows of those runs. Every ratio runs at the
-# first corner, and those whose K stays above 1 there run at the others,
-# least |S12| first. A ratio's greatest |S12| is never below its first
-# corner's, so the sweep stops at the first ratio whose |S12| there exceeds
-# the least greatest |S12| found so far.
-proc ::putsizer::neutralise::search {ratios corners evaluate} {
-    set first [lindex $corners 0]
-    set rows [{*}$evaluate $ratios [list $first]]
-    set runs [llength $ratios]
-    set screened [Table $rows $ratios]
-    foreach ratio $ratios {
-        if {[lsearch -exact -index 0 $screened $ratio] < 0} {
-            error "neutralisation ratio $ratio has no run at $first"
-        }
-    }
-    set order {}
-    foreach row $screened {
-        if {[lindex $row 2] > 1.0} {
-            lappend order $row
-        }
-    }
-    set order [lsort -real -index 1 $order]
-
-    set best {}
-    set confirmed {}
-    foreach row $order {
-        lassign $row ratio s12
-        if {$best ne {} && $s12 > [lindex $best 1]} {
-            break
-        }
-        lappend rows {*}[{*}$evaluate [list $ratio] [lrange $corners 1 end]]
-        incr runs [expr {[llength $corners] - 1}]
-        lappend confirmed $ratio
-        set complete [Table $rows [lsort -real $confirmed]]
-        foreach entry $complete {
-            set missing [lmap corner $corners {expr {$corner in [lindex $entry 3] ? [continue] : $corner}}]
-            if {[llength $missing] > 0} {
-                error "neutralisation ratio [lindex $entry 0] has no run at [join $missing {, }]"
-            }
-        }
-        set best [Least $complete]
-    }
-    return [dict create best [pick [Table $rows [lsort -real $confirmed]]] rows $rows \
-        table [Table $rows $ratios] runs $runs]
-}
-
-# ---------------------------------------------------------------------------
 # Run
 # ---------------------------------------------------------------------------
-proc ::putsizer::neutralise::Evaluate {contextVariable ratios names} {
-    upvar #0 $contextVariable context
-    set ::putsizer::neutralise::rows {}
-    set corners [lmap corner [dict get $context corners] {
-        expr {[dict get $corner name] in $names ? $corner : [continue]}
-    }]
-    set folder [file join [dict get $context folder] sweep]
-    set jobs [Jobs $folder [dict get $context bench] [dict get $context preset] [dict get $context sizing] \
-        $corners [dict get $context parameters] $ratios [dict get $context cgd] [dict get $context plate] \
-        ::putsizer::neutralise::rows]
-    ::putsizer::runner::run [file join $folder runs] $jobs {*}[dict get $context options]
-    return $::putsizer::neutralise::rows
-}
-
-# The CS Cgd is read from the operating point at tt, with the cap at the
-# ratio the tables give, and the ratios are taken of it. The Cgd of the
-# other corners is read from the sweep's own runs.
+# The CS Cgd is read from the operating point at each corner, with the cap
+# at the ratio the tables give. The sweep then runs every ratio of the
+# typical Cgd at every corner.
 proc ::putsizer::neutralise::run {preset build limitsPath lefPath benchPath args} {
     variable corners
-    set start [::putsizer::linearize::cpuSeconds]
     set build [file normalize $build]
     set sizing [::putsizer::writer::readResult [file join $build swept.tcl] swept]
     set bench [::putsizer::readText $benchPath]
@@ -354,27 +251,42 @@ proc ::putsizer::neutralise::run {preset build limitsPath lefPath benchPath args
     set folder [file join $build neutralise]
     file delete -force $folder
 
-    # Cgd at tt
+    # Cgd at each corner
     set ::putsizer::neutralise::rows {}
-    set typical [lmap corner $cornerList {expr {[dict get $corner name] eq "tt" ? $corner : [continue]}}]
-    set jobs [Jobs [file join $folder op] $bench $preset $sizing $typical $parameters 1.00 \
-        [dict get $sizing corners tt cgd] $plate ::putsizer::neutralise::rows]
+    set estimate [dict get $sizing corners tt cgd]
+    set jobs [Jobs [file join $folder op] $bench $preset $sizing $cornerList $parameters 1.00 $estimate $plate \
+        ::putsizer::neutralise::rows]
     ::putsizer::runner::run [file join $folder op runs] $jobs {*}$args
-    set cgd [dict get [lindex $::putsizer::neutralise::rows 0] cgd]
+    set cgds [dict create]
+    foreach row $::putsizer::neutralise::rows {
+        dict set cgds [dict get $row corner] [dict get $row cgd]
+    }
+    set cgd [dict get $cgds tt]
 
     # sweep
-    set ::putsizer::neutralise::context [dict create folder $folder bench $bench preset $preset \
-        sizing $sizing corners $cornerList parameters $parameters cgd $cgd plate $plate options $args]
-    set found [search [ratios] $corners [list ::putsizer::neutralise::Evaluate ::putsizer::neutralise::context]]
-    set cgds [dict create tt $cgd]
-    foreach row [dict get $found rows] {
-        if {[dict get $row corner] ne "tt"} {
-            dict set cgds [dict get $row corner] [dict get $row cgd]
+    set ::putsizer::neutralise::rows {}
+    set jobs [Jobs [file join $folder sweep] $bench $preset $sizing $cornerList $parameters [ratios] $cgd $plate \
+        ::putsizer::neutralise::rows]
+    ::putsizer::runner::run [file join $folder sweep runs] $jobs {*}$args
+    set table {}
+    foreach ratio [ratios] {
+        set s12 {}
+        set kmin {}
+        foreach row $::putsizer::neutralise::rows {
+            if {[dict get $row ratio] != $ratio} {
+                continue
+            }
+            if {$s12 eq {} || [dict get $row s12] > $s12} {
+                set s12 [dict get $row s12]
+            }
+            if {$kmin eq {} || [dict get $row kmin] < $kmin} {
+                set kmin [dict get $row kmin]
+            }
         }
+        lappend table [list $ratio $s12 $kmin]
     }
-    lassign [dict get $found best] ratio s12 kmin
+    lassign [pick $table] ratio s12 kmin
     set side [::putsizer::writer::CmimSide [expr {$ratio * $cgd}]]
     return [dict create ratio $ratio cgd $cgd cgd_corners $cgds s12 $s12 kmin $kmin \
-        plate [PlateFarad $plate $side] table [dict get $found table] runs [expr {[dict get $found runs] + [llength $jobs]}] \
-        cpu [expr {[::putsizer::linearize::cpuSeconds] - $start}]]
+        plate [PlateFarad $plate $side] table $table runs [expr {[llength [ratios]] * [llength $corners] + [llength $corners]}]]
 }

@@ -238,7 +238,7 @@ proc ::putsizer::size::run {preset limitsPath tables study} {
         set models [Models $tables $kind [Pair $preset $width $fingers $load]]
         set candidates [dict create]
         foreach candidate $ratios {
-            set usable [::putsizer::bias::usable $replicaRows $candidate]
+            set usable [dict get [::putsizer::bias::ceiling $replicaRows $candidate] usable]
             foreach corner $headroomCorners {
                 set model [dict get $models $corner model]
                 set reference [dict get $models $corner reference]

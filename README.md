@@ -41,13 +41,10 @@ of it and of the replica held against the simulation.
 the CS width from the kept reference's current density, and the cascode
 ratio and default cascode code from the `vcas` headroom at ss_hot and
 ff_cold, written to `build/base/sizing.tcl` with the interstage level and
-saturation margins printed at each corner. `putsizer loadsweep base`
-searches load, CS fingers and cascode ratio with the power-sweep bench,
-`putsizer neutralise base` searches the neutralisation ratio in `.sp`,
-`putsizer linearize base` searches the cold FET's width and code with the
-power-sweep bench, each screening at one corner and running the others only
-for points that can still win, and each printing its run count and CPU
-time. `putsizer write base` writes the sizes,
+saturation margins printed at each corner. `putsizer neutralise base` then
+sweeps the neutralisation ratio in `.sp` (36 runs), `putsizer linearize
+base` sweeps the cold FET's width and code with the power-sweep bench (144
+runs on the schematic) and `putsizer write base` writes the sizes,
 the schematic of the top cell `driver_core` (RF core and bias block in one
 flat subcircuit), the bias block's device list for the layout, the bench
 include and the predictions (`doc/sizing.rst`). `make
