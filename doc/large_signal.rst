@@ -15,6 +15,10 @@ operating point and runs 8 carrier periods to settle and 2 periods of
 window at 32 points a period. The fundamentals of the output and of the
 EMF are taken over the window by a trapezoidal sum over whole periods.
 
+The driver is rated for input drive up to the input-referred 1 dB point,
+where the supply row is held. The Vds rows are held up to 3 dB past that
+point, and a stronger drive lies outside the rating.
+
 The sweep runs twice, with the linearizer at the chosen code and at
 code 0 (gate at ``vss``). ``benches/pcomp_post.tcl`` prints the figures
 below from the two sweeps, with the arithmetic in ``tcl/putsizer/pcomp.tcl``.
